@@ -1,0 +1,20 @@
+* freshtrim bench fixture
+
+* supplies and grounds, each through a source for its current
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vavss avss 0 0
+Vdvss dvss 0 0
+
+* common-mode reference through 1 kOhm
+Vref vref 0 0.9
+Rvcm vref vcm 1k
+
+* bias current into the pin, with the source's own impedance
+Ibias avdd ibias 10u
+Rib avdd ibias 1meg
+Cib avdd ibias 0.5p
+
+* sampling capacitors of the column ADC, 2 pF each
+XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62

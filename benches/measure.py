@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""freshtrim waveform measurements"""
+
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file of `columns` vectors as (time, [values...])."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    # parse every row; wrdata writes a time column before each vector
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: expected {2 * columns} fields, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+
+    time = data[:, 0]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return time, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def harmonics(time, value, f0, periods, samples_per_period=512, count=9):
+    """Amplitudes of harmonics 1..count over the last `periods` whole periods."""
+    if periods < 1:
+        raise MeasureError("at least one period is needed")
+    span = periods / f0
+    end = time[-1]
+    start = end - span
+    if start < time[0] - 1e-15:
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {periods} periods")
+
+    # resample on a uniform grid over whole periods, so every harmonic sits on a bin
+    points = periods * samples_per_period
+    grid = start + np.arange(points) * (span / points)
+    step = np.diff(time).max()
+    if step > 1 / (f0 * samples_per_period) * 4:
+        raise MeasureError(f"time step {step:.3g} s is too coarse for {samples_per_period} samples a period")
+    samples = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(samples) / points * 2
+    if count * periods >= len(spectrum):
+        raise MeasureError("too few samples for the harmonics asked")
+    return np.array([abs(spectrum[h * periods]) for h in range(1, count + 1)])
+
+
+def thd_dbc(time, value, f0, periods, count=9):
+    """THD of harmonics 2..count relative to the fundamental, in dBc."""
+    amplitude = harmonics(time, value, f0, periods, count=count)
+    if amplitude[0] <= 0:
+        raise MeasureError("no fundamental")
+    distortion = math.sqrt(float(np.sum(amplitude[1:] ** 2)))
+    if distortion <= 0:
+        raise MeasureError("harmonics read exactly zero")
+    return 20 * math.log10(distortion / amplitude[0])
+
+
+def crossing(time, value, threshold, rising=True, after=None):
+    """First time `value` crosses `threshold` in the given direction after `after`, or None."""
+    above = value > threshold
+    for index in range(1, len(time)):
+        if after is not None and time[index] <= after:
+            continue
+        if rising and above[index] and not above[index - 1]:
+            break
+        if not rising and above[index - 1] and not above[index]:
+            break
+    else:
+        return None
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = value[index - 1], value[index]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, when):
+    """Value at time `when`; the record must cover it."""
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:.3g} s lies outside the record")
+    return float(np.interp(when, time, value))
+
+
+def calibration_time(time, reset_n, done, threshold):
+    """Microseconds from the release of reset_n to done rising, signed.
+
+    done must be low at the release. None when done never rises after it.
+    """
+    release = crossing(time, reset_n, threshold, rising=True)
+    if release is None:
+        raise MeasureError("reset is never released")
+    if level_at(time, done, release) > threshold:
+        raise MeasureError("done is high at the release of reset")
+    risen = crossing(time, done, threshold, rising=True, after=release)
+    if risen is None:
+        return None
+    return (risen - release) * 1e6
+
+
+def settling_time(time, value, target, band, start=0.0):
+    """Microseconds from `start` after which |value - target| stays within `band`, or None."""
+    outside = np.abs(value - target) > band
+    outside &= time >= start
+    if not outside[time >= start].any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(time) - 1:
+        return None
+    return (time[last + 1] - start) * 1e6
+
+
+def input_offset_mv(output_difference, noise_gain=3.0):
+    """Input-referred offset in mV, as a magnitude, from the closed-loop output difference."""
+    return abs(output_difference / noise_gain) * 1000
+
+
+def worst(values):
+    """Largest magnitude of a list of signed values (offsets, errors)."""
+    if not values:
+        raise MeasureError("no values to pick the worst of")
+    return max(abs(value) for value in values)
+
+
+def main(argv):
+    """measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]: print THD of each record."""
+    if len(argv) < 4 or argv[0] != "thd" or (len(argv) > 4 and (len(argv) - 5) % 2):
+        print("usage: measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]", file=sys.stderr)
+        return 2
+    f0, periods = float(argv[2]), int(argv[3])
+    records = [(argv[1], argv[4] if len(argv) > 4 else "thd_dbc")]
+    records += [(argv[index], argv[index + 1]) for index in range(5, len(argv), 2)]
+
+    # every record must give its figure, or none is printed
+    results = []
+    for path, name in records:
+        try:
+            time, (value,) = read_wrdata(path, 1)
+            results.append((name, thd_dbc(time, value, f0, periods)))
+        except MeasureError as error:
+            print(f"measure: {error}", file=sys.stderr)
+            return 1
+    for name, result in results:
+        print(f"{name} = {result:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

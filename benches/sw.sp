@@ -1,0 +1,69 @@
+* sw bench: on-resistance of the signal switches at 0.9 V
+.param isw=30u
+
+* supplies
+Vavdd avdd 0 {vdd}
+Vavss avss 0 0
+Vdvdd dvdd 0 {dvdd}
+Vdvss dvss 0 0
+
+* common mode through its source impedance
+Vcm vcm_src 0 0.9
+Rcm vcm_src vcm 1k
+
+* amplify mode, reset released
+Rrun run dvdd 200
+Rorst orst dvss 200
+
+* hold the summing nodes at 0.9 V
+Vgp gp 0 0.9
+Vgn gn 0 0.9
+
+* force the test current through each switch
+Irip 0 rip {isw}
+Irin 0 rin {isw}
+Irfp 0 rfp {isw}
+Irfn 0 rfn {isw}
+
+* reset gates left open at mid-rail
+Rs1p s1p vcm_src 10k
+Rs1n s1n vcm_src 10k
+Rvop vop vcm_src 10k
+Rvon von vcm_src 10k
+
+Xdut rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss ftr_sw
+
+.control
+op
+let a = (v(rip) - v(gp)) / 30u
+let b = (v(rfp) - v(gp)) / 30u
+let c = (v(rin) - v(gn)) / 30u
+let d = (v(rfn) - v(gn)) / 30u
+set ri_pos = "$&a"
+set rf_pos = "$&b"
+set ri_pos_n = "$&c"
+set rf_pos_n = "$&d"
+
+* reverse the current
+alterparam isw=-30u
+reset
+op
+let ri_neg = (v(gp) - v(rip)) / 30u
+let rf_neg = (v(gp) - v(rfp)) / 30u
+let ri_neg_n = (v(gn) - v(rin)) / 30u
+let rf_neg_n = (v(gn) - v(rfn)) / 30u
+let ron_i = ($ri_pos + ri_neg) / 2
+let ron_f = ($rf_pos + rf_neg) / 2
+let ron_i_n = ($ri_pos_n + ri_neg_n) / 2
+let ron_f_n = ($rf_pos_n + rf_neg_n) / 2
+let ratio = ron_f / ron_i
+let ratio_n = ron_f_n / ron_i_n
+echo "ron_i_pos = $ri_pos"
+echo "ron_i_neg = $&ri_neg"
+echo "ron_i_ohm = $&ron_i"
+echo "ron_f_ohm = $&ron_f"
+echo "ron_ratio = $&ratio"
+echo "ron_i_n_ohm = $&ron_i_n"
+echo "ron_ratio_n = $&ratio_n"
+.endc
+.end

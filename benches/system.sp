@@ -1,0 +1,43 @@
+freshtrim whole circuit: power-up, calibration, amplification
+.include $ROOT/spice/ftr_analog.spice
+.include $ROOT/spice/freshtrim.spice
+
+* supplies ramp from 0 to 1 us
+Vavdd avdd 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+Vavss avss 0 0
+Vdvss dvss 0 0
+
+* references follow the supply up, each with its source impedance
+Vref vref 0 pwl(0 0 1u 0.9)
+Rvcm vref vcm 1k
+Ibias avdd ibias pwl(0 0 1u 10u)
+Rib avdd ibias 1meg
+Cib avdd ibias 0.5p
+
+* 10 MHz clock from 1 us, reset released at 4 us, 0.5 ns edges through 200 Ohm
+Vclk clks 0 pulse(0 {dvdd} 1u 0.5n 0.5n 49.5n 100n)
+Rclk clks clk 200
+Vrst rsts 0 pwl(0 0 4u 0 4.0005u {dvdd})
+Rrst rsts rst_n 200
+
+* input held at 0.9 V, then +0.2 V and -0.2 V differential steps
+Vsp sp 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 1.0 14u 1.0 14.005u 0.8)
+Vsn sn 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 0.8 14u 0.8 14.005u 1.0)
+Rsp sp vip 100
+Rsn sn vin 100
+
+* sampling capacitors and the done pin's load
+XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+Cdone done dvss 20f
+
+Xchip vip vin vop von vcm ibias clk rst_n done avdd avss dvdd dvss freshtrim
+
+.control
+save vop von vcm rst_n done vip vin vavdd#branch vdvdd#branch
+tran 1n 16u 0 2n
+wrdata system.dat v(vop) v(von) v(vcm) v(rst_n) v(done) i(vavdd) i(vdvdd) v(vip) v(vin)
+echo "system_ran = 1"
+.endc
+.end

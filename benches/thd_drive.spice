@@ -1,0 +1,13 @@
+* freshtrim THD drive, 1.6 Vpp differential at the output
+
+* 0.4 V peak differential input through 100 Ohm each side
+Vsp sp 0 sin(0.9 0.2 200k 0 0 0)
+Vsn sn 0 sin(0.9 -0.2 200k 0 0 0)
+Rsp sp vip 100
+Rsn sn vin 100
+
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
++ ftr_analog
+
+* tight tolerances hold the numerical floor near -180 dBc on a resistor divider
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8

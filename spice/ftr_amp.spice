@@ -1,0 +1,123 @@
+* ftr_amp fully differential OTA
+.subckt ftr_amp vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn vbn vbnc vbpc vbp2 vbcm avdd avss
+
+* input pair, weak inversion for tail headroom, gm about 1.1 mS, area for offset
+XM1P fp gp tail avss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=75 ps=83
+XM1N fn gn tail avss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=75 ps=83
+
+* tail, ten bias units
+XMT tail vbn avss avss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=12.76 pd=95.8 ps=105.4
+
+* fold sources, fixed share 17 uA, long like the bias reference
+XM3P fp vbcm avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=4 nf=8 ad=5.22 as=6.53 pd=43 ps=53.8
+XM3N fn vbcm avdd avdd sky130_fd_pr__pfet_01v8 w=36 l=4 nf=8 ad=5.22 as=6.53 pd=43 ps=53.8
+
+* fold sources, fast CMFB share 61 uA, five times the CMFB diode
+* The fixed share stays below the sink current plus half the DAC current. With
+* the tail starved by a low output at power-up, the fold then still pulls s1p
+* and s1n down, so the output rises and no second operating point exists.
+XM4P fp cmc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5 ad=4.35 as=4.35 pd=30.8 ps=30.8
+XM4N fn cmc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 nf=5 ad=4.35 as=4.35 pd=30.8 ps=30.8
+
+* fold sources, integrating CMFB share about 7 uA
+XM17P fp cmx avdd avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XM17N fn cmx avdd avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+
+* PMOS cascodes, lvt so vbpc stays above the sink headroom
+XM5P s1p vbpc fp avdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.5 nf=2 ad=0.96 as=1.91 pd=7.2 ps=14.4
+XM5N s1n vbpc fn avdd sky130_fd_pr__pfet_01v8_lvt w=6.6 l=0.5 nf=2 ad=0.96 as=1.91 pd=7.2 ps=14.4
+
+* NMOS cascodes
+XM6P s1p vbnc ksp avss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 nf=2 ad=0.96 as=1.91 pd=7.2 ps=14.4
+XM6N s1n vbnc ksn avss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 nf=2 ad=0.96 as=1.91 pd=7.2 ps=14.4
+
+* NMOS sinks, two bias units, long for flicker noise
+XM7P ksp vbn avss avss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
+XM7N ksn vbn avss avss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=18.6 ps=37.2
+
+* second stage drivers, 165 uA, gm about 1.7 mS
+XM8P vop s1p avss avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.2 ps=30.4
+XM8N von s1n avss avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=23.2 ps=30.4
+
+* second stage loads, ten bias diodes, low saturation voltage for swing
+XM9P vop vbp2 avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=47.8 ps=52
+XM9N von vbp2 avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=47.8 ps=52
+
+* Miller capacitors, about 3.3 pF, set the 14 MHz crossover
+XCCP s1p zp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCCN s1n zn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* zero resistors, 715 Ohm, just above 1/gm2
+XRZP zp vop avss sky130_fd_pr__res_high_po_1p41 l=2
+XRZN zn von avss sky130_fd_pr__res_high_po_1p41 l=2
+
+* input resistors, one 7.5 kOhm unit
+XRIP vip rip avss sky130_fd_pr__res_high_po_1p41 l=31.5
+XRIN vin rin avss sky130_fd_pr__res_high_po_1p41 l=31.5
+
+* feedback resistors, two units in series
+XRFP1 von rfpm avss sky130_fd_pr__res_high_po_1p41 l=31.5
+XRFP2 rfpm rfp avss sky130_fd_pr__res_high_po_1p41 l=31.5
+XRFN1 vop rfnm avss sky130_fd_pr__res_high_po_1p41 l=31.5
+XRFN2 rfnm rfn avss sky130_fd_pr__res_high_po_1p41 l=31.5
+
+* output CM sense, 200 kOhm each
+XRCP vop cms avss sky130_fd_pr__res_high_po_0p35 l=180
+XRCN von cms avss sky130_fd_pr__res_high_po_0p35 l=180
+
+* sense bypass, 0.2 pF, ten times the cmi load
+XCMP vop cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCMN von cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* fast CMFB pair, 12 uA a side, cmi side drives the fold share
+XM10A cmc cmi cta avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+XM10B cmd vcm ctb avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+
+* fast CMFB tails, 1.1 bias units each
+XM11A cta vbn avss avss sky130_fd_pr__nfet_01v8 w=8.8 l=4 nf=1 ad=2.55 as=2.55 pd=18.2 ps=18.2
+XM11B ctb vbn avss avss sky130_fd_pr__nfet_01v8 w=8.8 l=4 nf=1 ad=2.55 as=2.55 pd=18.2 ps=18.2
+
+* degeneration, 23 kOhm, puts the CM crossover at half the differential one
+XRCD cta ctb avss sky130_fd_pr__res_high_po_0p35 l=20
+
+* fast CMFB diodes, small so their pole stays above 30 MHz
+XM12A cpa cmc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XM12B cpb cmd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* diode cascodes, fold cascode density, copy at the fold node voltage
+XM13A cmc vbpc cpa avdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.04 as=1.04 pd=7.8 ps=7.8
+XM13B cmd vbpc cpb avdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.04 as=1.04 pd=7.8 ps=7.8
+
+* integrating CMFB amplifier
+* The fast path is degenerated, so alone it would leave a CM error of 6 mV per
+* uA of current imbalance in the fold. This undegenerated amplifier integrates
+* that error away on cmx. Its zero lies near 1 MHz, below the CM crossover.
+XM14A cmx cmi qt avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XM14B qd vcm qt avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* integrator tail, 0.2 bias units for a low zero
+XM15 qt vbn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.8 ps=3.8
+
+* integrator mirror load
+XM16A qd qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* integrator capacitor, 1.3 pF to avdd, starts the share off
+XCX cmx avdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* estimated wiring
+Cw_fp fp avss 5f
+Cw_fn fn avss 5f
+Cw_s1p s1p avss 8f
+Cw_s1n s1n avss 8f
+Cw_gp gp avss 10f
+Cw_gn gn avss 10f
+Cw_tail tail avss 3f
+Cw_cta cta avss 2f
+Cw_ctb ctb avss 2f
+Cw_cms cms avss 5f
+Cw_cmc cmc avss 5f
+Cw_cmd cmd avss 2f
+Cw_cmx cmx avss 3f
+Cw_qt qt avss 2f
+.ends ftr_amp

@@ -1,0 +1,64 @@
+* ftr_sw signal and reset switches
+.subckt ftr_sw rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss
+
+* run drivers
+* run_a is low in amplify mode (Si, Sf on), run_t low in calibration
+Xrun_n1 run_b run dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrun_p1 run_b run dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrun_n2 run_t run_b dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrun_p2 run_t run_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* third stage drives six Si gates, about 0.7 pF
+Xrun_n3 run_a run_t dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrun_p3 run_a run_t dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* orst drivers
+* about 0.1 pF of reset gates
+Xorst_n1 orst_b orst dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xorst_p1 orst_b orst dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xorst_n2 orst_t orst_b dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xorst_p2 orst_t orst_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input switches Si
+* W=32 holds the HD3 from the Sf mid-node shift near -87 dBc at ss_cold
+* for about 150 fF on gp, because Ron times gp cap is fixed at L=0.35.
+* The smaller diffusion of every switch on gp faces gp.
+Xsi_p gp run_a rip vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsi_n gn run_a rin vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* feedback switches Sf, two Si in series
+Xsf_p1 gp run_a sf_p vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_p2 rfp run_a sf_p vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_n1 gn run_a sf_n vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_n2 rfn run_a sf_n vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* summing node clamps Scm
+* carry only gate current, so kept small to spare gp
+Xscm_p gp run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xscm_n gn run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* resistor clamps Sri and Srf
+* Srf carries up to 60 uA while the open-loop outputs swing
+Xsri_p rip run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xsri_n rin run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xsrf_p rfp run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xsrf_n rfn run_t vcm vcm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* output reset gate
+* sized for 1.7 kOhm at 0.9 V at ss_cold, where both halves are weakest
+Xro_n vop orst_t von avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xro_p vop orst_b von avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* first-stage reset gate
+* same as the output gate, s1 sits anywhere from 0.4 to 1.0 V
+Xrs_n s1p orst_t s1n avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xrs_p s1p orst_b s1n avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* estimated wiring
+Cw_run_b run_b dvss 2f
+Cw_run_t run_t dvss 3f
+Cw_run_a run_a dvss 8f
+Cw_orst_b orst_b dvss 3f
+Cw_orst_t orst_t dvss 3f
+Cw_sf_p sf_p vcm 2f
+Cw_sf_n sf_n vcm 2f
+.ends
