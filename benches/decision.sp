@@ -50,10 +50,29 @@ meas tran read_second find vd at=2.3u
 meas tran high find v(dvdd) at=2.395u
 let threshold = high / 2
 let flipped = (first gt threshold) * (second lt threshold)
+meas tran reset_nominal find vd at=1.79u
+let reset_residue_mv = reset_nominal * 1000
+echo "reset_residue_mv = $&reset_residue_mv"
 let read_first_mv = read_first * 1000
 let read_second_mv = read_second * 1000
 echo "flipped = $&flipped"
 echo "read_first_mv = $&read_first_mv"
 echo "read_second_mv = $&read_second_mv"
+
+* again with 7 mV of threshold mismatch in the second stage, which drives
+* current through the output reset gate during every reset
+let shifted = @m.xdut.xamp.xm8p.msky130_fd_pr__nfet_01v8[delvto] + 0.007
+alter @m.xdut.xamp.xm8p.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+tran 0.5n 2.5u 0 2n
+meas tran first_mm find v(cmp) at=1.595u
+meas tran second_mm find v(cmp) at=2.395u
+let vd = v(vop) - v(von)
+meas tran reset_mm find vd at=1.79u
+meas tran high_mm find v(dvdd) at=2.395u
+let threshold = high_mm / 2
+let flipped_mm = (first_mm gt threshold) * (second_mm lt threshold)
+let reset_mm_mv = abs(reset_mm) * 1000
+echo "flipped_mm = $&flipped_mm"
+echo "reset_residue_mm_mv = $&reset_mm_mv"
 .endc
 .end
