@@ -5,7 +5,7 @@ freshtrim THD at full trim codes
 .include $ROOT/benches/thd_drive.spice
 
 .control
-save vop von
+save vop von dvdd
 op
 let high = v(dvdd)
 set high = $&high

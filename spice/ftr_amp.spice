@@ -102,8 +102,12 @@ XM15 qt vbn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=
 XM16A qd qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
-* integrator capacitor, 1.3 pF to avdd, starts the share off
-XCX cmx avdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* integrator capacitor, 1.3 pF split between avdd and avss
+* The split starts cmx near its settled 0.72 V when the supply ramps. Wholly
+* to avdd, cmx started 0.64 V high and slewed back for 1.5 us, and the output
+* common mode sat 43 mV high at 2 us at ss_cold.
+XCXP cmx avdd sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+XCXN cmx avss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * estimated wiring
 Cw_fp fp avss 5f

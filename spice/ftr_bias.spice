@@ -40,17 +40,15 @@ XMN3 vbpc vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=
 * vbpc diode, weak so the fold sources keep 0.35 V
 XMPB vbpc vbpc avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC reference, a copy of the fold reference, ibias
-* The DAC's 360 sink gates put about 12 pF on vbdac. At 1 uA it slewed for
-* 10 us after power-up and the search ran on a moving unit, so the diode runs
-* at 10 uA.
-XMPD pd vbcm avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=24.6 ps=27.4
+* DAC reference, four copies of the fold reference, 4 x ibias
+* The DAC's 360 sink gates put about 30 pF on vbdac. At 1 uA it slewed for
+* 10 us after power-up and the search ran on a moving unit; at 10 uA the late
+* DAC current still pushed the output common mode 46 mV off at 2 us at ss_cold.
+* It has no cascode, which left it in triode at 1.62 V and -20 C.
+XMPD vbdac vbcm avdd avdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=40 ad=11.6 as=11.9 pd=98 ps=100
 
-* DAC reference cascode, fold cascode density
-XMPDC vbdac vbpc pd avdd sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.5 nf=1 ad=0.96 as=0.96 pd=7.2 ps=7.2
-
-* DAC diode, ten 1/8 fingers at 1 uA each, the density of every DAC sink
-XMND vbdac vbdac avss avss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.5
+* DAC diode, forty 1/8 fingers at 1 uA each, the density of every DAC sink
+XMND vbdac vbdac avss avss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=40 ad=5.8 as=6.1 pd=52 ps=54
 
 * estimated wiring
 Cw_vbn vbn avss 10f
