@@ -30,3 +30,60 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **Vectors made by `let` belong to the current plot**, so they vanish from
   view after the next `op`. Loop state in the trim sweep is kept in `set`
   variables.
+
+## ftr_amp and ftr_bias
+
+- **The bias collapsed at 1.62 V.** A pfet_01v8 needs 1.17 to 1.27 V of gate
+  drive there, so vbpc fell to 0.12 V. The cascodes, the CMFB devices and the
+  vbpc diode are now pfet_01v8_lvt.
+- **The output had a second stable state at 0.03 V after power-up.** The input
+  common mode was dragged to 0.6 V through Rf and the tail went into triode,
+  while the fixed PMOS share equalled the sinks plus the starved pair, so the
+  CMFB had no authority. The fixed share is now below the sinks plus half the
+  DAC, and the CMFB sets most of the folding current.
+- **The degenerated CMFB left a common-mode error of 14 to 32 mV.** An
+  undegenerated integrating path on cmx now removes it (+1.8 mV at every
+  corner).
+- **Rz of 1.4 kOhm gave 96 degrees and 14.6 MHz.** Rz and Cc were retuned.
+- **Output noise was 265 uVrms at tt.** The loop is nearly single-pole, so
+  its noise bandwidth is about 1.4 times the -3 dB bandwidth. The input pair
+  was widened from 40 to 64 um.
+- **The DAC reference slewed for 10 us after power-up.** The 360 sink gates of
+  the DAC put about 30 pF on vbdac, and the reference diode carried 1 uA. The
+  search ran while the unit current still grew, so at tt a seed with 3.25 mV
+  of untrimmed offset ended at 6.4 mV. The reference now carries 40 uA through
+  forty fingers at the DAC's own density, without a cascode (which sat in
+  triode at 1.62 V and -20 C), and the same seed ends at 0.11 mV.
+- **Start-up took 2.6 us at ss_cold.** Once the DAC current arrived, the
+  integrating CMFB path had to slew cmx back by 0.64 V, because its capacitor
+  went wholly to avdd and started the share off. The degenerated path alone
+  left 43 mV of common-mode error meanwhile. The capacitor is now split
+  between avdd and avss, so cmx starts near its settled level, and start-up
+  takes 1.09 to 1.16 us at every corner.
+
+## ftr_latch and ftr_sar
+
+- **A NAND SR latch straight on the StrongARM outputs made one side win every
+  decision.** The NAND inputs load the two sides by the held state. One
+  inverter now buffers each side into a NOR SR latch.
+- **A cross-coupled pair at L = 0.5 um gave up to 1.6 mV of reverse
+  hysteresis.** It was not numerical (tighter reltol and step changed
+  nothing). L = 0.3 um is used, and the cause is not known.
+- **The logic ran at twice the clock rate in d_cosim.** adc_bridge reports an
+  unknown level between its thresholds, and Icarus counted 0 to X and X to 1
+  as two rising edges. The d_cosim wrapper reads X and Z as 0.
+
+## Benches
+
+- **The common-mode phase margin read 428 degrees.** Broken at cmi, the
+  common-mode loop's phase starts at 180 degrees, because the path through Rf,
+  the summing nodes and the input pair's tail is a positive loop with a gain
+  above one on its own, so the loop opened at cmi has a right-half-plane pole.
+  A transient kick of the closed loop settles cleanly. The stb deck now takes
+  the phase at crossover in (-360, 0] before adding 180 degrees.
+- **The forty screening runs of the cal bench all read zero offset.** The
+  screening operating point was taken with the supplies of the transient,
+  which start at 0 V. The screening deck now uses DC supplies, and the spread
+  check caught the fault as intended.
+- **`save` limits what `.control` can read.** The thd_trim deck read an
+  unsaved v(dvdd) and the decision deck an unsaved v(vop,von).
