@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test tests system signoff check clean
+.PHONY: all rtl test tests system signoff check clean plots
 
 all: rtl
 
@@ -33,3 +33,7 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py

@@ -18,6 +18,7 @@ ac dec 40 10k 1g
 
 * gain at 100 kHz and the -3 dB point
 let gain = db(v(vop) - v(von))
+wrdata ac.dat gain
 meas ac gain_db find gain at=100k
 let drop = gain - gain_db + 3
 meas ac f3 when drop=0 fall=1

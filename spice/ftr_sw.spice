@@ -53,6 +53,13 @@ Xro_p vop orst_b von avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 a
 Xrs_n s1p orst_t s1n avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xrs_p s1p orst_b s1n avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
+* vcm decoupling
+* All signal switch gates swing together when run changes, and their charge
+* reaches the vcm well through the 1 kOhm reference. Without this capacitor
+* vcm dipped 0.46 V for 30 ns when run rose, close to forward biasing the well;
+* with it the dip is 84 mV.
+XCvcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 * estimated wiring
 Cw_run_b run_b dvss 2f
 Cw_run_t run_t dvss 3f

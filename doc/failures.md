@@ -12,6 +12,12 @@ Each entry is a failure met while designing, with its cause and the fix.
   of a transmission gate are weak at mid-rail on a 1.62 V supply. They are now
   W = 8/12 um, 1.66 kOhm at ss_cold, inside the 2 kOhm the second review asks.
 
+- **vcm dipped 0.46 V for 30 ns when run rose.** Every signal switch's gate
+  swings at once, and the charge reaches the vcm well through the 1 kOhm
+  reference, nearly forward biasing the well's junctions. It was seen on the
+  power-up plot. A 2 pF decoupling capacitor on vcm inside ftr_sw holds the
+  dip to 84 mV at tt.
+
 ## ftr_dac
 
 - **The DAC's total load on fp and fn varied by 4.9% of a unit over the code.**
