@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test tests system signoff check clean plots
+.PHONY: all rtl test tests system signoff check clean plots crossings
 
 all: rtl
 
@@ -37,3 +37,12 @@ clean:
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high
+CROSSING_BENCHES := ac stb trim sw decision system thd
+crossings: rtl
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
