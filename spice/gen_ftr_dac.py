@@ -7,7 +7,7 @@ from pathlib import Path
 # Unit current in uA: 0.25 mV times gm1 (1.0 mS for now)
 UNIT_CURRENT_UA = Fraction(1, 4)
 
-# The vbdac diode (nfet_01v8 W=1 L=8) carries this much, in uA.
+# Each finger of the vbdac diode (nfet_01v8 W=1 L=8) carries this much, in uA.
 # Note that a stack of four of them carries only 0.90 to 0.94 of a quarter of
 # it over the corners (a two-stack 0.94 to 0.96 of a half), since the kit's
 # model does not make a stack exactly one long device.
