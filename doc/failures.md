@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix.
   Ron_i at 466 Ohm at ss_cold and about 150 fF on gp.
 - **Reset gates of W = 4/4 um were 5.1 kOhm at 0.9 V at ss_cold.** Both halves
   of a transmission gate are weak at mid-rail on a 1.62 V supply. They are now
-  W = 8/12 um, 1.66 kOhm at ss_cold, inside the 2 kOhm the second review asks.
+  W = 8/12 um, 1.66 kOhm at ss_cold, inside the 2 kOhm that case 8 of the design review asks for.
 
 - **vcm dipped 0.46 V for 30 ns when run rose.** Every signal switch's gate
   swings at once, and the charge reaches the vcm well through the 1 kOhm
