@@ -40,8 +40,9 @@ Ibias avdd ibias {ramp_start}10u{ramp_end}
 Rib avdd ibias 1meg
 Cib avdd ibias 0.5p
 
-* clock from 1 us, reset released at {release}, 0.5 ns edges through 200 Ohm
-Vclk clks 0 pulse(0 {dvdd} 1u 0.5n 0.5n 49.5n 100n)
+* clock from 1.05 us, so reset is released at {release} half a cycle from an
+* edge, 0.5 ns edges through 200 Ohm
+Vclk clks 0 pulse(0 {dvdd} 1.05u 0.5n 0.5n 49.5n 100n)
 Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 {release} 0 {release_edge} {dvdd})
 Rrst rsts rst_n 200

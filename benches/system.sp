@@ -15,8 +15,9 @@ Ibias avdd ibias pwl(0 0 1u 10u)
 Rib avdd ibias 1meg
 Cib avdd ibias 0.5p
 
-* 10 MHz clock from 1 us, reset released at 4 us, 0.5 ns edges through 200 Ohm
-Vclk clks 0 pulse(0 {dvdd} 1u 0.5n 0.5n 49.5n 100n)
+* 10 MHz clock from 1.05 us, so reset is released at 4 us half a cycle from an
+* edge, 0.5 ns edges through 200 Ohm
+Vclk clks 0 pulse(0 {dvdd} 1.05u 0.5n 0.5n 49.5n 100n)
 Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 4u 0 4.0005u {dvdd})
 Rrst rsts rst_n 200

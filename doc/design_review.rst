@@ -28,7 +28,7 @@ schematic, and says so where the item is not built yet.
      - ``decision`` bench and row ``decision_flip`` at every corner; the
        planted fault ``tests/faults/no_s1_reset.patch`` must fail it; row
        ``offset`` at its worst seeds.
-     - Flips at every corner. The planted fault fails the row. Offset after trim 0.10 mV or less at the worst seeds.
+     - Flips at every corner. The planted fault fails the row. Offset after trim 0.11 mV or less at the worst seeds.
 
    * - 2
      - A transmission gate at 0.9 V with 1.62 V at ss and -20 C has almost no
@@ -71,7 +71,7 @@ schematic, and says so where the item is not built yet.
        against the magnitude current, makes the search round.
      - row ``offset`` at every corner; the logic's Icarus bench with an
        offset of k + 0.9 steps expects at most half a step left.
-     - Offset after trim 0.10 mV or less at every corner. The Icarus bench with +0.9 steps leaves at most half a step.
+     - Offset after trim 0.11 mV or less at every corner. The Icarus bench with +0.9 steps leaves at most half a step.
 
    * - 6
      - cal_us printed as an absolute value, so a done that was high out of
@@ -91,7 +91,7 @@ schematic, and says so where the item is not built yet.
      - Common-mode crossover near half the differential one, error amplifier
        pole at least 2.5 times above it.
      - ``stb`` bench, row ``pm_cm`` at every corner with the crossover printed.
-     - Common-mode margin 64.1 deg (ff_hot, 7.6 MHz) to 70.8 deg; differential crossover 11.2 to 14.7 MHz.
+     - Common-mode margin 64.0 deg (ff_hot, 7.5 MHz) to 70.8 deg; differential crossover 11.2 to 14.7 MHz.
 
    * - 8
      - A vop-von reset switch that only settles leaves a static error. At

@@ -43,13 +43,13 @@ ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 |---|---|---|---|---|
 | Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | ss_hot | 18.8 to 26.1 |
 | Differential phase margin | >= 55 deg | 62.7 deg | ff_hot | 62.7 to 65.5 |
-| Common-mode phase margin | >= 45 deg | 64.1 deg | ff_hot | 64.1 to 70.8 |
+| Common-mode phase margin | >= 45 deg | 64.0 deg | ff_hot | 64.0 to 70.8 |
 | THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | ss_hot | -94.1 to -85.6 |
 | THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | tt | -93.3 to -90.0 |
 | Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | ff_hot | 65.5 to 67.3 |
-| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.10 mV | tt | 0 to 0.10 |
-| Offset before calibration, same runs | (printed) | 6.17 mV | ss_cold | 0 to 6.17 |
-| Calibration time from reset release | <= 10 us | 6.40 us | ss_cold | 6.40 |
+| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | tt | 0 to 0.11 |
+| Offset before calibration, same runs | (printed) | 6.18 mV | ss_cold | 0 to 6.18 |
+| Calibration time from reset release | <= 10 us | 6.45 us | ss_cold | 6.45 |
 | Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | tt | |
 | Trim range, smaller sign | >= 10 mV | 12.9 mV | ss_cold | 12.9 to 16.5 |
 | Largest trim step | <= 0.4 mV | 0.27 mV | ff_hot | 0.21 to 0.27 |

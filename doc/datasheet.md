@@ -48,7 +48,7 @@ and C).
 | Differential loop crossover (MHz) | Tian probes at gp, gn | 14.3 | 13.8 | 11.2 | 14.7 | |
 | Differential phase margin (deg) | | 63.6 | 65.5 | 65.5 | 62.7 | >= 55 |
 | Common-mode loop crossover (MHz) | Tian probe at cmi | 6.5 | 5.7 | 5.2 | 7.6 | |
-| Common-mode phase margin (deg) | | 68.0 | 70.8 | 69.8 | 64.1 | >= 45 |
+| Common-mode phase margin (deg) | | 68.0 | 70.8 | 69.8 | 64.0 | >= 45 |
 | THD (dBc) | 1.6 Vpp differential, 200 kHz | -93.3 | -86.2 | -85.6 | -94.1 | <= -70 |
 | THD, 8 mismatch samples (dBc) | worst sample | -90.0 | | | | <= -70 |
 | THD at trim code +63 / -63 (dBc) | | | -79.5 / -79.5 | | | <= -70 |
@@ -58,9 +58,9 @@ and C).
 | Start-up (us) | output CM within 25 mV of vcm | 1.12 | 1.09 | 1.16 | 1.14 | <= 2 |
 | Trim range (mV) | input-referred, smaller sign | 14.6 | 12.9 | 15.5 | 16.5 | >= 10 |
 | Largest trim step (mV) | input-referred | 0.24 | 0.21 | 0.26 | 0.27 | <= 0.4 |
-| Offset before trim (mV) | worst of 40 seeds | 6.07 | 6.17 | 6.15 | 6.01 | |
-| Offset after trim (mV) | nominal and the 2 worst seeds | 0.10 | 0.06 | 0.09 | 0.03 | <= 0.6 |
-| Calibration time (us) | from release of rst_n | 6.40 | 6.40 | 6.40 | 6.40 | <= 10 |
+| Offset before trim (mV) | worst of 40 seeds | 6.07 | 6.18 | 6.15 | 6.01 | |
+| Offset after trim (mV) | nominal and the 2 worst seeds | 0.11 | 0.06 | 0.08 | 0.02 | <= 0.6 |
+| Calibration time (us) | from release of rst_n, half a cycle before an edge | 6.45 | 6.45 | 6.45 | 6.45 | <= 10 |
 | Signal switch Ron (Ohm) | 0.9 V, +-30 uA | 359 | 466 | | | |
 | Ron_f / Ron_i | | 2.002 | 2.009 | | | 1.98 to 2.02 |
 
@@ -139,3 +139,6 @@ capacitance, where one mismatch sample reaches -75.1 dBc.
 - The vcm pin carries the wells of the signal switches. It must be driven
   from a source of at most about 1 kOhm, and a 2 pF capacitor inside ftr_sw
   holds the kick of the switch gates when `run` changes.
+- The logic's reset is asynchronous and has no synchroniser. Release `rst_n`
+  away from a rising edge of `clk`, or the first cycle may or may not count
+  (the calibration then takes 6.4 or 6.5 us).

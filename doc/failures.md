@@ -91,5 +91,10 @@ Each entry is a failure met while designing, with its cause and the fix.
   screening operating point was taken with the supplies of the transient,
   which start at 0 V. The screening deck now uses DC supplies, and the spread
   check caught the fault as intended.
+- **The calibration time read 6.40 us at some corners and 6.50 us at
+  others.** The benches released rst_n exactly on a rising clock edge, so
+  whether that edge counted was a race of the asynchronous reset's release.
+  The clock now starts 50 ns later, the release falls half a cycle from an
+  edge, and the time reads 6.45 us at every corner.
 - **`save` limits what `.control` can read.** The thd_trim deck read an
   unsaved v(dvdd) and the decision deck an unsaved v(vop,von).
