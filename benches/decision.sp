@@ -51,7 +51,7 @@ meas tran high find v(dvdd) at=2.395u
 let threshold = high / 2
 let flipped = (first gt threshold) * (second lt threshold)
 meas tran reset_nominal find vd at=1.79u
-let reset_residue_mv = reset_nominal * 1000
+let reset_residue_mv = abs(reset_nominal) * 1000
 echo "reset_residue_mv = $&reset_residue_mv"
 let read_first_mv = read_first * 1000
 let read_second_mv = read_second * 1000
