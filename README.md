@@ -89,7 +89,7 @@ make check
 ```
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On this machine (8 cores) it took 352 s. `make plots` draws
+`signoff/pending`. On this machine (8 cores) it took 339 s. `make plots` draws
 the datasheet's plots from the last sign-off run, and needs matplotlib.
 
 ## Files
