@@ -37,6 +37,12 @@ Rt0 t0s t0 200
 Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
 + ftr_analog
 
+* second-stage mismatch at the port, off for the first run
+* 7 mV on one driver moves its current by gm8 x 7 mV, 13.1 uA at most over the
+* corners (gm8 1.49 to 1.87 mS). It is injected at vop, because the drawn
+* core's devices are renumbered by extraction and cannot be altered by name.
+Imm avss vop dc 0
+
 .control
 save vop von cmp dvdd
 tran 0.5n 2.5u 0 2n
@@ -61,8 +67,7 @@ echo "read_second_mv = $&read_second_mv"
 
 * again with 7 mV of threshold mismatch in the second stage, which drives
 * current through the output reset gate during every reset
-let shifted = @m.xdut.xamp.xm8p.msky130_fd_pr__nfet_01v8[delvto] + 0.007
-alter @m.xdut.xamp.xm8p.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+alter Imm dc = 13.1u
 tran 0.5n 2.5u 0 2n
 meas tran first_mm find v(cmp) at=1.595u
 meas tran second_mm find v(cmp) at=2.395u
