@@ -109,19 +109,4 @@ XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 
 XCXP cmx avdd sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 XCXN cmx avss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
-* estimated wiring
-Cw_fp fp avss 5f
-Cw_fn fn avss 5f
-Cw_s1p s1p avss 8f
-Cw_s1n s1n avss 8f
-Cw_gp gp avss 10f
-Cw_gn gn avss 10f
-Cw_tail tail avss 3f
-Cw_cta cta avss 2f
-Cw_ctb ctb avss 2f
-Cw_cms cms avss 5f
-Cw_cmc cmc avss 5f
-Cw_cmd cmd avss 2f
-Cw_cmx cmx avss 3f
-Cw_qt qt avss 2f
 .ends ftr_amp

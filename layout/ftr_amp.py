@@ -1,0 +1,536 @@
+# ftr_amp layout
+import math
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "m2label": (69, 5), "m3label": (70, 5),
+    "boundary": (235, 4),
+}
+
+HALF_WIDTH = 50.0
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.8
+SD = 0.29
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ftr_amp")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+target = [top]
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    target[0].shapes(index[layer]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                           um(max(x1, x2)), um(max(y1, y2))))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, text, x, y):
+    top.shapes(index[layer]).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+def array(start, end, size, pitch):
+    """Centres of as many cuts of size at pitch as fit between start and end."""
+    count = max(1, int(math.floor((end - start - size) / pitch + 1e-6)) + 1)
+    span = (count - 1) * pitch
+    middle = (start + end) / 2
+    return [middle - span / 2 + i * pitch for i in range(count)]
+
+
+# vias and via stacks
+def via1(x, y):
+    square("via1", x, y, 0.15)
+    square("m1", x, y, 0.32)
+    square("m2", x, y, 0.37)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.2)
+    square("m2", x, y, 0.37)
+    square("m3", x, y, 0.4)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.2)
+    square("m3", x, y, 0.4)
+    square("m4", x, y, 0.4)
+
+
+# every terminal lands on a track of its net in the band above or below its row
+class Row:
+    def __init__(self, name, tap_net, below_gap=0.7):
+        self.name = name
+        self.tap_net = tap_net
+        self.below_gap = below_gap
+        self.cell = layout.create_cell(name)
+        self.stubs = {"below": [], "above": []}
+        self.tracks = {}
+        self.body_top = 0.0
+        self.y = 0.0
+        target[0] = self.cell
+
+    def stub(self, side, net, x, y, layer="m1"):
+        self.stubs[side].append((net, x, y, layer))
+
+
+def mos(row, x0, y0, kind, w, l, nets, gates):
+    """Fingers left to right: nets are the diffusion nets, gates the gate nets."""
+    nf = len(gates)
+    width = nf * l + (nf + 1) * SD
+    box("diff", x0, y0, x0 + width, y0 + w)
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
+    if kind.endswith("lvt"):
+        box("lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
+    # gate contacts keep 0.235 from p diffusion, 0.19 from n
+    lift = 0.045 if kind.startswith("p") else 0.0
+    box("npc", x0 + SD - 0.1, y0 + w + 0.09 + lift, x0 + width - SD + 0.1, y0 + w + 0.46 + lift)
+
+    # source and drain columns
+    for j, net in enumerate(nets):
+        xc = x0 + SD / 2 + j * (l + SD)
+        cuts = array(y0 + 0.06, y0 + w - 0.08, 0.17, 0.34)
+        for yc in cuts:
+            square("licon", xc, yc, 0.17)
+        vias = array(y0 + 0.08, y0 + w - 0.2, 0.17, 0.36)
+        box("li", xc - 0.085, min(cuts[0] - 0.165, vias[0] - 0.085),
+            xc + 0.085, max(cuts[-1] + 0.165, vias[-1] + 0.085))
+        for yc in vias:
+            square("mcon", xc, yc, 0.17)
+        box("m1", xc - 0.13, vias[0] - 0.145, xc + 0.13, vias[-1] + 0.145)
+        row.stub("below", net, xc, vias[0])
+
+    # gates with their contact heads
+    head = y0 + w + 0.275 + lift
+    for i, net in enumerate(gates):
+        gx = x0 + SD + i * (l + SD)
+        box("poly", gx, y0 - 0.13, gx + l, y0 + w + 0.44 + lift)
+        for xc in array(gx + 0.1, gx + l - 0.1, 0.17, 0.34):
+            square("licon", xc, head, 0.17)
+        box("li", gx, head - 0.085, gx + l, head + 0.085)
+        square("mcon", gx + l / 2, head, 0.17)
+        box("m1", gx + l / 2 - 0.145, head - 0.115, gx + l / 2 + 0.145, head + 0.115)
+        row.stub("above", net, gx + l / 2, head)
+    row.body_top = max(row.body_top, y0 + w + 0.44 + lift)
+    return width
+
+
+def resistor(row, xc, y0, w, l, bottom, top_net, stub=True):
+    """One res_high_po unit standing on y0; returns the centres of its heads."""
+    hw = w / 2
+    y1 = y0 + 2.28
+    y2 = y1 + l
+    box("polyres", xc - hw, y1, xc + hw, y2)
+    box("poly", xc - hw, y1 - 2.08, xc + hw, y2 + 2.08)
+    slots = [xc] if w < 1 else [xc - 0.355, xc + 0.355]
+    for sx in slots:
+        box("licon", sx - 0.095, y1 - 2.0, sx + 0.095, y1)
+        box("licon", sx - 0.095, y2, sx + 0.095, y2 + 2.0)
+    columns = [xc] if w < 1 else array(xc - hw + 0.05, xc + hw - 0.05, 0.17, 0.36)
+    heads = []
+    for ya, yb in ((y1 - 2.08, y1 + 0.08), (y2 - 0.08, y2 + 2.08)):
+        box("li", xc - hw, ya, xc + hw, yb)
+        rows = array(ya + 0.1, yb - 0.1, 0.17, 0.36)
+        for cx in columns:
+            for cy in rows:
+                square("mcon", cx, cy, 0.17)
+        box("m1", xc - hw + 0.05, ya + 0.025, xc + hw - 0.05, yb - 0.03)
+        heads.append((ya + yb) / 2)
+    if stub:
+        row.stub("below", bottom, xc, heads[0])
+        row.stub("above", top_net, xc, heads[1])
+    row.body_top = max(row.body_top, y2 + 2.28)
+    return heads
+
+
+def resistor_marks(x1, x2, y0, l, w):
+    """Implants shared by a group of units standing on y0."""
+    rpm_grow = max(0.2, (1.27 - (x2 - x1)) / 2)
+    box("rpm", x1 - rpm_grow, y0, x2 + rpm_grow, y0 + l + 4.56)
+    box("psdm", x1 - 0.11, y0 + 0.09, x2 + 0.11, y0 + l + 4.47)
+    box("npc", x1 - 0.095, y0 + 0.105, x2 + 0.095, y0 + l + 4.455)
+
+
+def mim(x0, y0, w, l):
+    """MIM with its lower left capm corner at x0, y0; returns the plate box."""
+    box("capm", x0, y0, x0 + w, y0 + l)
+    box("m3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    box("m4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+    for xc in array(x0 + 0.3, x0 + w - 0.3, 0.2, 0.8):
+        for yc in array(y0 + 0.3, y0 + l - 0.3, 0.2, 0.8):
+            square("via3", xc, yc, 0.2)
+    return (x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+
+
+TAP_PADS = array(-49.5 + 0.3, 49.5 - 0.3, 0.32, 3.0)
+
+
+def tap_strip(row, x1, x2, y, well):
+    """Substrate or well tap under track 0 of a row."""
+    box("tap", x1, y - 0.205, x2, y + 0.205)
+    box("psdm" if well == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    cuts = array(x1 + 0.12, x2 - 0.12, 0.17, 0.34)
+    for xc in cuts:
+        square("licon", xc, y, 0.17)
+    box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
+    for xc in TAP_PADS:
+        square("mcon", xc, y, 0.17)
+        via1(xc, y)
+
+
+def mirrored(row, x_inner, kind, w, l, left, right):
+    """A left device ending x_inner from the axis and its mirror image on the right."""
+    nf = len(left[1])
+    width = nf * l + (nf + 1) * SD
+    mos(row, -x_inner - width, 0.0, kind, w, l, left[0], left[1])
+    mos(row, x_inner, 0.0, kind, w, l, right[0][::-1], right[1][::-1])
+    return x_inner + width
+
+
+def centred(row, kind, w, l, nets, gates):
+    nf = len(gates)
+    width = nf * l + (nf + 1) * SD
+    mos(row, -width / 2, 0.0, kind, w, l, nets, gates)
+    return width / 2
+
+
+def pair_row(row, outer, inner):
+    """One ABBA row of the input pair: four fingers of outer, eight of inner, four of outer."""
+    drains = {"gp": "fp", "gn": "fn"}
+    gates = ["tail"] + [outer] * 4 + [inner] * 8 + [outer] * 4 + ["tail"]
+    nets = ["tail"]
+    for i, gate in enumerate(gates):
+        if gate == "tail":
+            nets.append("tail")
+        else:
+            nets.append(drains[gate] if nets[-1] == "tail" else "tail")
+    return centred(row, "nfet_lvt", 4.0, 0.5, nets, gates)
+
+
+def alternate(a, b, nf):
+    return [a if i % 2 == 0 else b for i in range(nf + 1)]
+
+
+# rows, bottom to top
+rows = []
+
+res = Row("res", "avss", below_gap=1.2)
+rows.append(res)
+R_UNIT = 31.5
+for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
+                            (-3.3, "vip", "rip"), (-1.1, "rfp", "rfpm"),
+                            (1.1, "rfn", "rfnm"), (3.3, "vin", "rin"),
+                            (5.5, "vop", "rfnm"), (7.7, "avss", "avss")):
+    heads = resistor(res, xc, 0.0, 1.41, R_UNIT, bottom, top_net, stub=top_net != "avss")
+    if top_net == "avss":
+        # dummy unit shorted to avss along its outer side
+        side = -1 if xc < 0 else 1
+        edge = xc + side * 0.655
+        box("m1", edge, heads[0] - 1.0, edge + side * 0.6, heads[1] + 1.0)
+        res.stub("below", "avss", edge + side * 0.3, heads[0] - 1.0)
+resistor_marks(-8.405, 8.405, 0.0, R_UNIT, 1.41)
+
+# CM sense, six segments of l=30 a side, linked head to head
+RCM_UNIT = 30.0
+for side, end, mid in ((-1, "vop", "ctm"), (1, "von", "ctm")):
+    heads = resistor(res, side * 10.2, 0.0, 0.35, 10.0, "cta" if side < 0 else "ctb", "ctm")
+    resistor_marks(side * 10.2 - 0.175, side * 10.2 + 0.175, 0.0, 10.0, 0.35)
+    xs = [side * (12.5 + i) for i in range(6)]
+    all_heads = [resistor(res, x, 0.0, 0.35, RCM_UNIT, None, None, stub=False) for x in xs]
+    resistor_marks(min(xs) - 0.175, max(xs) + 0.175, 0.0, RCM_UNIT, 0.35)
+    res.stub("below", end, xs[0], all_heads[0][0])
+    res.stub("below", "cms", xs[-1], all_heads[-1][0])
+    for i in range(5):
+        level = 1 if i % 2 == 0 else 0
+        y = all_heads[i][level]
+        box("m1", xs[i], y - 1.0, xs[i + 1], y + 1.0)
+
+# CM sense bypass and integrator capacitors, bottom plate tabs left, top plate tabs right
+CAP_Y = 1.0
+caps = []
+for side in (-1, 1):
+    small = (19.0, 10.0, "vop" if side < 0 else "von", "cms")
+    large = (30.9, 16.8 if side < 0 else 18.5, "cmx", "avdd" if side < 0 else "avss")
+    for inner, size, top_net, bottom_net in (small, large):
+        x0 = inner if side > 0 else -inner - size
+        plate = mim(x0, CAP_Y, size, size)
+        caps.append(plate)
+        bottom_x = x0 + 1.5 if side > 0 else x0 + size - 1.5
+        top_x = x0 + size - 1.5 if side > 0 else x0 + 1.5
+        res.stub("below", bottom_net, bottom_x, plate[1], layer="m3")
+        res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
+
+n1 = Row("n1", "avss")
+rows.append(n1)
+edge = pair_row(n1, "gp", "gn")
+mirrored(n1, edge + 1.5, "nfet_lvt", 5.0, 0.5,
+         (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
+
+n2 = Row("n2", "avss")
+rows.append(n2)
+edge = pair_row(n2, "gn", "gp")
+edge = mirrored(n2, edge + 1.5, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
+mos(n2, -edge - 2.0 - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
+
+n3 = Row("n3", "avss")
+rows.append(n3)
+edge = centred(n3, "nfet", 8.0, 4.0, alternate("avss", "tail", 10), ["vbn"] * 10)
+edge = mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
+                (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
+mirrored(n3, edge + 1.5, "nfet", 8.8, 4.0, (["cta", "avss"], ["vbn"]), (["ctb", "avss"], ["vbn"]))
+
+n4 = Row("n4", "avss")
+rows.append(n4)
+edge = mirrored(n4, 1.0, "nfet", 3.3, 0.5,
+                (alternate("ksp", "s1p", 2), ["vbnc"] * 2), (alternate("ksn", "s1n", 2), ["vbnc"] * 2))
+edge = mirrored(n4, edge + 1.5, "nfet", 5.0, 0.5,
+                (alternate("vop", "avss", 4), ["s1p"] * 4), (alternate("von", "avss", 4), ["s1n"] * 4))
+for side, bottom, top_net in ((-1, "vop", "zp"), (1, "von", "zn")):
+    xc = side * (edge + 2.5)
+    resistor(n4, xc, -0.3, 1.41, 2.0, bottom, top_net)
+    resistor_marks(xc - 0.705, xc + 0.705, -0.3, 2.0, 1.41)
+
+p1 = Row("p1", "avdd")
+rows.append(p1)
+edge = mirrored(p1, 1.0, "pfet_lvt", 3.3, 0.5,
+                (alternate("fp", "s1p", 2), ["vbpc"] * 2), (alternate("fn", "s1n", 2), ["vbpc"] * 2))
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0,
+                (alternate("fp", "avdd", 5), ["cmc"] * 5), (alternate("fn", "avdd", 5), ["cmc"] * 5))
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0, (["cpa", "avdd"], ["cmc"]), (["cpb", "avdd"], ["cmd"]))
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 2.0, 2.0, (["qd", "avdd"], ["qd"]), (["cmx", "avdd"], ["qd"]))
+
+p2 = Row("p2", "avdd")
+rows.append(p2)
+edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
+                (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
+mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
+         (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
+target[0] = top
+
+
+# bands of tracks, one track a net, the tap net lowest
+for row in rows:
+    for side in ("below", "above"):
+        nets = sorted({stub[0] for stub in row.stubs[side]})
+        if side == "below":
+            nets = [row.tap_net] + [net for net in nets if net != row.tap_net]
+        row.tracks[side] = nets
+    target[0] = row.cell
+    count = len(row.tracks["below"])
+    row.track_y = {}
+    for k, net in enumerate(row.tracks["below"]):
+        row.track_y[("below", net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
+    for k, net in enumerate(row.tracks["above"]):
+        row.track_y[("above", net)] = row.body_top + 0.7 + TRACK_PITCH * k
+    tap_y = row.track_y[("below", row.tap_net)]
+    tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p")
+    row.bottom = tap_y - 0.6
+    above = [row.track_y[("above", net)] for net in row.tracks["above"]]
+    row.top = max(above + [row.body_top]) + 0.4
+target[0] = top
+
+# stack the rows over the port channel
+CHANNEL_LEVELS = 4
+channel_bottom = 0.0
+channel_top = channel_bottom + 1.0 + 0.8 * CHANNEL_LEVELS
+y = channel_top + 0.6
+for row in rows:
+    row.y = y - row.bottom
+    y = row.y + row.top + 1.0
+    top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(row.y))))
+cap_bottom = y + 2.5
+cell_top = cap_bottom + 40.0 + 0.5
+
+# one n-well over both PMOS rows
+box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
+
+# spines: one vertical third-metal line a net, joining its tracks in every row
+slots = {}
+preferred = {}
+for row in rows:
+    for side in ("below", "above"):
+        for net in row.tracks[side]:
+            slots.setdefault(net, []).append(row.y + row.track_y[(side, net)])
+        for net, x, _, _ in row.stubs[side]:
+            preferred.setdefault(net, []).append(x)
+
+CHANNEL_NETS = ["gp", "gn", "cmi", "cms"]
+TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
+         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
+         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+PLATE_X = (-46.5, -6.5)
+
+extent = {}
+for net, ys in slots.items():
+    low, high = min(ys), max(ys)
+    if net in CHANNEL_NETS:
+        low = channel_bottom
+    if net in ("zp", "zn"):
+        high = cap_bottom + 0.5
+    if net in ("s1p", "s1n"):
+        high = cap_bottom - 1.6
+    if len(ys) > 1 or low < min(ys) or high > max(ys):
+        extent[net] = (low, high)
+
+blocked = []
+for x1, y1, x2, y2 in caps:
+    blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + y2 + 1.5))
+
+spines = {}
+
+
+def free(net, x):
+    low, high = extent[net]
+    if abs(x) > HALF_WIDTH - 0.8:
+        return False
+    for other, (ox, (olow, ohigh)) in spines.items():
+        if abs(ox - x) < SPINE_PITCH and low < ohigh + 0.6 and high > olow - 0.6:
+            return False
+    for x1, y1, x2, y2 in blocked:
+        if x1 - 0.2 < x < x2 + 0.2 and low < y2 and high > y1:
+            return False
+    if net in ("zp", "s1p") and not PLATE_X[0] + 1.0 < x < PLATE_X[1] - 1.0:
+        return False
+    if net in ("zn", "s1n") and not -PLATE_X[1] + 1.0 < x < -PLATE_X[0] - 1.0:
+        return False
+    return True
+
+
+def place(nets):
+    """Nearest free x to the first net's terminals, mirrored for its twin."""
+    xs = preferred[nets[0]]
+    want = sum(xs) / len(xs)
+    candidates = sorted((i * 0.4 for i in range(-124, 125)), key=lambda x: abs(x - want))
+    for x in candidates:
+        positions = [x, -x][:len(nets)]
+        if len(nets) == 2 and abs(x) < SPINE_PITCH:
+            continue
+        if all(free(net, pos) for net, pos in zip(nets, positions)):
+            for net, pos in zip(nets, positions):
+                spines[net] = (pos, extent[net])
+            return
+    sys.exit(f"no room for the spine of {nets}")
+
+
+twin_of = {}
+for a, b in TWINS:
+    twin_of[a], twin_of[b] = b, a
+order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
+for net in order:
+    if net not in extent or net in spines:
+        continue
+    twin = twin_of.get(net)
+    if twin in extent and twin not in spines:
+        place([net, twin])
+    else:
+        place([net])
+
+
+# port channel, outer spines on the higher levels
+lefts = sorted((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] < 0)
+rights = sorted(((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] >= 0), reverse=True)
+ports = {}
+for group, edge in ((lefts, -HALF_WIDTH), (rights, HALF_WIDTH)):
+    for k, (x, net) in enumerate(group):
+        level = channel_top - 0.6 - 0.8 * k
+        box("m3", min(x, edge) - 0.2 * (edge > 0) , level - 0.2, max(x, edge), level + 0.2)
+        spines[net] = (x, (level, spines[net][1][1]))
+        ports[net] = ("m3label", edge - 0.3 * (1 if edge > 0 else -1), level)
+for net, (x, (low, high)) in spines.items():
+    box("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+    for y in slots[net]:
+        via2(x, y)
+
+# tracks and the stubs that land on them
+for row in rows:
+    for side in ("below", "above"):
+        for net in row.tracks[side]:
+            ty = row.y + row.track_y[(side, net)]
+            xs = [x for n, x, _, _ in row.stubs[side] if n == net]
+            if net in spines:
+                xs.append(spines[net][0])
+            if net == row.tap_net and side == "below":
+                xs += [-49.5, 49.5]
+            box("m2", min(xs) - 0.185, ty - 0.185, max(xs) + 0.185, ty + 0.185)
+        for net, x, y, layer in row.stubs[side]:
+            ty = row.y + row.track_y[(side, net)]
+            sy = row.y + y
+            if layer == "m1":
+                box("m1", x - 0.13, min(ty, sy), x + 0.13, max(ty, sy))
+                pad = min(TAP_PADS, key=lambda p: abs(p - x))
+                if side == "below" and net == row.tap_net and abs(pad - x) < 0.7:
+                    # land on the tap's own via, two vias this close would merge
+                    box("m1", min(x, pad) - 0.13, ty - 0.16, max(x, pad) + 0.13, ty + 0.16)
+                else:
+                    via1(x, ty)
+            elif layer == "m3":
+                box("m3", x - 0.3, ty, x + 0.3, sy + 0.1)
+                via2(x, ty)
+            elif layer == "m4":
+                box("m4", x - 0.3, ty, x + 0.3, sy)
+                via3(x, ty)
+                via2(x, ty)
+                square("m3", x, ty, 0.5)
+
+# Miller capacitors, mirrored, fed from their spines
+for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
+    x0 = PLATE_X[0] if side < 0 else -PLATE_X[1]
+    mim(x0, cap_bottom, 40.0, 40.0)
+    x = spines[top_net][0]
+    high = spines[top_net][1][1]
+    via3(x, high)
+    box("m4", x - 0.3, high - 0.2, x + 0.3, cap_bottom + 0.5)
+
+# slotted first-metal shield under the channel, tied to avss at one tap
+tie = min(TAP_PADS, key=abs)
+for k in range(-60, 61):
+    x = tie + k * 1.0
+    if abs(x) < HALF_WIDTH - 0.5:
+        box("m1", x - 0.2, channel_bottom + 0.5, x + 0.2, channel_top - 0.1)
+box("m1", -HALF_WIDTH + 0.3, channel_bottom + 0.1, HALF_WIDTH - 0.3, channel_bottom + 0.5)
+box("m1", tie - 0.2, channel_top - 0.2, tie + 0.2, res.y + res.track_y[("below", "avss")])
+
+# port labels on metal in the top cell
+PORTS = ("vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
+         "vbn vbnc vbpc vbp2 vbcm avdd avss").split()
+for net in PORTS:
+    if net in ports:
+        layer, x, y = ports[net]
+    elif net in spines:
+        x, (low, high) = spines[net]
+        layer, y = "m3label", (low + high) / 2
+    else:
+        row = next(r for r in rows if net in r.tracks["below"] + r.tracks["above"])
+        side = "below" if net in row.tracks["below"] else "above"
+        xs = [x for n, x, _, _ in row.stubs[side] if n == net]
+        layer, x, y = "m2label", xs[0], row.y + row.track_y[(side, net)]
+    label(layer, net, x, y)
+
+# flatten and write
+top.flatten(True)
+for name in ("nwell", "m1", "m2", "m3", "m4", "psdm", "nsdm", "lvtn", "npc", "rpm", "li"):
+    region = db.Region(top.shapes(index[name]))
+    top.shapes(index[name]).clear()
+    top.shapes(index[name]).insert(region.merged())
+bbox = top.dbbox()
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ftr_amp.gds"
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
+print(f"ftr_amp: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, {output}")
