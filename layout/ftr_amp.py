@@ -12,7 +12,6 @@ LAYERS = {
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
     "polyres": (66, 13), "m2label": (69, 5), "m3label": (70, 5),
-    "boundary": (235, 4),
 }
 
 HALF_WIDTH = 50.0
@@ -52,7 +51,7 @@ def array(start, end, size, pitch):
     return [middle - span / 2 + i * pitch for i in range(count)]
 
 
-# vias and via stacks
+# Via stacks
 def via1(x, y):
     square("via1", x, y, 0.15)
     square("m1", x, y, 0.32)
@@ -71,7 +70,7 @@ def via3(x, y):
     square("m4", x, y, 0.4)
 
 
-# every terminal lands on a track of its net in the band above or below its row
+# Every terminal lands on a track of its net in the band above or below its row.
 class Row:
     def __init__(self, name, tap_net, below_gap=0.7):
         self.name = name
@@ -97,11 +96,11 @@ def mos(row, x0, y0, kind, w, l, nets, gates):
     box(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + w + 0.125)
     if kind.endswith("lvt"):
         box("lvtn", x0 - 0.18, y0 - 0.18, x0 + width + 0.18, y0 + w + 0.18)
-    # gate contacts keep 0.235 from p diffusion, 0.19 from n
+    # Gate contacts keep 0.235 um from p diffusion but only 0.19 um from n.
     lift = 0.045 if kind.startswith("p") else 0.0
     box("npc", x0 + SD - 0.1, y0 + w + 0.09 + lift, x0 + width - SD + 0.1, y0 + w + 0.46 + lift)
 
-    # source and drain columns
+    # Draw the source and drain columns
     for j, net in enumerate(nets):
         xc = x0 + SD / 2 + j * (l + SD)
         cuts = array(y0 + 0.06, y0 + w - 0.08, 0.17, 0.34)
@@ -115,7 +114,7 @@ def mos(row, x0, y0, kind, w, l, nets, gates):
         box("m1", xc - 0.13, vias[0] - 0.145, xc + 0.13, vias[-1] + 0.145)
         row.stub("below", net, xc, vias[0])
 
-    # gates with their contact heads
+    # Draw the gates with their contact heads
     head = y0 + w + 0.275 + lift
     for i, net in enumerate(gates):
         gx = x0 + SD + i * (l + SD)
@@ -158,7 +157,7 @@ def resistor(row, xc, y0, w, l, bottom, top_net, stub=True):
     return heads
 
 
-def resistor_marks(x1, x2, y0, l, w):
+def resistor_marks(x1, x2, y0, l):
     """Implants shared by a group of units standing on y0."""
     rpm_grow = max(0.2, (1.27 - (x2 - x1)) / 2)
     box("rpm", x1 - rpm_grow, y0, x2 + rpm_grow, y0 + l + 4.56)
@@ -226,9 +225,10 @@ def alternate(a, b, nf):
     return [a if i % 2 == 0 else b for i in range(nf + 1)]
 
 
-# rows, bottom to top
+# Draw the rows, bottom to top
 rows = []
 
+# Rin and Rf units interleaved between dummies, Rf = RFP1 + RFP2
 res = Row("res", "avss", below_gap=1.2)
 rows.append(res)
 R_UNIT = 31.5
@@ -238,21 +238,21 @@ for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
                             (5.5, "vop", "rfnm"), (7.7, "avss", "avss")):
     heads = resistor(res, xc, 0.0, 1.41, R_UNIT, bottom, top_net, stub=top_net != "avss")
     if top_net == "avss":
-        # dummy unit shorted to avss along its outer side
+        # Short the dummy to avss along its outer side
         side = -1 if xc < 0 else 1
         edge = xc + side * 0.655
         box("m1", edge, heads[0] - 1.0, edge + side * 0.6, heads[1] + 1.0)
         res.stub("below", "avss", edge + side * 0.3, heads[0] - 1.0)
-resistor_marks(-8.405, 8.405, 0.0, R_UNIT, 1.41)
+resistor_marks(-8.405, 8.405, 0.0, R_UNIT)
 
-# CM sense, six segments of l=30 a side, linked head to head
+# Split the CM sense into six l=30 segments a side, linked head to head
 RCM_UNIT = 30.0
-for side, end, mid in ((-1, "vop", "ctm"), (1, "von", "ctm")):
-    heads = resistor(res, side * 10.2, 0.0, 0.35, 10.0, "cta" if side < 0 else "ctb", "ctm")
-    resistor_marks(side * 10.2 - 0.175, side * 10.2 + 0.175, 0.0, 10.0, 0.35)
+for side, end in ((-1, "vop"), (1, "von")):
+    resistor(res, side * 10.2, 0.0, 0.35, 10.0, "cta" if side < 0 else "ctb", "ctm")
+    resistor_marks(side * 10.2 - 0.175, side * 10.2 + 0.175, 0.0, 10.0)
     xs = [side * (12.5 + i) for i in range(6)]
     all_heads = [resistor(res, x, 0.0, 0.35, RCM_UNIT, None, None, stub=False) for x in xs]
-    resistor_marks(min(xs) - 0.175, max(xs) + 0.175, 0.0, RCM_UNIT, 0.35)
+    resistor_marks(min(xs) - 0.175, max(xs) + 0.175, 0.0, RCM_UNIT)
     res.stub("below", end, xs[0], all_heads[0][0])
     res.stub("below", "cms", xs[-1], all_heads[-1][0])
     for i in range(5):
@@ -260,7 +260,7 @@ for side, end, mid in ((-1, "vop", "ctm"), (1, "von", "ctm")):
         y = all_heads[i][level]
         box("m1", xs[i], y - 1.0, xs[i + 1], y + 1.0)
 
-# CM sense bypass and integrator capacitors, bottom plate tabs left, top plate tabs right
+# Place the CM sense bypass and integrator capacitors, bottom plate tab on the inner side
 CAP_Y = 1.0
 caps = []
 for side in (-1, 1):
@@ -275,18 +275,21 @@ for side in (-1, 1):
         res.stub("below", bottom_net, bottom_x, plate[1], layer="m3")
         res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
 
+# Input pair, first ABBA row, and the fast CMFB pair
 n1 = Row("n1", "avss")
 rows.append(n1)
 edge = pair_row(n1, "gp", "gn")
 mirrored(n1, edge + 1.5, "nfet_lvt", 5.0, 0.5,
          (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
 
+# Input pair, second row as BAAB, the integrating CMFB pair and its tail
 n2 = Row("n2", "avss")
 rows.append(n2)
 edge = pair_row(n2, "gn", "gp")
 edge = mirrored(n2, edge + 1.5, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
 mos(n2, -edge - 2.0 - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
 
+# Tail, sinks and fast CMFB tails on vbn
 n3 = Row("n3", "avss")
 rows.append(n3)
 edge = centred(n3, "nfet", 8.0, 4.0, alternate("avss", "tail", 10), ["vbn"] * 10)
@@ -294,6 +297,7 @@ edge = mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
                 (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
 mirrored(n3, edge + 1.5, "nfet", 8.8, 4.0, (["cta", "avss"], ["vbn"]), (["ctb", "avss"], ["vbn"]))
 
+# NMOS cascodes, second-stage drivers and Rz
 n4 = Row("n4", "avss")
 rows.append(n4)
 edge = mirrored(n4, 1.0, "nfet", 3.3, 0.5,
@@ -303,8 +307,9 @@ edge = mirrored(n4, edge + 1.5, "nfet", 5.0, 0.5,
 for side, bottom, top_net in ((-1, "vop", "zp"), (1, "von", "zn")):
     xc = side * (edge + 2.5)
     resistor(n4, xc, -0.3, 1.41, 2.0, bottom, top_net)
-    resistor_marks(xc - 0.705, xc + 0.705, -0.3, 2.0, 1.41)
+    resistor_marks(xc - 0.705, xc + 0.705, -0.3, 2.0)
 
+# Low-threshold PMOS: fold cascodes, CMFB fold shares, CMFB diodes and mirror
 p1 = Row("p1", "avdd")
 rows.append(p1)
 edge = mirrored(p1, 1.0, "pfet_lvt", 3.3, 0.5,
@@ -316,6 +321,7 @@ edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0, (["cpa", "avdd"], ["cmc"])
 edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
 edge = mirrored(p1, edge + 1.2, "pfet_lvt", 2.0, 2.0, (["qd", "avdd"], ["qd"]), (["cmx", "avdd"], ["qd"]))
 
+# Fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
 rows.append(p2)
 edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
@@ -325,7 +331,7 @@ mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
 target[0] = top
 
 
-# bands of tracks, one track a net, the tap net lowest
+# Give each row its bands of tracks, one track a net, the tap net lowest
 for row in rows:
     for side in ("below", "above"):
         nets = sorted({stub[0] for stub in row.stubs[side]})
@@ -346,7 +352,7 @@ for row in rows:
     row.top = max(above + [row.body_top]) + 0.4
 target[0] = top
 
-# stack the rows over the port channel
+# Stack the rows over the port channel
 CHANNEL_LEVELS = 4
 channel_bottom = 0.0
 channel_top = channel_bottom + 1.0 + 0.8 * CHANNEL_LEVELS
@@ -358,10 +364,10 @@ for row in rows:
 cap_bottom = y + 2.5
 cell_top = cap_bottom + 40.0 + 0.5
 
-# one n-well over both PMOS rows
+# Draw one n-well over both PMOS rows
 box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
 
-# spines: one vertical third-metal line a net, joining its tracks in every row
+# Join the tracks of a net in every row with one vertical met3 spine
 slots = {}
 preferred = {}
 for row in rows:
@@ -443,22 +449,22 @@ for net in order:
         place([net])
 
 
-# port channel, outer spines on the higher levels
+# Run the channel nets to the cell edges, outer spines on the higher levels
 lefts = sorted((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] < 0)
 rights = sorted(((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] >= 0), reverse=True)
-ports = {}
+channel_labels = {}
 for group, edge in ((lefts, -HALF_WIDTH), (rights, HALF_WIDTH)):
     for k, (x, net) in enumerate(group):
         level = channel_top - 0.6 - 0.8 * k
-        box("m3", min(x, edge) - 0.2 * (edge > 0) , level - 0.2, max(x, edge), level + 0.2)
+        box("m3", min(x, edge), level - 0.2, max(x, edge), level + 0.2)
         spines[net] = (x, (level, spines[net][1][1]))
-        ports[net] = ("m3label", edge - 0.3 * (1 if edge > 0 else -1), level)
+        channel_labels[net] = ("m3label", edge - 0.3 if edge > 0 else edge + 0.3, level)
 for net, (x, (low, high)) in spines.items():
     box("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
     for y in slots[net]:
         via2(x, y)
 
-# tracks and the stubs that land on them
+# Draw the tracks and the stubs that land on them
 for row in rows:
     for side in ("below", "above"):
         for net in row.tracks[side]:
@@ -489,7 +495,7 @@ for row in rows:
                 via2(x, ty)
                 square("m3", x, ty, 0.5)
 
-# Miller capacitors, mirrored, fed from their spines
+# Draw the mirrored Miller capacitors on their spines
 for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
     x0 = PLATE_X[0] if side < 0 else -PLATE_X[1]
     mim(x0, cap_bottom, 40.0, 40.0)
@@ -498,7 +504,7 @@ for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
     via3(x, high)
     box("m4", x - 0.3, high - 0.2, x + 0.3, cap_bottom + 0.5)
 
-# slotted first-metal shield under the channel, tied to avss at one tap
+# Shield the channel with met1 strips across the routes, tied to avss at one tap
 tie = min(TAP_PADS, key=abs)
 for k in range(-60, 61):
     x = tie + k * 1.0
@@ -507,12 +513,12 @@ for k in range(-60, 61):
 box("m1", -HALF_WIDTH + 0.3, channel_bottom + 0.1, HALF_WIDTH - 0.3, channel_bottom + 0.5)
 box("m1", tie - 0.2, channel_top - 0.2, tie + 0.2, res.y + res.track_y[("below", "avss")])
 
-# port labels on metal in the top cell
+# Label the ports on metal in the top cell
 PORTS = ("vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
          "vbn vbnc vbpc vbp2 vbcm avdd avss").split()
 for net in PORTS:
-    if net in ports:
-        layer, x, y = ports[net]
+    if net in channel_labels:
+        layer, x, y = channel_labels[net]
     elif net in spines:
         x, (low, high) = spines[net]
         layer, y = "m3label", (low + high) / 2
@@ -523,7 +529,7 @@ for net in PORTS:
         layer, x, y = "m2label", xs[0], row.y + row.track_y[(side, net)]
     label(layer, net, x, y)
 
-# flatten and write
+# Flatten, merge and write
 top.flatten(True)
 for name in ("nwell", "m1", "m2", "m3", "m4", "psdm", "nsdm", "lvtn", "npc", "rpm", "li"):
     region = db.Region(top.shapes(index[name]))

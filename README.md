@@ -33,10 +33,10 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-These figures come from `signoff run signoff/freshtrim.toml` in a clean clone of
-this commit (the run behind `make check`). Every figure is from the schematic
-with estimated wire loads: no block is drawn yet, so no figure is from an
-extracted layout. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
+These figures come from the last full `signoff run signoff/freshtrim.toml`,
+made before ftr_amp was drawn. Every figure is from the schematic with
+estimated wire loads. ftr_amp is now drawn, and the figures of its extracted
+layout are in [doc/layout.md](doc/layout.md). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Range over the corners |
@@ -58,8 +58,8 @@ ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 | Unknown logic outputs after reset | 0 | 0 | Icarus | |
 | THD stretch, tt | <= -80 dBc | -93.3 dBc | tt | |
 
-The model, the logic bench around it, the logic's OpenROAD flow, the layout of
-ftr_amp and the summing-node capacitance are not built yet. Their rows are in
+The model, the logic bench around it, the logic's OpenROAD flow and the
+summing-node capacitance are not built yet. Their rows are in
 `signoff/pending`, which CI prints, so the verdict is SIGNOFF OPEN. The
 project's own rows (switch resistance, decisions in calibration, THD at full
 trim codes) are listed in the datasheet.
@@ -88,7 +88,8 @@ Run the tests and every sign-off configuration, as CI does:
 make check
 ```
 
-`bash .ci/run` installs the packages first, then calls `make check` and prints
+`make layout` writes build/gds/ftr_amp.gds, which the sign-off configurations
+simulate through its extraction. `bash .ci/run` installs the packages first, then calls `make check` and prints
 `signoff/pending`. On this machine (8 cores) it took 339 s. `make plots` draws
 the datasheet's plots from the last sign-off run, and needs matplotlib.
 
@@ -99,6 +100,7 @@ the datasheet's plots from the last sign-off run, and needs matplotlib.
 | `spice/` | One cell a file: ftr_amp, ftr_bias, ftr_sw, ftr_dac (typed out by `gen_ftr_dac.py`), ftr_latch, and the levels ftr_analog and freshtrim |
 | `rtl/`, `tb/` | The trim search in SystemVerilog, its d_cosim wrapper and its Icarus reset test |
 | `benches/` | ngspice decks, the trim-search command `cal.py` and the measurement code |
-| `signoff/` | The configuration, the locked limits and `pending` |
+| `layout/` | The klayout.db script of ftr_amp and its picture script |
+| `signoff/` | The configurations, the locked limits and `pending` |
 | `tests/` | Tests of the measurement code, and the planted fault under `faults/` |
 | `doc/` | Datasheet, plots, design review table, design failure notes |

@@ -17,7 +17,8 @@ then on the amplifier works closed loop with the code held, until the next
 reset.
 
 All figures on this page come from simulations of the schematic with estimated
-wire loads, on the kit's models. No block is drawn yet.
+wire loads, on the kit's models, made before ftr_amp was drawn. The figures of
+its extracted layout are in [layout.md](layout.md).
 
 ## Pins
 
