@@ -81,3 +81,52 @@ def test_noise_shares_keep_devices_only():
 def test_noise_shares_without_total_fail():
     with pytest.raises(ValueError):
         noise_shares.shares("inoise_total = 1e-3\n")
+
+
+SCHEMATIC = """* amp
+.subckt amp a b out vss
+XM1 out a tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
+XM2 tail b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+XR1 out mid vss sky130_fd_pr__res_high_po_1p41 l=10
+XR2 mid b vss sky130_fd_pr__res_high_po_1p41 l=10
+.ends
+"""
+
+EXTRACTED = """* amp, extracted
+.subckt amp a b out vss
+X0 out a tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X1 tail a out vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X2 tail b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X3 net_1_2 out vss sky130_fd_pr__res_high_po_1p41 l=10
+X4 b net_1_2 vss sky130_fd_pr__res_high_po_1p41 l=10
+X5 vss vss vss sky130_fd_pr__res_high_po_1p41 l=10
+.ends
+"""
+
+TOP = """.subckt top a b out vss
+Xcore a b out vss amp
+.ends
+"""
+
+
+def test_noise_fingers_group_by_schematic_device():
+    parents, mapping = noise_shares.finger_map(EXTRACTED, [SCHEMATIC, TOP])
+    assert mapping[("amp", "x0")] == "xm1" and mapping[("amp", "x1")] == "xm1"
+    assert mapping[("amp", "x2")] == "xm2"
+    assert mapping[("amp", "x3")] == "xr1" and mapping[("amp", "x4")] == "xr2"
+    assert mapping[("amp", "x5")] == "dummy or unmatched"
+
+    devices = {"m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8": 3e-6,
+               "m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8": 4e-6,
+               "r.xdut.xcore.x3.x0.rbody": 1e-6}
+    grouped = noise_shares.group(devices, parents, mapping)
+    assert grouped["xdut.xcore.xm1"] == (pytest.approx(5e-6), 2)
+    assert grouped["xdut.xcore.xr1"] == (pytest.approx(1e-6), 1)
+
+
+def test_noise_names_of_schematic_cells_stay():
+    parents, mapping = noise_shares.finger_map(SCHEMATIC, [SCHEMATIC, TOP])
+    assert mapping == {}
+    devices = {"m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": 2e-6}
+    assert noise_shares.group(devices, parents, mapping) == {
+        "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": (pytest.approx(2e-6), 1)}
