@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test tests system signoff check clean plots crossings
+.PHONY: all rtl test tests system signoff check clean plots crossings trim-sweep
 
 all: rtl
 
@@ -46,3 +46,9 @@ crossings: rtl
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
 	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
+
+# every trim code at one corner, outside CI (make trim-sweep TRIM_CORNER=ss_hot)
+TRIM_CORNER ?= tt
+trim-sweep:
+	$(SIGNOFF) sim benches/trim_sweep.toml trim_sweep --corner $(TRIM_CORNER) --samples 0 -j 1 \
+	  --out build/signoff/trim_sweep_$(TRIM_CORNER)

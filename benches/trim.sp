@@ -1,4 +1,4 @@
-freshtrim trim range and step, closed loop
+freshtrim trim range and step at the carry codes, closed loop
 .include $ROOT/spice/ftr_analog.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls_amplify.spice
@@ -17,10 +17,12 @@ op
 let high = v(dvdd)
 set high = $&high
 
-* sweep the signed code from -63 to +63, one operating point each
-set code = -63
-set largest = 0
-repeat 127
+* The bit weights do not add exactly linearly: the step grows with the
+* magnitude. Each carry is therefore taken at the lowest and the highest
+* magnitude where it occurs, which catches the largest step while the step
+* changes monotonically with the magnitude (make trim-sweep checks all codes).
+echo "code shift_v cm_err_v" > trim_codes.txt
+foreach code -63 -62 -61 -60 -59 -56 -55 -48 -47 -32 -31 -16 -15 -8 -7 -4 -3 -2 -1 0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63
   let magnitude = abs($code)
   let level = ($code lt 0) * $high
   alter Vt6 dc = $&level
@@ -31,39 +33,11 @@ repeat 127
     let weight = weight / 2
   end
   op
-  let shift = (v(vop) - v(von)) / 3
-  set shift = $&shift
-  if $code gt -63
-    let step = abs($shift - $previous)
-    if step gt $largest
-      set largest = $&step
-    end
-  end
-  if $code eq -63
-    set negative = $shift
-  end
-  if $code eq 0
-    set zero = $shift
-  end
-  if $code eq 63
-    set positive = $shift
-  end
-  set previous = $shift
-  let next = $code + 1
-  set code = $&next
-end
 
-* input-referred at the OTA input, the output over the noise gain of 3
-let up = abs($positive - $zero) * 1000
-let down = abs($negative - $zero) * 1000
-let range_mv = up
-if down lt up
-  let range_mv = down
+  * input-referred at the OTA input, the output over the noise gain of 3
+  let shift = (v(vop) - v(von)) / 3
+  let cm_err = (v(vop) + v(von)) / 2 - v(vcm)
+  echo "$code $&shift $&cm_err" >> trim_codes.txt
 end
-let step_mv = $largest * 1000
-echo "range_mv = $&range_mv"
-echo "range_pos_mv = $&up"
-echo "range_neg_mv = $&down"
-echo "step_mv = $&step_mv"
 .endc
 .end
