@@ -1,0 +1,87 @@
+"""Tests of the summing-node capacitance"""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import sumcap  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    with open(os.path.join(CASES, f"sumcap_{name}.spice")) as handle:
+        return handle.read()
+
+
+def test_known_netlist():
+    result = sumcap.figures(case("known"))
+    assert result["cgp_ff"] == pytest.approx(16.0, abs=1e-9)
+    assert result["cgn_ff"] == pytest.approx(15.2, abs=1e-9)
+    assert result["mismatch_pct"] == pytest.approx(0.8 / 15.6 * 100, abs=1e-9)
+
+
+def test_swapped_pair_gives_the_same_mismatch():
+    known, swapped = sumcap.figures(case("known")), sumcap.figures(case("swapped"))
+    assert swapped["cgp_ff"] == pytest.approx(known["cgn_ff"])
+    assert swapped["cgn_ff"] == pytest.approx(known["cgp_ff"])
+    assert swapped["mismatch_pct"] == pytest.approx(known["mismatch_pct"])
+
+
+def test_schematic_is_refused():
+    with pytest.raises(sumcap.SumcapError, match="not the extracted"):
+        sumcap.figures(case("schematic"))
+
+
+def test_missing_net_fails():
+    with pytest.raises(sumcap.SumcapError, match="net gn"):
+        sumcap.figures(case("missing_net"))
+
+
+def test_net_without_capacitance_to_ground_fails():
+    text = "\n".join(line for line in case("known").splitlines() if not line.startswith(("Cw45", "Cw60")))
+    with pytest.raises(sumcap.SumcapError, match="no capacitance between gp"):
+        sumcap.figures(text)
+
+
+@pytest.mark.parametrize("text, value", [("1.5f", 1.5e-15), ("2e-15", 2e-15), ("0.3pF", 0.3e-12),
+                                         ("4.7MEG", 4.7e6), (".5f", 0.5e-15)])
+def test_spice_values(text, value):
+    assert sumcap.value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["fifteen", "1.5x", "", "1.5e"])
+def test_garbled_value_fails(text):
+    with pytest.raises(sumcap.SumcapError):
+        sumcap.value(text)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(sumcap.SumcapError):
+        sumcap.figures(case("known").replace("Cw45 avss gp 1.525e-14", "Cw45 avss gp one"))
+    with pytest.raises(sumcap.SumcapError):
+        sumcap.figures(case("known").replace(".ends ftr_amp", "", 1))
+
+
+def test_cell_missing_or_twice_fails():
+    with pytest.raises(sumcap.SumcapError, match="found 0"):
+        sumcap.figures(case("known").replace("ftr_amp", "ftr_other"))
+    with pytest.raises(sumcap.SumcapError, match="found 2"):
+        sumcap.figures(case("known") + case("known"))
+
+
+def test_main_reads_the_signoff_netlist(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "sumcap_known.spice"))
+    assert sumcap.main(["sumcap.py"]) == 0
+    assert "mismatch_pct = 5.1282" in capsys.readouterr().out
+
+
+def test_main_fails_without_a_netlist(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert sumcap.main(["sumcap.py"]) == 1
+    assert sumcap.main(["sumcap.py", str(tmp_path / "absent.spice")]) == 1
+    printed = capsys.readouterr()
+    assert "mismatch_pct" not in printed.out
+    assert printed.err.count("sumcap:") == 2
