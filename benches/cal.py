@@ -4,6 +4,7 @@
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -12,7 +13,12 @@ import measure
 SEEDS = range(1, 41)
 WORST = 2
 LOGIC_MARK = "* calibration logic"
-DRAWN = "@m.xchip.xanalog.xamp.xm1p.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+# A latch input device is expanded after ftr_amp and stays schematic, so its
+# draw moves if the two decks expand a different number of devices before it.
+DRAWN = "@m.xchip.xanalog.xlatch.xinp.msky130_fd_pr__nfet_01v8[delvto]"
+SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
+LOGIC_FAILURES = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator|"
+                            r"Cannot open shared library|d_cosim failed")
 
 # event times of the calibration transient
 RELEASE = 3e-6
@@ -141,19 +147,51 @@ def deck(title, seed, top_text, control, settings):
     return "\n".join(lines)
 
 
-def run(folder, name, text):
+def run(folder, name, text, logic=False):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+
+    # Stop at the first sign of a logic that did not load: ngspice then runs on
+    # without it, or hangs.
+    lines, failure = [], None
+    with subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if logic and LOGIC_FAILURES.search(line):
+                failure = line.strip()
+                process.kill()
+                break
+        process.wait()
+    output = "".join(lines)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+        handle.write(output)
+    if failure:
+        raise CalibrationError(f"the logic did not load in d_cosim ({folder}/{name}.log: {failure})")
+    if process.returncode != 0 or re.search(r"^Error", output, re.M):
         raise CalibrationError(f"ngspice failed in {folder}/{name}.sp")
-    return result.stdout
+    return output
+
+
+def local_logic(logic, root, folder):
+    """The logic text loading a copy of its vvp file from the run folder by a lowercase relative name.
+
+    ngspice lowercases the model line, so an absolute path with capitals is not found.
+    """
+    match = SIM_ARGS.search(logic)
+    if not match:
+        raise CalibrationError("the calibration logic has no d_cosim sim_args")
+    source = match.group(1).replace("$ROOT", root)
+    if not os.path.isfile(source):
+        raise CalibrationError(f"the logic {source} is missing (make builds it)")
+    local = os.path.basename(source).lower()
+    os.makedirs(folder, exist_ok=True)
+    shutil.copyfile(source, os.path.join(folder, local))
+    return logic[:match.start(1)] + local + logic[match.end(1):]
 
 
 def echoed(output, key):
@@ -172,12 +210,15 @@ def screen(seed, settings, netlist, ends):
 
 
 def calibrate(seed, settings, netlist, logic, ends):
+    folder = os.path.join(settings["dir"], f"cal_{seed or 0}")
+    logic = local_logic(logic, settings["root"], folder)
     text = deck(f"freshtrim calibration, seed {seed}", seed, netlist + logic + ends,
                 TRANSIENT_CONTROL, dict(settings, top="freshtrim", ramp_start="pwl(0 0 1u ", ramp_end=")"))
-    folder = os.path.join(settings["dir"], f"cal_{seed or 0}")
-    output = run(folder, "cal", text)
+    output = run(folder, "cal", text, logic=True)
     time, (vop, von, reset_n, done) = measure.read_wrdata(os.path.join(folder, "cal.dat"), 4)
     calibration = measure.calibration_time(time, reset_n, done, settings["dvdd"] / 2)
+    if calibration is None:
+        raise CalibrationError(f"done never rose after the reset release in {folder}")
     offset = measure.input_offset_mv(measure.level_at(time, vop - von, OFFSET_AT))
     return calibration, offset, echoed(output, "transient drawn")
 
@@ -185,6 +226,7 @@ def calibrate(seed, settings, netlist, logic, ends):
 def main():
     root = os.getcwd()
     settings = {
+        "root": root,
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": os.environ["SIGNOFF_DIR"],
@@ -199,7 +241,6 @@ def main():
         settings["analog"] = handle.read()
     with open(os.path.join(root, "spice", "freshtrim.spice")) as handle:
         netlist, logic, ends = split_top(handle.read())
-    logic = logic.replace("$ROOT", root)
 
     # screen forty fixed seeds in amplify mode at code zero
     print(f"screening {len(SEEDS)} mismatch seeds at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
@@ -215,26 +256,31 @@ def main():
 
     # calibrate nominal and the two worst seeds with the logic in d_cosim
     runs = [None, *picked]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {seed: pool.submit(calibrate, seed, settings, netlist, logic, ends) for seed in runs}
-        results = {seed: job.result() for seed, job in jobs.items()}
+        results, failures = {}, {}
+        for seed, job in jobs.items():
+            try:
+                results[seed] = job.result()
+            except (CalibrationError, measure.MeasureError) as error:
+                failures[seed] = error
 
-    failed = False
+    # figures of each run, or the cause of its failure
     for seed in runs:
-        calibration, offset, parameter = results[seed]
         label = f"seed {seed}" if seed else "nominal"
+        if seed in failures:
+            print(f"{label}: {failures[seed]}", file=sys.stderr)
+            continue
+        calibration, offset, parameter = results[seed]
         if abs(parameter - drawn[seed]) > 1e-12 * max(1.0, abs(parameter)):
             print(f"{label}: the transient drew another circuit ({parameter} against {drawn[seed]})", file=sys.stderr)
-            failed = True
+            failures[seed] = "another circuit"
             continue
-        print(f"{label}: drawn input-pair delvto {parameter:.6g} in both decks")
+        print(f"{label}: drawn latch-input delvto {parameter:.6g} in both decks")
         print(f"offset_before_mv = {offsets[seed]:.4f}")
         print(f"offset_mv = {offset:.4f}")
-        if calibration is None:
-            print(f"{label}: done never rose", file=sys.stderr)
-        else:
-            print(f"cal_us = {calibration:.4f}")
-    return 1 if failed else 0
+        print(f"cal_us = {calibration:.4f}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
