@@ -5,29 +5,50 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# cores of each sign-off configuration when they run side by side
+CORES_freshtrim ?= 6
+CORES_ftr_amp ?= 2
+CORES_DEFAULT ?= 2
+
 .PHONY: all rtl test tests system signoff check clean plots crossings trim-sweep
 
-all: rtl
-
-rtl: rtl-cosim
+# everything that a bench reads; the layout of ftr_amp joins this list
+BUILT := rtl
+all: $(BUILT)
 
 include rtl/Makefile.inc
 
+rtl: rtl-cosim $(RTL_OUT)/ftr_sar_reset_tb.vvp
+
 # measurement code and logic tests
-test tests: rtl
+test tests: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-reset-test
 
 # the whole circuit at the typical corner
-system: rtl
+system: all
 	$(SIGNOFF) sim signoff/freshtrim.toml system --corner tt
 
-# every configuration, every check
-signoff: rtl
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit $$?; \
-	done
+# Run every configuration at once, each with its own cores, out folder and
+# log, then print each log. A failing run must not hide the others.
+signoff: all
+	@mkdir -p build/signoff
+	@rm -f $(foreach config,$(CONFIGS),build/signoff/$(notdir $(config:.toml=)).status)
+	@$(foreach config,$(CONFIGS),$(call start_signoff,$(config),$(notdir $(config:.toml=)))) wait
+	@status=0; for name in $(notdir $(CONFIGS:.toml=)); do \
+	  echo "== signoff run signoff/$$name.toml"; \
+	  cat build/signoff/$$name.log; \
+	  code=$$(cat build/signoff/$$name.status 2>/dev/null || echo 1); \
+	  echo "== signoff/$$name.toml exit $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
+
+# one configuration in the background: $(1) the file, $(2) its name
+define start_signoff
+echo "== signoff run $(1) on $(or $(CORES_$(2)),$(CORES_DEFAULT)) cores, log in build/signoff/$(2).log"; \
+( $(SIGNOFF) run -j $(or $(CORES_$(2)),$(CORES_DEFAULT)) --out build/signoff/$(2) $(1) \
+  > build/signoff/$(2).log 2>&1; echo $$? > build/signoff/$(2).status ) &
+endef
 
 check: test signoff
 
@@ -41,7 +62,7 @@ plots:
 # shortest bench of each block at the crossings of the ranges, outside CI
 CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high
 CROSSING_BENCHES := ac stb trim sw decision system thd
-crossings: rtl
+crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
