@@ -59,14 +59,17 @@ clean:
 plots:
 	$(PYTHON) doc/plots.py
 
-# shortest bench of each block at the crossings of the ranges, outside CI
-CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high
+# Shortest bench of each block at the crossings of the ranges, outside CI.
+# Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.
+CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high \
+  ss_hot_rclow tt_high_cold fs_cold fs_hot
 CROSSING_BENCHES := ac stb trim sw decision system thd
+CROSSING_JOBS ?= 2
 crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
-	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
+	  echo "$$bench $$corner"; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
 
 # every trim code at one corner, outside CI (make trim-sweep TRIM_CORNER=ss_hot)
 TRIM_CORNER ?= tt
