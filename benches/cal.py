@@ -132,6 +132,14 @@ def worst_seeds(offsets, count=WORST):
     return sorted(offsets, key=lambda seed: (-abs(offsets[seed]), seed))[:count]
 
 
+def check_probe(drawn):
+    """The probed parameter must move with the seed, or comparing it proves nothing."""
+    nominal = drawn[None]
+    still = [seed for seed, value in drawn.items() if seed is not None and value == nominal]
+    if still:
+        raise CalibrationError(f"{DRAWN} draws no mismatch at seeds {still}")
+
+
 def deck(title, seed, top_text, control, settings):
     lines = [title]
     if seed is not None:
@@ -251,6 +259,7 @@ def main():
             output, parameter = job.result()
             offsets[seed], drawn[seed] = measure.input_offset_mv(output), parameter
             print(f"  seed {seed or 'nominal'}: untrimmed {offsets[seed]:.3f} mV", flush=True)
+    check_probe(drawn)
     picked = worst_seeds({seed: offsets[seed] for seed in SEEDS})
     print(f"worst seeds {picked}", flush=True)
 

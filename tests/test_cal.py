@@ -33,6 +33,12 @@ def test_too_few_runs_fail():
         cal.worst_seeds({1: 1.0})
 
 
+def test_probe_that_draws_no_mismatch_fails():
+    cal.check_probe({None: 0.0, 1: 7.7e-4, 2: -9.5e-4})
+    with pytest.raises(cal.CalibrationError, match="seeds \\[2\\]"):
+        cal.check_probe({None: 0.0, 1: 7.7e-4, 2: 0.0})
+
+
 TOP = """* top
 .subckt freshtrim a b
 Xone a b cell
@@ -152,12 +158,12 @@ def test_done_rising_gives_the_calibration_time(tmp_path, capital_root, monkeypa
 
 def test_main_exits_non_zero_and_names_the_cause(tmp_path, monkeypatch, capsys):
     offsets = {seed: 0.1 * (seed % 5) for seed in cal.SEEDS} | {3: 5.0, 9: -4.0}
-    monkeypatch.setattr(cal, "screen", lambda seed, *rest: (offsets.get(seed, 0.1) * 3e-3, 0.002))
+    monkeypatch.setattr(cal, "screen", lambda seed, *rest: (offsets.get(seed, 0.1) * 3e-3, 0.002 if seed else 0.0))
 
     def calibrate(seed, *rest):
         if seed == 3:
             raise cal.CalibrationError("done never rose after the reset release in cal_3")
-        return 6.45, 0.05, 0.002
+        return 6.45, 0.05, 0.002 if seed else 0.0
     monkeypatch.setattr(cal, "calibrate", calibrate)
     for name, value in [("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
                         ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_DVDD", "1.8")]:
