@@ -69,7 +69,7 @@ crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
-	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --samples 0 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
+	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 -j 1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
 
 # every trim code at one corner, outside CI (make trim-sweep TRIM_CORNER=ss_hot)
 TRIM_CORNER ?= tt

@@ -82,15 +82,30 @@ logic in d_cosim, and amplification), with its figures printed:
 make system
 ```
 
-Run the tests and every sign-off configuration, as CI does:
+`make` alone builds everything that a bench reads. Run the tests and every
+sign-off configuration, as CI does:
 
 ```
 make check
 ```
 
+The configurations under `signoff/` run side by side, each on its own share of
+the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
+`build/signoff/NAME`. Each log is kept in `build/signoff/NAME.log` and printed
+when all have finished, and the target fails if any of them failed.
+
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On this machine (8 cores) it took 339 s. `make plots` draws
+`signoff/pending`. On this machine (8 cores) it took 339 s, before the fifth
+corner and the trim bench's mismatch rows were added. `make plots` draws
 the datasheet's plots from the last sign-off run, and needs matplotlib.
+
+The trim bench reads the DAC at 39 codes: each carry at the lowest and the
+highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127
+codes at one corner (`TRIM_CORNER=tt` by default) with the same figures, to
+confirm it. `make crossings` runs the shortest bench of each block at the
+crossings that the sign-off corners leave out (benches/crossings.toml), two
+runs at a time. Narrow it with, for example,
+`make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim`. Neither is part of CI.
 
 ## Files
 
