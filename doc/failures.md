@@ -98,3 +98,15 @@ Each entry is a failure met while designing, with its cause and the fix.
   edge, and the time reads 6.45 us at every corner.
 - **`save` limits what `.control` can read.** The thd_trim deck read an
   unsaved v(dvdd) and the decision deck an unsaved v(vop,von).
+- **The trim step read 1.7% low at the carry codes near zero.** The DAC's bit
+  weights do not add exactly linearly: at tt the step grows from 0.2245 mV at
+  code 0 to 0.2394 mV at code 61, so the carries near zero gave 0.2353 mV
+  against the full sweep's 0.2394 mV. The trim bench now takes each carry at
+  the lowest and the highest magnitude where it occurs (39 codes), which gives
+  the sweep's step and range.
+- **ngspice hung when d_cosim could not open the logic.** After "Unable to
+  open input file" the run waited on a lock and never ended. cal.py reads the
+  output as it comes and stops ngspice at the first such line, naming the cause.
+- **The logic's absolute path was lowercased on the model line.** cal.py now
+  copies the logic into each run folder and loads it by its lowercase file
+  name.
