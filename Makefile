@@ -7,11 +7,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-plot test tests system signoff check clean plots crossings
+# cores of each sign-off configuration when they run side by side
+CORES_freshtrim ?= 6
+CORES_ftr_amp ?= 2
+CORES_DEFAULT ?= 2
 
-all: rtl layout
+.PHONY: all rtl test tests system signoff check clean plots crossings trim-sweep layout layout-plot
 
-rtl: rtl-cosim
+# everything that a bench reads
+BUILT := rtl layout
+all: $(BUILT)
 
 include rtl/Makefile.inc
 
@@ -27,21 +32,37 @@ layout-plot: doc/ftr_amp_layout.png
 doc/ftr_amp_layout.png: build/gds/ftr_amp.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
+rtl: rtl-cosim $(RTL_OUT)/ftr_sar_reset_tb.vvp
+
 # measurement code and logic tests
-test tests: rtl
+test tests: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rtl-reset-test
 
 # the whole circuit at the typical corner
-system: rtl layout
+system: all
 	$(SIGNOFF) sim signoff/freshtrim.toml system --corner tt
 
-# every configuration, every check
-signoff: rtl layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit $$?; \
-	done
+# Run every configuration at once, each with its own cores, out folder and
+# log, then print each log. A failing run must not hide the others.
+signoff: all
+	@mkdir -p build/signoff
+	@rm -f $(foreach config,$(CONFIGS),build/signoff/$(notdir $(config:.toml=)).status)
+	@$(foreach config,$(CONFIGS),$(call start_signoff,$(config),$(notdir $(config:.toml=)))) wait
+	@status=0; for name in $(notdir $(CONFIGS:.toml=)); do \
+	  echo "== signoff run signoff/$$name.toml"; \
+	  cat build/signoff/$$name.log; \
+	  code=$$(cat build/signoff/$$name.status 2>/dev/null || echo 1); \
+	  echo "== signoff/$$name.toml exit $$code"; \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
+
+# one configuration in the background: $(1) the file, $(2) its name
+define start_signoff
+echo "== signoff run $(1) on $(or $(CORES_$(2)),$(CORES_DEFAULT)) cores, log in build/signoff/$(2).log"; \
+( $(SIGNOFF) run -j $(or $(CORES_$(2)),$(CORES_DEFAULT)) --out build/signoff/$(2) $(1) \
+  > build/signoff/$(2).log 2>&1; echo $$? > build/signoff/$(2).status ) &
+endef
 
 check: test signoff
 
@@ -52,11 +73,20 @@ clean:
 plots:
 	$(PYTHON) doc/plots.py
 
-# shortest bench of each block at the crossings of the ranges, outside CI
-CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high
+# Shortest bench of each block at the crossings of the ranges, outside CI.
+# Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.
+CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high \
+  ss_hot_rclow tt_high_cold fs_cold fs_hot
 CROSSING_BENCHES := ac stb trim sw decision system thd
-crossings: rtl layout
+CROSSING_JOBS ?= 2
+crossings: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
-	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
+	  echo "$$bench $$corner"; done; done | xargs -P $(CROSSING_JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/crossings.toml $$0 --corner $$1 -j 1 --out build/signoff/cross_$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; grep "^row" build/crossings/$$0_$$1.txt'
+
+# every trim code at one corner, outside CI (make trim-sweep TRIM_CORNER=ss_hot)
+TRIM_CORNER ?= tt
+trim-sweep:
+	$(SIGNOFF) sim benches/trim_sweep.toml trim_sweep --corner $(TRIM_CORNER) --samples 0 -j 1 \
+	  --out build/signoff/trim_sweep_$(TRIM_CORNER)
