@@ -72,9 +72,11 @@ def via3(x, y):
 
 # Every terminal lands on a track of its net in the band above or below its row.
 class Row:
-    def __init__(self, name, tap_net, below_gap=0.7):
+    def __init__(self, name, tap_net, below_gap=0.7, tap_side="below", order=None):
         self.name = name
         self.tap_net = tap_net
+        self.tap_side = tap_side
+        self.order = order or {}
         self.below_gap = below_gap
         self.cell = layout.create_cell(name)
         self.stubs = {"below": [], "above": []}
@@ -179,15 +181,22 @@ def mim(x0, y0, w, l):
 TAP_PADS = array(-49.5 + 0.3, 49.5 - 0.3, 0.32, 3.0)
 
 
-def tap_strip(row, x1, x2, y, well):
-    """Substrate or well tap under track 0 of a row."""
-    box("tap", x1, y - 0.205, x2, y + 0.205)
-    box("psdm" if well == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    cuts = array(x1 + 0.12, x2 - 0.12, 0.17, 0.34)
-    for xc in cuts:
-        square("licon", xc, y, 0.17)
-    box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
-    for xc in TAP_PADS:
+def tap_strip(row, x1, x2, y, well, gaps=()):
+    """Substrate or well tap under the tap track of a row, broken where a shield corridor crosses."""
+    edges = [x1]
+    for g1, g2 in sorted(gaps):
+        edges += [g1, g2]
+    edges.append(x2)
+    row.pads = []
+    for a, b in zip(edges[::2], edges[1::2]):
+        box("tap", a, y - 0.205, b, y + 0.205)
+        box("psdm" if well == "p" else "nsdm", a - 0.125, y - 0.33, b + 0.125, y + 0.33)
+        cuts = array(a + 0.12, b - 0.12, 0.17, 0.34)
+        for xc in cuts:
+            square("licon", xc, y, 0.17)
+        box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
+        row.pads += [xc for xc in TAP_PADS if a + 0.3 < xc < b - 0.3]
+    for xc in row.pads:
         square("mcon", xc, y, 0.17)
         via1(xc, y)
 
@@ -221,16 +230,24 @@ def pair_row(row, outer, inner):
     return centred(row, "nfet_lvt", 4.0, 0.5, nets, gates)
 
 
+def corridor_span(x):
+    """Shield strips of a corridor, with their joining line on the outer side."""
+    return (x - 0.9, x + 0.6) if x < 0 else (x - 0.6, x + 0.9)
+
+
 def alternate(a, b, nf):
     return [a if i % 2 == 0 else b for i in range(nf + 1)]
 
 
-# Draw the rows, bottom to top
-rows = []
+# Shield corridors: the spines of the summing nodes and of the CMFB inputs rise
+# from the port channel through the pair rows in device-free columns
+CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -13.4, "vcm": 13.4}
+CMFB_INNER = 9.9
+M15_INNER = 14.9
 
+# Draw the rows
 # Rin and Rf units interleaved between dummies, Rf = RFP1 + RFP2
-res = Row("res", "avss", below_gap=1.2)
-rows.append(res)
+res = Row("res", "avss", below_gap=1.2, tap_side="above")
 R_UNIT = 31.5
 for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
                             (-3.3, "vip", "rip"), (-1.1, "rfp", "rfpm"),
@@ -276,22 +293,19 @@ for side in (-1, 1):
         res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
 
 # Input pair, first ABBA row, and the fast CMFB pair
-n1 = Row("n1", "avss")
-rows.append(n1)
-edge = pair_row(n1, "gp", "gn")
-mirrored(n1, edge + 1.5, "nfet_lvt", 5.0, 0.5,
+n1 = Row("n1", "avss", order={"above": ["cmi", "gp", "tail", "gn", "vcm"]})
+pair_row(n1, "gp", "gn")
+mirrored(n1, CMFB_INNER, "nfet_lvt", 5.0, 0.5,
          (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
 
 # Input pair, second row as BAAB, the integrating CMFB pair and its tail
-n2 = Row("n2", "avss")
-rows.append(n2)
-edge = pair_row(n2, "gn", "gp")
-edge = mirrored(n2, edge + 1.5, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
-mos(n2, -edge - 2.0 - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
+n2 = Row("n2", "avss", order={"above": ["cmi", "gn", "tail", "gp", "vcm", "vbn"]})
+pair_row(n2, "gn", "gp")
+mirrored(n2, CMFB_INNER, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
+mos(n2, -M15_INNER - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
 
 # Tail, sinks and fast CMFB tails on vbn
 n3 = Row("n3", "avss")
-rows.append(n3)
 edge = centred(n3, "nfet", 8.0, 4.0, alternate("avss", "tail", 10), ["vbn"] * 10)
 edge = mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
                 (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
@@ -299,7 +313,6 @@ mirrored(n3, edge + 1.5, "nfet", 8.8, 4.0, (["cta", "avss"], ["vbn"]), (["ctb", 
 
 # NMOS cascodes, second-stage drivers and Rz
 n4 = Row("n4", "avss")
-rows.append(n4)
 edge = mirrored(n4, 1.0, "nfet", 3.3, 0.5,
                 (alternate("ksp", "s1p", 2), ["vbnc"] * 2), (alternate("ksn", "s1n", 2), ["vbnc"] * 2))
 edge = mirrored(n4, edge + 1.5, "nfet", 5.0, 0.5,
@@ -311,7 +324,6 @@ for side, bottom, top_net in ((-1, "vop", "zp"), (1, "von", "zn")):
 
 # Low-threshold PMOS: fold cascodes, CMFB fold shares, CMFB diodes and mirror
 p1 = Row("p1", "avdd")
-rows.append(p1)
 edge = mirrored(p1, 1.0, "pfet_lvt", 3.3, 0.5,
                 (alternate("fp", "s1p", 2), ["vbpc"] * 2), (alternate("fn", "s1n", 2), ["vbpc"] * 2))
 edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0,
@@ -323,20 +335,23 @@ edge = mirrored(p1, edge + 1.2, "pfet_lvt", 2.0, 2.0, (["qd", "avdd"], ["qd"]), 
 
 # Fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
-rows.append(p2)
 edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
                 (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
          (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
 target[0] = top
+rows = [n1, n2, res, n3, n4, p1, p2]
 
 
 # Give each row its bands of tracks, one track a net, the tap net lowest
 for row in rows:
     for side in ("below", "above"):
-        nets = sorted({stub[0] for stub in row.stubs[side]})
-        if side == "below":
-            nets = [row.tap_net] + [net for net in nets if net != row.tap_net]
+        present = {stub[0] for stub in row.stubs[side]}
+        fixed = [net for net in row.order.get(side, []) if net in present]
+        nets = fixed + sorted(present - set(fixed))
+        if side == row.tap_side:
+            nets = [net for net in nets if net != row.tap_net]
+            nets = [row.tap_net] + nets if side == "below" else nets + [row.tap_net]
         row.tracks[side] = nets
     target[0] = row.cell
     count = len(row.tracks["below"])
@@ -345,15 +360,21 @@ for row in rows:
         row.track_y[("below", net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
     for k, net in enumerate(row.tracks["above"]):
         row.track_y[("above", net)] = row.body_top + 0.7 + TRACK_PITCH * k
-    tap_y = row.track_y[("below", row.tap_net)]
-    tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p")
-    row.bottom = tap_y - 0.6
+    tap_y = row.track_y[(row.tap_side, row.tap_net)]
+    gaps = []
+    if row in (n1, n2):
+        for x in CORRIDORS.values():
+            a, b = corridor_span(x)
+            gaps.append((a - 0.35, b + 0.35))
+    tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p", gaps)
+    below = [row.track_y[("below", net)] for net in row.tracks["below"]]
     above = [row.track_y[("above", net)] for net in row.tracks["above"]]
-    row.top = max(above + [row.body_top]) + 0.4
+    row.bottom = min(below) - (0.6 if row.tap_side == "below" else 0.4)
+    row.top = max(above + [row.body_top]) + (0.6 if row.tap_side == "above" else 0.4)
 target[0] = top
 
 # Stack the rows over the port channel
-CHANNEL_LEVELS = 4
+CHANNEL_LEVELS = 2
 channel_bottom = 0.0
 channel_top = channel_bottom + 1.0 + 0.8 * CHANNEL_LEVELS
 y = channel_top + 0.6
@@ -377,7 +398,7 @@ for row in rows:
         for net, x, _, _ in row.stubs[side]:
             preferred.setdefault(net, []).append(x)
 
-CHANNEL_NETS = ["gp", "gn", "cmi", "cms"]
+CHANNEL_NETS = ["gp", "gn", "cmi", "vcm"]
 TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
          ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
          ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
@@ -399,7 +420,17 @@ blocked = []
 for x1, y1, x2, y2 in caps:
     blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + y2 + 1.5))
 
+# Keep other spines out of the corridors
 spines = {}
+corridor_top = {}
+for net, x in CORRIDORS.items():
+    spines[net] = (x, extent[net])
+    corridor_top[net] = extent[net][1]
+    a, b = corridor_span(x)
+    blocked.append((a - 0.6, channel_bottom, b + 0.6, extent[net][1] + 0.6))
+
+# Keep the vbn track of M15 short, away from the corridors
+preferred["vbn"] = [-M15_INNER - 2.3]
 
 
 def free(net, x):
@@ -472,7 +503,7 @@ for row in rows:
             xs = [x for n, x, _, _ in row.stubs[side] if n == net]
             if net in spines:
                 xs.append(spines[net][0])
-            if net == row.tap_net and side == "below":
+            if net == row.tap_net and side == row.tap_side:
                 xs += [-49.5, 49.5]
             box("m2", min(xs) - 0.185, ty - 0.185, max(xs) + 0.185, ty + 0.185)
         for net, x, y, layer in row.stubs[side]:
@@ -480,8 +511,8 @@ for row in rows:
             sy = row.y + y
             if layer == "m1":
                 box("m1", x - 0.13, min(ty, sy), x + 0.13, max(ty, sy))
-                pad = min(TAP_PADS, key=lambda p: abs(p - x))
-                if side == "below" and net == row.tap_net and abs(pad - x) < 0.7:
+                pad = min(row.pads, key=lambda p: abs(p - x))
+                if side == row.tap_side and net == row.tap_net and abs(pad - x) < 0.7:
                     # land on the tap's own via, two vias this close would merge
                     box("m1", min(x, pad) - 0.13, ty - 0.16, max(x, pad) + 0.13, ty + 0.16)
                 else:
@@ -504,14 +535,113 @@ for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
     via3(x, high)
     box("m4", x - 0.3, high - 0.2, x + 0.3, cap_bottom + 0.5)
 
-# Shield the channel with met1 strips across the routes, tied to avss at one tap
-tie = min(TAP_PADS, key=abs)
-for k in range(-60, 61):
-    x = tie + k * 1.0
-    if abs(x) < HALF_WIDTH - 0.5:
-        box("m1", x - 0.2, channel_bottom + 0.5, x + 0.2, channel_top - 0.1)
-box("m1", -HALF_WIDTH + 0.3, channel_bottom + 0.1, HALF_WIDTH - 0.3, channel_bottom + 0.5)
-box("m1", tie - 0.2, channel_top - 0.2, tie + 0.2, res.y + res.track_y[("below", "avss")])
+# Patterned ground shield on li1 under the channel, the corridors and the gate
+# bands of gp, gn, cmi and vcm. Strips run across the route above them and hang
+# from one joining line each, so the shield is one tree, tied to avss only where
+# the axis strip meets the substrate tap of the first pair row.
+STRIP = 0.4
+STRIP_PITCH = 0.8
+shield = []
+
+
+def strip_row(k):
+    return channel_bottom + 0.1 + k * STRIP_PITCH
+
+
+def joining_line(x):
+    a, b = corridor_span(x)
+    return (a, a + 0.3) if x < 0 else (b - 0.3, b)
+
+
+def vertical_strips(y1, y2, keep_out, keep_to=None):
+    """Strips across horizontal routes from y1 to y2, each side of the axis."""
+    for j in range(-61, 62):
+        x = j * STRIP_PITCH
+        if abs(x) > HALF_WIDTH - 0.8 or (j == 0 and keep_to is None):
+            continue
+        top_y = y2
+        for x1, x2, limit in keep_out:
+            if x - STRIP / 2 < x2 + 0.2 and x + STRIP / 2 > x1 - 0.2:
+                top_y = min(top_y, limit)
+        if j == 0:
+            top_y = keep_to
+        if top_y - y1 >= 0.4:
+            shield.append((x - STRIP / 2, y1, x + STRIP / 2, top_y))
+
+
+n1_tap = n1.y + n1.track_y[("below", "avss")]
+n2_tap = n2.y + n2.track_y[("below", "avss")]
+band_top = n2_tap - 0.3
+band_backbone = int((band_top - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+region_top = res.y
+region_backbone = int((region_top - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+
+# Corridors: strips across each spine, joined along the outer side
+columns = {}
+for net, x in CORRIDORS.items():
+    level = spines[net][1][0]
+    first = int(math.ceil((level - 0.4 - channel_bottom - 0.1) / STRIP_PITCH))
+    last = int((corridor_top[net] + 0.3 - channel_bottom - 0.1) // STRIP_PITCH)
+    a, b = corridor_span(x)
+    for k in range(first, last + 1):
+        shield.append((a, strip_row(k), b, strip_row(k) + STRIP))
+    line = joining_line(x)
+    # the summing-node corridors also carry the gate band shields above them
+    high = strip_row(region_backbone) if net in ("gp", "gn") else strip_row(last) + STRIP
+    shield.append((line[0], strip_row(0), line[1], high))
+    columns[net] = (a, b, strip_row(first), strip_row(last) + STRIP)
+
+# Channel: strips across the port routes, the axis strip runs on to the tap
+keep_out = []
+for net, (a, b, low, high) in columns.items():
+    line = joining_line(CORRIDORS[net])
+    keep_out.append((line[0], line[1], -1.0))
+    keep_out.append((a, b, low - 0.2))
+shield.append((-HALF_WIDTH + 0.6, strip_row(0), HALF_WIDTH - 0.6, strip_row(0) + STRIP))
+vertical_strips(strip_row(0) + STRIP, n1_tap - 0.3, keep_out, keep_to=n1_tap)
+
+# Gate band of the first pair row: joined at its top to the summing-node corridors
+for side in (-1, 1):
+    inner = CORRIDORS["gp" if side < 0 else "gn"]
+    outer = CORRIDORS["cmi" if side < 0 else "vcm"]
+    a, b = sorted(corridor_span(inner), key=abs)
+    c = sorted(corridor_span(outer), key=abs)[0]
+    y = strip_row(band_backbone)
+    for x1, x2 in ((0.2, abs(a)), (abs(b), abs(c) - 0.25)):
+        shield.append((min(side * x1, side * x2), y, max(side * x1, side * x2), y + STRIP))
+band_keep = [(min(a, b), max(a, b), -1.0) for a, b, _, _ in columns.values()]
+band_keep += [(-HALF_WIDTH, -abs(c) + 0.25, -1.0), (abs(c) - 0.25, HALF_WIDTH, -1.0)]
+vertical_strips(n1.y + n1.body_top + 0.12, strip_row(band_backbone), band_keep)
+
+# Gate band of the second pair row and the resistor row's lower tracks (cms)
+for side in (-1, 1):
+    y = strip_row(region_backbone)
+    shield.append((min(side * 0.2, side * (HALF_WIDTH - 0.6)), y,
+                   max(side * 0.2, side * (HALF_WIDTH - 0.6)), y + STRIP))
+region_keep = []
+for net, (a, b, low, high) in columns.items():
+    line = joining_line(CORRIDORS[net])
+    if net in ("gp", "gn"):
+        region_keep.append((line[0], line[1], -1.0))
+    region_keep.append((a, b, -1.0))
+region_bottom = n2.y + n2.body_top + 0.12
+for net, (a, b, low, high) in columns.items():
+    # above each corridor's end the strips hang on down to it
+    span = [(x1, x2, lim) for x1, x2, lim in region_keep if (x1, x2) != (a, b)]
+    shield_start = len(shield)
+    vertical_strips(high + 0.2, strip_row(region_backbone), span + [(x, x, -1.0) for x in ()])
+    shield[shield_start:] = [s for s in shield[shield_start:] if s[2] > a - 0.2 and s[0] < b + 0.2]
+vertical_strips(region_bottom, strip_row(region_backbone), region_keep)
+
+# Check that the shield is one tree and draw it
+shield_region = db.Region()
+for x1, y1, x2, y2 in shield:
+    shield_region.insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+shield_region.merge()
+holes = sum(polygon.holes() for polygon in shield_region.each())
+if shield_region.count() != 1 or holes:
+    sys.exit(f"shield is {shield_region.count()} pieces with {holes} loops")
+top.shapes(index["li"]).insert(shield_region)
 
 # Label the ports on metal in the top cell
 PORTS = ("vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
