@@ -293,13 +293,13 @@ for side in (-1, 1):
         res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
 
 # Input pair, first ABBA row, and the fast CMFB pair
-n1 = Row("n1", "avss", order={"above": ["cmi", "gp", "tail", "gn", "vcm"]})
+n1 = Row("n1", "avss", order={"above": ["cmi", "gn", "tail", "gp", "vcm"]})
 pair_row(n1, "gp", "gn")
 mirrored(n1, CMFB_INNER, "nfet_lvt", 5.0, 0.5,
          (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
 
 # Input pair, second row as BAAB, the integrating CMFB pair and its tail
-n2 = Row("n2", "avss", order={"above": ["cmi", "gn", "tail", "gp", "vcm", "vbn"]})
+n2 = Row("n2", "avss", order={"above": ["cmi", "gp", "tail", "gn", "vcm", "vbn"]})
 pair_row(n2, "gn", "gp")
 mirrored(n2, CMFB_INNER, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
 mos(n2, -M15_INNER - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
@@ -415,6 +415,12 @@ for net, ys in slots.items():
         high = cap_bottom - 1.6
     if len(ys) > 1 or low < min(ys) or high > max(ys):
         extent[net] = (low, high)
+
+# Run both spines of a corridor pair to the same height, so they see the same shield
+for left, right in (("gp", "gn"), ("cmi", "vcm")):
+    high = max(extent[left][1], extent[right][1])
+    extent[left] = (extent[left][0], high)
+    extent[right] = (extent[right][0], high)
 
 blocked = []
 for x1, y1, x2, y2 in caps:
@@ -625,6 +631,18 @@ for net, (a, b, low, high) in columns.items():
         region_keep.append((line[0], line[1], -1.0))
     region_keep.append((a, b, -1.0))
 region_bottom = n2.y + n2.body_top + 0.12
+
+# Under the drops from the Rcm ends and the sense capacitors to the cms track
+# the strips turn across again, hung from the joining line at the top
+cms_y = res.y + res.track_y[("below", "cms")]
+first = int((cms_y - 0.3 - channel_bottom - 0.1) // STRIP_PITCH)
+for _, x, _, _ in [stub for stub in res.stubs["below"] if stub[0] == "cms"]:
+    a, b = x - 0.75, x + 0.75
+    for k in range(first, region_backbone):
+        shield.append((a, strip_row(k), b, strip_row(k) + STRIP))
+    line = (a, a + 0.3) if x < 0 else (b - 0.3, b)
+    shield.append((line[0], strip_row(first), line[1], strip_row(region_backbone)))
+    region_keep.append((a, b, -1.0))
 for net, (a, b, low, high) in columns.items():
     # above each corridor's end the strips hang on down to it
     span = [(x1, x2, lim) for x1, x2, lim in region_keep if (x1, x2) != (a, b)]
