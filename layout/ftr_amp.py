@@ -388,13 +388,56 @@ cell_top = cap_bottom + 40.0 + 0.5
 # Draw one n-well over both PMOS rows
 box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
 
+# vop and von change tracks at the axis in a crossover of their own
+SWAPPED = {(res, "below"): ("vop", "von")}
+CROSS_HALF = 0.75
+CROSS_M1 = 0.55
+
+
+def track_level(row, side, net, x):
+    """Track height of a net at x; the left-hand net of a crossed pair is low left of the axis."""
+    pair = SWAPPED.get((row, side), ())
+    if net not in pair:
+        return row.y + row.track_y[(side, net)]
+    levels = sorted(row.track_y[(side, other)] for other in pair)
+    lower = (net == pair[0]) == (x < 0)
+    return row.y + (levels[0] if lower else levels[1])
+
+
+def crossover(row, side):
+    """Left net rises from the low track to the high one, the right net falls, both through met1 and met3."""
+    left, right = SWAPPED[(row, side)]
+    low, high = sorted(row.y + row.track_y[(side, net)] for net in (left, right))
+    d1, d3 = CROSS_M1, CROSS_HALF
+    rise, fall = high + 0.08, low - 0.08
+    # left net: met1 up to the rise height, met3 over to the high track
+    via1(-d1, low)
+    box("m1", -d1 - 0.13, low, -d1 + 0.13, rise + 0.13)
+    box("m1", -d1 - 0.13, rise - 0.13, 0.0, rise + 0.13)
+    via1(0.0, rise)
+    via2(0.0, rise)
+    box("m3", 0.0, rise - 0.2, d3 + 0.2, rise + 0.2)
+    box("m3", d3 - 0.2, high - 0.2, d3 + 0.2, rise + 0.2)
+    via2(d3, high)
+    # right net: met3 down to the fall height, met1 over to the low track
+    via2(-d3, high)
+    box("m3", -d3 - 0.2, fall - 0.2, -d3 + 0.2, high + 0.2)
+    box("m3", -d3 - 0.2, fall - 0.2, 0.0, fall + 0.2)
+    via2(0.0, fall)
+    via1(0.0, fall)
+    box("m1", 0.0, fall - 0.13, d1 + 0.13, fall + 0.13)
+    box("m1", d1 - 0.13, fall - 0.13, d1 + 0.13, low)
+    via1(d1, low)
+
+
 # Join the tracks of a net in every row with one vertical met3 spine
 slots = {}
 preferred = {}
 for row in rows:
     for side in ("below", "above"):
         for net in row.tracks[side]:
-            slots.setdefault(net, []).append(row.y + row.track_y[(side, net)])
+            home = -1.0 if net == SWAPPED.get((row, side), ("",))[0] else 1.0
+            slots.setdefault(net, []).append(track_level(row, side, net, home))
         for net, x, _, _ in row.stubs[side]:
             preferred.setdefault(net, []).append(x)
 
@@ -403,6 +446,12 @@ TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"
          ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
          ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
 PLATE_X = (-46.5, -6.5)
+
+# Join the pair rows' substrate taps to the resistor row's avss track at both
+# cell edges, so that no avss spine crosses the gate tracks of the pair rows
+EDGE_X = HALF_WIDTH - 1.0
+edge_avss = [y for y in slots["avss"] if y <= res.y + res.track_y[("below", "avss")]]
+slots["avss"] = [y for y in slots["avss"] if y not in edge_avss[:-1]]
 
 extent = {}
 for net, ys in slots.items():
@@ -426,8 +475,15 @@ blocked = []
 for x1, y1, x2, y2 in caps:
     blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + y2 + 1.5))
 
-# Keep other spines out of the corridors
-spines = {}
+# Keep other spines out of the crossovers and the corridors. The tail spine
+# stays on the axis, where it crosses both pair rows' gate tracks alike, and
+# hops over the crossover on met4.
+spines = {"tail": (0.0, extent["tail"])}
+hops = []
+for row, side in SWAPPED:
+    ys = [row.y + row.track_y[(side, net)] for net in SWAPPED[(row, side)]]
+    blocked.append((-CROSS_HALF - 0.8, min(ys) - 1.0, CROSS_HALF + 0.8, max(ys) + 1.0))
+    hops.append((min(ys) - 0.9, max(ys) + 0.9))
 corridor_top = {}
 for net, x in CORRIDORS.items():
     spines[net] = (x, extent[net])
@@ -497,23 +553,49 @@ for group, edge in ((lefts, -HALF_WIDTH), (rights, HALF_WIDTH)):
         spines[net] = (x, (level, spines[net][1][1]))
         channel_labels[net] = ("m3label", edge - 0.3 if edge > 0 else edge + 0.3, level)
 for net, (x, (low, high)) in spines.items():
-    box("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+    pieces = [(low - 0.2, high + 0.2)]
+    if net == "tail":
+        for hop_low, hop_high in hops:
+            pieces = [(pieces[0][0], hop_low + 0.2), (hop_high - 0.2, pieces[0][1])]
+            via3(x, hop_low)
+            via3(x, hop_high)
+            box("m4", x - 0.2, hop_low - 0.2, x + 0.2, hop_high + 0.2)
+    for bottom, top_y in pieces:
+        box("m3", x - 0.2, bottom, x + 0.2, top_y)
     for y in slots[net]:
         via2(x, y)
 
+for x in (-EDGE_X, EDGE_X):
+    box("m3", x - 0.2, min(edge_avss) - 0.2, x + 0.2, max(edge_avss) + 0.2)
+    for y in edge_avss:
+        via2(x, y)
+
 # Draw the tracks and the stubs that land on them
+for (row, side), (left, right) in SWAPPED.items():
+    if not spines[left][0] < 0 < spines[right][0]:
+        sys.exit(f"the spines of {left} and {right} must lie on their own sides")
+    crossover(row, side)
 for row in rows:
     for side in ("below", "above"):
         for net in row.tracks[side]:
-            ty = row.y + row.track_y[(side, net)]
             xs = [x for n, x, _, _ in row.stubs[side] if n == net]
             if net in spines:
                 xs.append(spines[net][0])
             if net == row.tap_net and side == row.tap_side:
                 xs += [-49.5, 49.5]
+            if (row, side, net) == (res, "below", "avss"):
+                xs += [-EDGE_X, EDGE_X]
+            if net in SWAPPED.get((row, side), ()):
+                for half in (-1, 1):
+                    ty = track_level(row, side, net, half)
+                    low = ty == min(track_level(row, side, other, half) for other in SWAPPED[(row, side)])
+                    ends = [x for x in xs if x * half > 0] + [half * (CROSS_M1 if low else CROSS_HALF)]
+                    box("m2", min(ends) - 0.185, ty - 0.185, max(ends) + 0.185, ty + 0.185)
+                continue
+            ty = row.y + row.track_y[(side, net)]
             box("m2", min(xs) - 0.185, ty - 0.185, max(xs) + 0.185, ty + 0.185)
         for net, x, y, layer in row.stubs[side]:
-            ty = row.y + row.track_y[(side, net)]
+            ty = track_level(row, side, net, x)
             sy = row.y + y
             if layer == "m1":
                 box("m1", x - 0.13, min(ty, sy), x + 0.13, max(ty, sy))
