@@ -241,13 +241,11 @@ def alternate(a, b, nf):
 
 # Shield corridors: the spines of the summing nodes and of the CMFB inputs rise
 # from the port channel through the pair rows in device-free columns
-CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -13.4, "vcm": 13.4}
-CMFB_INNER = 9.9
-M15_INNER = 14.9
+CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -6.5, "vcm": 6.5}
 
 # Draw the rows
 # Rin and Rf units interleaved between dummies, Rf = RFP1 + RFP2
-res = Row("res", "avss", below_gap=1.2, tap_side="above")
+res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss", "avdd"]})
 R_UNIT = 31.5
 for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
                             (-3.3, "vip", "rip"), (-1.1, "rfp", "rfpm"),
@@ -292,24 +290,36 @@ for side in (-1, 1):
         res.stub("below", bottom_net, bottom_x, plate[1], layer="m3")
         res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
 
-# Input pair, first ABBA row, and the fast CMFB pair
-n1 = Row("n1", "avss", order={"above": ["cmi", "gn", "tail", "gp", "vcm"]})
+# Fast CMFB pair as A B B A on the axis, dummy poly at the ends
+cm1 = Row("cm1", "avss", order={"above": ["cmi", "vcm"]})
+centred(cm1, "nfet_lvt", 5.0, 0.5, alternate("cmd", "ctb", 2), ["vcm"] * 2)
+edge = mirrored(cm1, 0.935 + 0.6, "nfet_lvt", 5.0, 0.5, (["cmc", "cta"], ["cmi"]), (["cmc", "cta"], ["cmi"]))
+for side in (-1, 1):
+    x = side * (edge + 0.29 + 0.25)
+    box("poly", x - 0.25, -0.13, x + 0.25, 5.13)
+box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 5.125)
+box("lvtn", -edge - 0.18, -0.18, edge + 0.18, 5.18)
+
+# Integrating CMFB pair either side of its tail M15 on the axis
+cm2 = Row("cm2", "avss", order={"above": ["cmi", "vcm", "vbn"]})
+edge = centred(cm2, "nfet", 1.6, 4.0, ["qt", "avss"], ["vbn"])
+edge = mirrored(cm2, edge + 0.6, "nfet_lvt", 4.0, 2.0, (["cmx", "qt"], ["cmi"]), (["qd", "qt"], ["vcm"]))
+box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 4.125)
+
+# Input pair, first ABBA row
+n1 = Row("n1", "avss", order={"above": ["gn", "tail", "gp"]})
 pair_row(n1, "gp", "gn")
-mirrored(n1, CMFB_INNER, "nfet_lvt", 5.0, 0.5,
-         (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
 
 # Input pair, second row as BAAB, the integrating CMFB pair and its tail
-n2 = Row("n2", "avss", order={"above": ["cmi", "gp", "tail", "gn", "vcm", "vbn"]})
+n2 = Row("n2", "avss", order={"above": ["gp", "tail", "gn"], "below": ["avss", "fp", "fn"]})
 pair_row(n2, "gn", "gp")
-mirrored(n2, CMFB_INNER, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
-mos(n2, -M15_INNER - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
 
-# Tail, sinks and fast CMFB tails on vbn
+# Fast CMFB tails side by side on the axis between the halves of the tail, sinks
 n3 = Row("n3", "avss")
-edge = centred(n3, "nfet", 8.0, 4.0, alternate("avss", "tail", 10), ["vbn"] * 10)
-edge = mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
-                (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
-mirrored(n3, edge + 1.5, "nfet", 8.8, 4.0, (["cta", "avss"], ["vbn"]), (["ctb", "avss"], ["vbn"]))
+edge = centred(n3, "nfet", 8.8, 4.0, ["cta", "avss", "ctb"], ["vbn"] * 2)
+edge = mirrored(n3, edge + 1.2, "nfet", 8.0, 4.0, (["tail", "avss"] * 3, ["vbn"] * 5), (["tail", "avss"] * 3, ["vbn"] * 5))
+mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
+         (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
 
 # NMOS cascodes, second-stage drivers and Rz
 n4 = Row("n4", "avss")
@@ -340,7 +350,7 @@ edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
          (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
 target[0] = top
-rows = [n1, n2, res, n3, n4, p1, p2]
+rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 
 
 # Give each row its bands of tracks, one track a net, the tap net lowest
@@ -362,10 +372,13 @@ for row in rows:
         row.track_y[("above", net)] = row.body_top + 0.7 + TRACK_PITCH * k
     tap_y = row.track_y[(row.tap_side, row.tap_net)]
     gaps = []
-    if row in (n1, n2):
-        for x in CORRIDORS.values():
+    if row in (cm1, cm2, n1, n2):
+        for x in sorted(CORRIDORS.values()):
             a, b = corridor_span(x)
-            gaps.append((a - 0.35, b + 0.35))
+            if gaps and gaps[-1][1] > a - 0.35:
+                gaps[-1] = (gaps[-1][0], b + 0.35)
+            else:
+                gaps.append((a - 0.35, b + 0.35))
     tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p", gaps)
     below = [row.track_y[("below", net)] for net in row.tracks["below"]]
     above = [row.track_y[("above", net)] for net in row.tracks["above"]]
@@ -479,6 +492,7 @@ for x1, y1, x2, y2 in caps:
 # stays on the axis, where it crosses both pair rows' gate tracks alike, and
 # hops over the crossover on met4.
 spines = {"tail": (0.0, extent["tail"])}
+extra_spines = []
 hops = []
 for row, side in SWAPPED:
     ys = [row.y + row.track_y[(side, net)] for net in SWAPPED[(row, side)]]
@@ -491,15 +505,12 @@ for net, x in CORRIDORS.items():
     a, b = corridor_span(x)
     blocked.append((a - 0.6, channel_bottom, b + 0.6, extent[net][1] + 0.6))
 
-# Keep the vbn track of M15 short, away from the corridors
-preferred["vbn"] = [-M15_INNER - 2.3]
-
-
 def free(net, x):
     low, high = extent[net]
     if abs(x) > HALF_WIDTH - 0.8:
         return False
-    for other, (ox, (olow, ohigh)) in spines.items():
+    others = list(spines.items()) + [(other, (ox, extent[other])) for other, ox in extra_spines]
+    for other, (ox, (olow, ohigh)) in others:
         if abs(ox - x) < SPINE_PITCH and low < ohigh + 0.6 and high > olow - 0.6:
             return False
     for x1, y1, x2, y2 in blocked:
@@ -526,6 +537,19 @@ def place(nets):
                 spines[net] = (pos, extent[net])
             return
     sys.exit(f"no room for the spine of {nets}")
+
+
+# Keep the avss spine over the axis, clear of one corridor
+preferred["avss"] = [0.0]
+
+# vbn rises outside the corridors on both sides, so it crosses gp and gn alike
+for x in sorted((i * 0.4 for i in range(25, 60))):
+    if free("vbn", x) and free("vbn", -x):
+        spines["vbn"] = (-x, extent["vbn"])
+        extra_spines.append(("vbn", x))
+        break
+else:
+    sys.exit("no room for the vbn spines")
 
 
 twin_of = {}
@@ -564,6 +588,11 @@ for net, (x, (low, high)) in spines.items():
         box("m3", x - 0.2, bottom, x + 0.2, top_y)
     for y in slots[net]:
         via2(x, y)
+for net, x in extra_spines:
+    low, high = spines[net][1]
+    box("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+    for y in slots[net]:
+        via2(x, y)
 
 for x in (-EDGE_X, EDGE_X):
     box("m3", x - 0.2, min(edge_avss) - 0.2, x + 0.2, max(edge_avss) + 0.2)
@@ -581,6 +610,7 @@ for row in rows:
             xs = [x for n, x, _, _ in row.stubs[side] if n == net]
             if net in spines:
                 xs.append(spines[net][0])
+            xs += [x for other, x in extra_spines if other == net]
             if net == row.tap_net and side == row.tap_side:
                 xs += [-49.5, 49.5]
             if (row, side, net) == (res, "below", "avss"):
@@ -626,7 +656,7 @@ for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
 # Patterned ground shield on li1 under the channel, the corridors and the gate
 # bands of gp, gn, cmi and vcm. Strips run across the route above them and hang
 # from one joining line each, so the shield is one tree, tied to avss only where
-# the axis strip meets the substrate tap of the first pair row.
+# the axis strip meets the substrate tap of the lowest row.
 STRIP = 0.4
 STRIP_PITCH = 0.8
 shield = []
@@ -642,25 +672,26 @@ def joining_line(x):
 
 
 def vertical_strips(y1, y2, keep_out, keep_to=None):
-    """Strips across horizontal routes from y1 to y2, each side of the axis."""
+    """Strips across horizontal routes from y1 to y2, each side of the axis; keep_out
+    holds x ranges with the highest top or, as a fourth item, the lowest bottom there."""
     for j in range(-61, 62):
         x = j * STRIP_PITCH
         if abs(x) > HALF_WIDTH - 0.8 or (j == 0 and keep_to is None):
             continue
-        top_y = y2
-        for x1, x2, limit in keep_out:
+        bottom_y, top_y = y1, y2
+        for x1, x2, limit, *start in keep_out:
             if x - STRIP / 2 < x2 + 0.2 and x + STRIP / 2 > x1 - 0.2:
-                top_y = min(top_y, limit)
+                if start:
+                    bottom_y = max(bottom_y, start[0])
+                else:
+                    top_y = min(top_y, limit)
         if j == 0:
             top_y = keep_to
-        if top_y - y1 >= 0.4:
-            shield.append((x - STRIP / 2, y1, x + STRIP / 2, top_y))
+        if top_y - bottom_y >= 0.4:
+            shield.append((x - STRIP / 2, bottom_y, x + STRIP / 2, top_y))
 
 
-n1_tap = n1.y + n1.track_y[("below", "avss")]
-n2_tap = n2.y + n2.track_y[("below", "avss")]
-band_top = n2_tap - 0.3
-band_backbone = int((band_top - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+first_tap = cm1.y + cm1.track_y[("below", "avss")]
 region_top = res.y
 region_backbone = int((region_top - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
 
@@ -686,20 +717,41 @@ for net, (a, b, low, high) in columns.items():
     keep_out.append((line[0], line[1], -1.0))
     keep_out.append((a, b, low - 0.2))
 shield.append((-HALF_WIDTH + 0.6, strip_row(0), HALF_WIDTH - 0.6, strip_row(0) + STRIP))
-vertical_strips(strip_row(0) + STRIP, n1_tap - 0.3, keep_out, keep_to=n1_tap)
+vertical_strips(strip_row(0) + STRIP, first_tap - 0.3, keep_out, keep_to=first_tap)
 
-# Gate band of the first pair row: joined at its top to the summing-node corridors
-for side in (-1, 1):
-    inner = CORRIDORS["gp" if side < 0 else "gn"]
-    outer = CORRIDORS["cmi" if side < 0 else "vcm"]
-    a, b = sorted(corridor_span(inner), key=abs)
-    c = sorted(corridor_span(outer), key=abs)[0]
-    y = strip_row(band_backbone)
-    for x1, x2 in ((0.2, abs(a)), (abs(b), abs(c) - 0.25)):
-        shield.append((min(side * x1, side * x2), y, max(side * x1, side * x2), y + STRIP))
-band_keep = [(min(a, b), max(a, b), -1.0) for a, b, _, _ in columns.values()]
-band_keep += [(-HALF_WIDTH, -abs(c) + 0.25, -1.0), (abs(c) - 0.25, HALF_WIDTH, -1.0)]
-vertical_strips(n1.y + n1.body_top + 0.12, strip_row(band_backbone), band_keep)
+# Gate bands of the CMFB rows and of the first pair row: strips hang from a
+# joining line at the top of the band, each piece of which meets one corridor
+def band(row, above_row, shielded):
+    low = row.y + row.body_top + 0.12
+    tap = above_row.y + above_row.track_y[("below", "avss")]
+    k = int((tap - 0.3 - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+    y = strip_row(k)
+    reach = max(abs(x) for net, x, _, _ in row.stubs["above"] if net in shielded)
+    reach = max([reach] + [abs(spines[net][0]) for net in shielded if net in spines])
+    keep = []
+    passing = []
+    for net, (a, b, c_low, c_high) in columns.items():
+        if c_low < y and c_high > y + STRIP:
+            passing.append((min(abs(a), abs(b)), max(abs(a), abs(b))))
+            keep.append((a, b, -1.0))
+        elif low < c_high <= y:
+            keep.append((a, b, None, c_high + 0.2))
+    passing = sorted(set(passing))
+    for side in (-1, 1):
+        pieces = [(0.2, passing[0][0])]
+        for (inner, outer), following in zip(passing, passing[1:] + [(reach + 0.6, None)]):
+            end = following[0] - 0.25 if following[1] is not None else following[0]
+            if end - outer >= STRIP:
+                pieces.append((outer, end))
+        for x1, x2 in pieces:
+            shield.append((min(side * x1, side * x2), y, max(side * x1, side * x2), y + STRIP))
+    limit = [(-HALF_WIDTH, -reach - 0.6, -1.0), (reach + 0.6, HALF_WIDTH, -1.0)]
+    vertical_strips(low, y, keep + limit)
+
+
+for row, above_row, shielded in ((cm1, cm2, ("cmi", "vcm")), (cm2, n1, ("cmi", "vcm")),
+                                 (n1, n2, ("gp", "gn"))):
+    band(row, above_row, shielded)
 
 # Gate band of the second pair row and the resistor row's lower tracks (cms)
 for side in (-1, 1):
@@ -729,7 +781,7 @@ for net, (a, b, low, high) in columns.items():
     # above each corridor's end the strips hang on down to it
     span = [(x1, x2, lim) for x1, x2, lim in region_keep if (x1, x2) != (a, b)]
     shield_start = len(shield)
-    vertical_strips(high + 0.2, strip_row(region_backbone), span + [(x, x, -1.0) for x in ()])
+    vertical_strips(max(high + 0.2, region_bottom), strip_row(region_backbone), span)
     shield[shield_start:] = [s for s in shield[shield_start:] if s[2] > a - 0.2 and s[0] < b + 0.2]
 vertical_strips(region_bottom, strip_row(region_backbone), region_keep)
 
@@ -740,6 +792,10 @@ for x1, y1, x2, y2 in shield:
 shield_region.merge()
 holes = sum(polygon.holes() for polygon in shield_region.each())
 if shield_region.count() != 1 or holes:
+    for polygon in shield_region.each():
+        print("piece", polygon.bbox().to_dtype(layout.dbu))
+        for h in range(polygon.holes()):
+            print("   loop", [p.to_dtype(layout.dbu) for p in polygon.each_point_hole(h)][:2])
     sys.exit(f"shield is {shield_region.count()} pieces with {holes} loops")
 top.shapes(index["li"]).insert(shield_region)
 
