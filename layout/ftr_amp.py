@@ -390,12 +390,13 @@ target[0] = top
 CHANNEL_LEVELS = 2
 channel_bottom = 0.0
 channel_top = channel_bottom + 1.0 + 0.8 * CHANNEL_LEVELS
+ROW_GAP = 0.4
 y = channel_top + 0.6
 for row in rows:
     row.y = y - row.bottom
-    y = row.y + row.top + 1.0
+    y = row.y + row.top + ROW_GAP
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(row.y))))
-cap_bottom = y + 2.5
+cap_bottom = y + 1.6
 cell_top = cap_bottom + 40.0 + 0.5
 
 # Draw one n-well over both PMOS rows
