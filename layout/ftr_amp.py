@@ -332,20 +332,23 @@ for side, bottom, top_net in ((-1, "vop", "zp"), (1, "von", "zn")):
     resistor(n4, xc, -0.3, 1.41, 2.0, bottom, top_net)
     resistor_marks(xc - 0.705, xc + 0.705, -0.3, 2.0)
 
-# Low-threshold PMOS: fold cascodes, CMFB fold shares, CMFB diodes and mirror
+# Low-threshold PMOS: CMFB diodes side by side on the axis with their cascodes
+# either side, then the fold cascodes, CMFB fold shares and integrator shares
 p1 = Row("p1", "avdd")
-edge = mirrored(p1, 1.0, "pfet_lvt", 3.3, 0.5,
+edge = centred(p1, "pfet_lvt", 5.0, 1.0, ["cpa", "avdd", "cpb"], ["cmc", "cmd"])
+edge = mirrored(p1, edge + 0.6, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
+box("psdm", -edge - 0.125, -0.125, edge + 0.125, 5.125)
+box("lvtn", -edge - 0.18, -0.18, edge + 0.18, 5.18)
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.3, 0.5,
                 (alternate("fp", "s1p", 2), ["vbpc"] * 2), (alternate("fn", "s1n", 2), ["vbpc"] * 2))
 edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0,
                 (alternate("fp", "avdd", 5), ["cmc"] * 5), (alternate("fn", "avdd", 5), ["cmc"] * 5))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0, (["cpa", "avdd"], ["cmc"]), (["cpb", "avdd"], ["cmd"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 2.0, 2.0, (["qd", "avdd"], ["qd"]), (["cmx", "avdd"], ["qd"]))
+mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
 
-# Fixed fold sources and second-stage loads
+# Integrator mirror side by side on the axis, fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
-edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
+edge = centred(p2, "pfet_lvt", 2.0, 2.0, ["qd", "avdd", "cmx"], ["qd", "qd"])
+edge = mirrored(p2, edge + 1.2, "pfet", 4.5, 4.0,
                 (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
          (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
