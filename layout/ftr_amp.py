@@ -385,7 +385,7 @@ for row in rows:
     tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p", gaps)
     below = [row.track_y[("below", net)] for net in row.tracks["below"]]
     above = [row.track_y[("above", net)] for net in row.tracks["above"]]
-    row.bottom = min(below) - (0.6 if row.tap_side == "below" else 0.4)
+    row.bottom = min(below) - 0.6
     row.top = max(above + [row.body_top]) + (0.6 if row.tap_side == "above" else 0.4)
 target[0] = top
 
@@ -675,24 +675,30 @@ def joining_line(x):
     return (a, a + 0.3) if x < 0 else (b - 0.3, b)
 
 
-def vertical_strips(y1, y2, keep_out, keep_to=None):
+def vertical_strips(y1, y2, keep_out, keep_to=None, offset=0.0):
     """Strips across horizontal routes from y1 to y2, each side of the axis; keep_out
-    holds x ranges with the highest top or, as a fourth item, the lowest bottom there."""
-    for j in range(-61, 62):
-        x = j * STRIP_PITCH
-        if abs(x) > HALF_WIDTH - 0.8 or (j == 0 and keep_to is None):
+    holds x ranges with the highest top there (-1 to leave the range free) or, as a
+    fourth item, the lowest bottom. A strip beside a free range is narrowed to fit."""
+    for j in range(-63, 63):
+        x = (j + offset) * STRIP_PITCH
+        if abs(x) > HALF_WIDTH - 0.4 or (j == 0 and offset == 0.0 and keep_to is None):
             continue
+        left, right = x - STRIP / 2, x + STRIP / 2
         bottom_y, top_y = y1, y2
         for x1, x2, limit, *start in keep_out:
-            if x - STRIP / 2 < x2 + 0.2 and x + STRIP / 2 > x1 - 0.2:
+            if left < x2 + 0.2 and right > x1 - 0.2:
                 if start:
                     bottom_y = max(bottom_y, start[0])
-                else:
+                elif limit >= 0:
                     top_y = min(top_y, limit)
-        if j == 0:
+                elif x < (x1 + x2) / 2:
+                    right = min(right, x1 - 0.2)
+                else:
+                    left = max(left, x2 + 0.2)
+        if j == 0 and offset == 0.0:
             top_y = keep_to
-        if top_y - bottom_y >= 0.4:
-            shield.append((x - STRIP / 2, bottom_y, x + STRIP / 2, top_y))
+        if top_y - bottom_y >= 0.4 and right - left >= 0.2:
+            shield.append((left, bottom_y, right, top_y))
 
 
 first_tap = cm1.y + cm1.track_y[("below", "avss")]
@@ -720,7 +726,7 @@ for net, (a, b, low, high) in columns.items():
     line = joining_line(CORRIDORS[net])
     keep_out.append((line[0], line[1], -1.0))
     keep_out.append((a, b, low - 0.2))
-shield.append((-HALF_WIDTH + 0.6, strip_row(0), HALF_WIDTH - 0.6, strip_row(0) + STRIP))
+shield.append((-HALF_WIDTH + 0.3, strip_row(0), HALF_WIDTH - 0.3, strip_row(0) + STRIP))
 vertical_strips(strip_row(0) + STRIP, first_tap - 0.3, keep_out, keep_to=first_tap)
 
 # Gate bands of the CMFB rows and of the first pair row: strips hang from a
@@ -750,7 +756,7 @@ def band(row, above_row, shielded):
         for x1, x2 in pieces:
             shield.append((min(side * x1, side * x2), y, max(side * x1, side * x2), y + STRIP))
     limit = [(-HALF_WIDTH, -reach - 0.6, -1.0), (reach + 0.6, HALF_WIDTH, -1.0)]
-    vertical_strips(low, y, keep + limit)
+    vertical_strips(low, y, keep + limit, offset=0.5)
 
 
 for row, above_row, shielded in ((cm1, cm2, ("cmi", "vcm")), (cm2, n1, ("cmi", "vcm")),
@@ -760,8 +766,8 @@ for row, above_row, shielded in ((cm1, cm2, ("cmi", "vcm")), (cm2, n1, ("cmi", "
 # Gate band of the second pair row and the resistor row's lower tracks (cms)
 for side in (-1, 1):
     y = strip_row(region_backbone)
-    shield.append((min(side * 0.2, side * (HALF_WIDTH - 0.6)), y,
-                   max(side * 0.2, side * (HALF_WIDTH - 0.6)), y + STRIP))
+    shield.append((min(side * 0.2, side * (HALF_WIDTH - 0.3)), y,
+                   max(side * 0.2, side * (HALF_WIDTH - 0.3)), y + STRIP))
 region_keep = []
 for net, (a, b, low, high) in columns.items():
     line = joining_line(CORRIDORS[net])
@@ -775,7 +781,11 @@ region_bottom = n2.y + n2.body_top + 0.12
 cms_y = res.y + res.track_y[("below", "cms")]
 first = int((cms_y - 0.3 - channel_bottom - 0.1) // STRIP_PITCH)
 for _, x, _, _ in [stub for stub in res.stubs["below"] if stub[0] == "cms"]:
-    a, b = x - 0.75, x + 0.75
+    # edges on the slots of the strips beside
+    reach = abs(x)
+    near = STRIP_PITCH * math.floor((reach - 0.75 - 1.0) / STRIP_PITCH) + 1.0
+    far = STRIP_PITCH * math.ceil((reach + 0.75 + 0.2) / STRIP_PITCH) - 0.2
+    a, b = (-far, -near) if x < 0 else (near, far)
     for k in range(first, region_backbone):
         shield.append((a, strip_row(k), b, strip_row(k) + STRIP))
     line = (a, a + 0.3) if x < 0 else (b - 0.3, b)
@@ -785,9 +795,9 @@ for net, (a, b, low, high) in columns.items():
     # above each corridor's end the strips hang on down to it
     span = [(x1, x2, lim) for x1, x2, lim in region_keep if (x1, x2) != (a, b)]
     shield_start = len(shield)
-    vertical_strips(max(high + 0.2, region_bottom), strip_row(region_backbone), span)
+    vertical_strips(max(high + 0.2, region_bottom), strip_row(region_backbone), span, offset=0.5)
     shield[shield_start:] = [s for s in shield[shield_start:] if s[2] > a - 0.2 and s[0] < b + 0.2]
-vertical_strips(region_bottom, strip_row(region_backbone), region_keep)
+vertical_strips(region_bottom, strip_row(region_backbone), region_keep, offset=0.5)
 
 # Check that the shield is one tree and draw it
 shield_region = db.Region()
@@ -797,9 +807,7 @@ shield_region.merge()
 holes = sum(polygon.holes() for polygon in shield_region.each())
 if shield_region.count() != 1 or holes:
     for polygon in shield_region.each():
-        print("piece", polygon.bbox().to_dtype(layout.dbu))
-        for h in range(polygon.holes()):
-            print("   loop", [p.to_dtype(layout.dbu) for p in polygon.each_point_hole(h)][:2])
+        print("shield piece", polygon.bbox().to_dtype(layout.dbu), "with", polygon.holes(), "loops")
     sys.exit(f"shield is {shield_region.count()} pieces with {holes} loops")
 top.shapes(index["li"]).insert(shield_region)
 
