@@ -347,7 +347,7 @@ mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn"
 
 # Integrator mirror side by side on the axis, fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
-edge = centred(p2, "pfet_lvt", 2.0, 2.0, ["qd", "avdd", "cmx"], ["qd", "qd"])
+edge = centred(p2, "pfet_lvt", 2.0, 2.0, ["cmx", "avdd", "qd"], ["qd", "qd"])
 edge = mirrored(p2, edge + 1.2, "pfet", 4.5, 4.0,
                 (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
@@ -356,7 +356,20 @@ target[0] = top
 rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 
 
-# Give each row its bands of tracks, one track a net, the tap net lowest
+# Give each row its bands of tracks, one track a net, the tap net lowest. Twin
+# nets that stay on their own sides of the axis share one track height.
+TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
+         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
+         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+twin_of = {}
+for a, b in TWINS:
+    twin_of[a], twin_of[b] = b, a
+
+
+def sides(row, side, net):
+    return {x > 0 for n, x, _, _ in row.stubs[side] if n == net}
+
+
 for row in rows:
     for side in ("below", "above"):
         present = {stub[0] for stub in row.stubs[side]}
@@ -367,12 +380,22 @@ for row in rows:
             nets = [row.tap_net] + nets if side == "below" else nets + [row.tap_net]
         row.tracks[side] = nets
     target[0] = row.cell
-    count = len(row.tracks["below"])
     row.track_y = {}
-    for k, net in enumerate(row.tracks["below"]):
-        row.track_y[("below", net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
-    for k, net in enumerate(row.tracks["above"]):
-        row.track_y[("above", net)] = row.body_top + 0.7 + TRACK_PITCH * k
+    for side in ("below", "above"):
+        level = {}
+        for net in row.tracks[side]:
+            twin = twin_of.get(net)
+            if twin in level and len(sides(row, side, net) | sides(row, side, twin)) == 2 \
+                    and len(sides(row, side, net)) == 1 == len(sides(row, side, twin)):
+                level[net] = level[twin]
+            else:
+                level[net] = len(set(level.values()))
+        count = len(set(level.values()))
+        for net, k in level.items():
+            if side == "below":
+                row.track_y[(side, net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
+            else:
+                row.track_y[(side, net)] = row.body_top + 0.7 + TRACK_PITCH * k
     tap_y = row.track_y[(row.tap_side, row.tap_net)]
     gaps = []
     if row in (cm1, cm2, n1, n2):
@@ -459,9 +482,6 @@ for row in rows:
             preferred.setdefault(net, []).append(x)
 
 CHANNEL_NETS = ["gp", "gn", "cmi", "vcm"]
-TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
-         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
-         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
 PLATE_X = (-46.5, -6.5)
 
 # Join the pair rows' substrate taps to the resistor row's avss track at both
@@ -556,9 +576,6 @@ else:
     sys.exit("no room for the vbn spines")
 
 
-twin_of = {}
-for a, b in TWINS:
-    twin_of[a], twin_of[b] = b, a
 order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
 for net in order:
     if net not in extent or net in spines:
@@ -569,6 +586,15 @@ for net in order:
     else:
         place([net])
 
+
+# Twins on one track height must rise on their own sides
+for row in rows:
+    for side in ("below", "above"):
+        for net in row.tracks[side]:
+            twin = twin_of.get(net)
+            shared = twin in row.tracks[side] and row.track_y[(side, net)] == row.track_y[(side, twin)]
+            if shared and net in spines and {spines[net][0] > 0} != sides(row, side, net):
+                sys.exit(f"the spine of {net} crosses to its twin's side in row {row.name}")
 
 # Run the channel nets to the cell edges, outer spines on the higher levels
 lefts = sorted((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] < 0)
