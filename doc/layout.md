@@ -8,61 +8,101 @@ never committed. `make layout-plot` draws the picture below from it.
 
 ## Floorplan
 
-The cell is 100.0 um wide and 187.2 um tall (18,721 um2). Every device of
+The cell is 100.0 um wide and 182.0 um tall (18,199 um2). Every device of
 the positive half sits left of the vertical axis and its twin is the mirror
-image on the right. The rows, from the bottom, are:
+image on the right. The CMFB pairs are the exception: each pair stands side by
+side on the axis. The rows, from the bottom, are:
 
 | row | contents |
 |---|---|
-| port channel | gp, gn, cmi and cms on met3 to the cell edges, over a slotted met1 shield |
+| port channel | gp, cmi (left edge) and gn, vcm (right edge) on met3 |
+| cm1 | Fast CMFB pair M10 as A B B A, one finger of M10A at each end, dummy poly beyond |
+| cm2 | Integrator tail M15 on the axis, M14A and M14B either side of it |
+| n1 | Input pair, first row in ABBA order with a dummy at each end |
+| n2 | Input pair, second row in BAAB order |
 | resistors | Rin and Rf units interleaved between two dummies, Rcm and the CMFB degeneration, Ccm and the integrator capacitors |
-| n1 | Input pair, first row in ABBA order with a dummy at each end, and the fast CMFB pair |
-| n2 | Input pair, second row in BAAB order, the integrating CMFB pair and its tail |
-| n3 | Tail, sinks and the fast CMFB tails |
+| n3 | M11A and M11B side by side on the axis between the two halves of the tail, then the sinks |
 | n4 | NMOS cascodes, second-stage drivers and Rz |
-| p1 | Low-threshold PMOS: fold cascodes, CMFB fold shares, CMFB diodes and the integrator mirror |
-| p2 | Fixed fold sources and second-stage loads |
+| p1 | M12A and M12B side by side on the axis, M13A and M13B either side, fold cascodes, CMFB fold shares, integrator fold shares |
+| p2 | M16A and M16B side by side on the axis, fixed fold sources and second-stage loads |
 | Miller capacitors | The two 40 x 40 um Cc, mirrored |
 
 Each device terminal drops on met1 to a met2 track of its net, in a band
 below its row for sources and drains and above it for gates. A met3 spine
-for each net joins its tracks in every row. The spines of the differential
-nets are placed in mirrored pairs. The lowest track of each row lies over the
-row's substrate or well tap, so avss taps the substrate in every NMOS row and
-in the resistor row, and avdd taps the n-well of the PMOS rows.
+for each net joins its tracks in every row, and the spines of twin nets are
+placed in mirrored pairs. Twins whose terminals stay on their own sides of the
+axis share one track height. Each row taps the substrate or its n-well under
+one track: the lowest one in the transistor rows and the highest one in the
+resistor row. The avss taps of the rows below the resistors are joined by a
+met3 spine at each cell edge, so no avss spine crosses the pair's gate tracks.
 
 The input pair's dummies have their gate, source and drain on tail, and the
 resistor dummies have both ends on avss, so LVS drops them. Rcm is drawn as
 six segments of l = 30 um a side and the degeneration resistor as two of
 l = 10 um, which LVS merges in series to the schematic's l = 180 um and
-l = 20 um. The shield under the channel is a row of met1 strips across the
-routes, joined at the bottom edge and tied to avss at one tap of the resistor
-row.
+l = 20 um. M10A is drawn as two single fingers, which LVS merges in parallel.
+
+## Summing nodes and shield
+
+The spines of gp, gn, cmi and vcm rise from the port channel in four
+device-free corridors (x = -8.5, -6.5, 6.5 and 8.5 um) and end at their gate
+tracks. Their tracks are ordered so that gp and gn swap places between the two
+pair rows (gn, tail, gp in n1 and gp, tail, gn in n2), and the spines of each
+pair run to the same height. The tail spine stays on the axis, where it crosses
+gp and gn alike.
+
+A patterned ground shield on li1 lies under the whole of these routes and under
+the cms track and its drops. The strips are 0.4 um wide at a 0.8 um pitch and
+run across the route above them: vertical under the channel and the gate bands,
+horizontal in the corridors and under the cms drops. The script merges the
+shield and stops with an error unless it is one piece with no loop. The shield
+meets avss at exactly one point, where its axis strip reaches the substrate tap
+of row cm1. The substrate taps of rows cm1 to n2 are broken where a corridor
+crosses them.
+
+With the extraction of the sign-off run below, the capacitance to avss is
+10.640 fF on gp and 10.665 fF on gn, a mismatch of 0.24%. Against every other
+net, gp and gn differ by at most 0.02 fF once each net is compared with its
+mirror twin (gp to fp with gn to fn, gp to cmi with gn to vcm).
+
+## Crossovers
+
+vop and von run side by side under the Rf units and change tracks at the axis
+in a drawn crossover. Left of the axis vop takes the lower track and right of
+it von does, so the two tracks are mirror images outside the crossover. Inside
+it vop climbs on met1 and goes over on met3, and von drops on met3 and goes
+under on met1. Each net leaves met2 for 2.1 um, vop with 1.2 um of it on met1
+and von with 1.4 um of it on met3, because the two vias that change layer
+cannot share the axis. The tail spine hops over the crossover on met4.
+
+s1p and s1n stay on their own sides and never cross. fp and fn overlap in the
+drain bands of the pair rows, where the 0.79 um contact pitch leaves no room for
+a crossover. There they swap track order between the two rows (fn below fp in
+n1, fp below fn in n2).
 
 ## Checks
 
 `signoff run signoff/ftr_amp.toml -j 2` passed DRC (the kit's KLayout deck
 and Magic's full rules), LVS, extraction, the planted fault and the row
-pm_dm_drawn in 21 s. Its figures on the extracted cell:
+pm_dm_drawn in 34 s, with 1226 fF of wiring. Its figures on the extracted cell:
 
 | corner | pm_dm_drawn |
 |---|---|
-| tt | 62.8 deg |
-| ss_cold | 64.7 deg |
-| ss_hot | 64.8 deg |
-| ff_hot | 61.8 deg |
-| sf_cold | 64.9 deg |
+| tt | 62.9 deg |
+| ss_cold | 64.8 deg |
+| ss_hot | 64.9 deg |
+| ff_hot | 61.9 deg |
+| sf_cold | 65.1 deg |
 
-With the extracted ftr_amp in `signoff/freshtrim.toml`, the benches at tt
-gave the following (`signoff sim signoff/freshtrim.toml ac --corner tt` and
-`... stb --corner tt`). The schematic column is the same run with the
-estimated wire loads already removed.
+With the extracted ftr_amp in `signoff/freshtrim.toml`, the benches gave the
+following, from `signoff sim signoff/freshtrim.toml ac stb --corner ff_hot`
+and the same at ss_hot, run on the GDS of the sign-off run above.
 
-| figure | extracted | schematic |
+| figure | ff_hot | ss_hot |
 |---|---|---|
-| Closed-loop bandwidth | 23.8 MHz | 24.5 MHz |
-| Differential phase margin, crossover | 62.8 deg, 13.7 MHz | 63.9 deg, 14.4 MHz |
-| Common-mode phase margin, crossover | 66.3 deg, 5.8 MHz | 68.4 deg, 6.6 MHz |
+| Closed-loop bandwidth | 25.2 MHz | 18.2 MHz |
+| Differential phase margin, crossover | 61.9 deg, 14.0 MHz | 64.9 deg, 10.7 MHz |
+| Common-mode phase margin, crossover | 62.8 deg, 6.8 MHz | 68.4 deg, 4.7 MHz |
 
 Magic counts the met4 to met3 overlap inside each Cc as wiring as well, which
 adds about 137 fF across each Cc, about 4% of it.
