@@ -356,7 +356,7 @@ target[0] = top
 rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 
 
-# Give each row its bands of tracks, one track a net, the tap net lowest. Twin
+# Give each row its bands of tracks, one track a net, the tap net outermost. Twin
 # nets that stay on their own sides of the axis share one track height.
 TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
          ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
@@ -563,7 +563,7 @@ def place(nets):
     sys.exit(f"no room for the spine of {nets}")
 
 
-# Keep the avss spine over the axis, clear of one corridor
+# Search for the avss spine's place from the axis outward
 preferred["avss"] = [0.0]
 
 # vbn rises outside the corridors on both sides, so it crosses gp and gn alike
