@@ -72,9 +72,11 @@ def via3(x, y):
 
 # Every terminal lands on a track of its net in the band above or below its row.
 class Row:
-    def __init__(self, name, tap_net, below_gap=0.7):
+    def __init__(self, name, tap_net, below_gap=0.7, tap_side="below", order=None):
         self.name = name
         self.tap_net = tap_net
+        self.tap_side = tap_side
+        self.order = order or {}
         self.below_gap = below_gap
         self.cell = layout.create_cell(name)
         self.stubs = {"below": [], "above": []}
@@ -179,15 +181,22 @@ def mim(x0, y0, w, l):
 TAP_PADS = array(-49.5 + 0.3, 49.5 - 0.3, 0.32, 3.0)
 
 
-def tap_strip(row, x1, x2, y, well):
-    """Substrate or well tap under track 0 of a row."""
-    box("tap", x1, y - 0.205, x2, y + 0.205)
-    box("psdm" if well == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    cuts = array(x1 + 0.12, x2 - 0.12, 0.17, 0.34)
-    for xc in cuts:
-        square("licon", xc, y, 0.17)
-    box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
-    for xc in TAP_PADS:
+def tap_strip(row, x1, x2, y, well, gaps=()):
+    """Substrate or well tap under the tap track of a row, broken where a shield corridor crosses."""
+    edges = [x1]
+    for g1, g2 in sorted(gaps):
+        edges += [g1, g2]
+    edges.append(x2)
+    row.pads = []
+    for a, b in zip(edges[::2], edges[1::2]):
+        box("tap", a, y - 0.205, b, y + 0.205)
+        box("psdm" if well == "p" else "nsdm", a - 0.125, y - 0.33, b + 0.125, y + 0.33)
+        cuts = array(a + 0.12, b - 0.12, 0.17, 0.34)
+        for xc in cuts:
+            square("licon", xc, y, 0.17)
+        box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
+        row.pads += [xc for xc in TAP_PADS if a + 0.3 < xc < b - 0.3]
+    for xc in row.pads:
         square("mcon", xc, y, 0.17)
         via1(xc, y)
 
@@ -221,16 +230,22 @@ def pair_row(row, outer, inner):
     return centred(row, "nfet_lvt", 4.0, 0.5, nets, gates)
 
 
+def corridor_span(x):
+    """Shield strips of a corridor, with their joining line on the outer side."""
+    return (x - 0.9, x + 0.6) if x < 0 else (x - 0.6, x + 0.9)
+
+
 def alternate(a, b, nf):
     return [a if i % 2 == 0 else b for i in range(nf + 1)]
 
 
-# Draw the rows, bottom to top
-rows = []
+# Shield corridors: the spines of the summing nodes and of the CMFB inputs rise
+# from the port channel through the pair rows in device-free columns
+CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -6.5, "vcm": 6.5}
 
+# Draw the rows
 # Rin and Rf units interleaved between dummies, Rf = RFP1 + RFP2
-res = Row("res", "avss", below_gap=1.2)
-rows.append(res)
+res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss", "avdd"]})
 R_UNIT = 31.5
 for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
                             (-3.3, "vip", "rip"), (-1.1, "rfp", "rfpm"),
@@ -275,31 +290,39 @@ for side in (-1, 1):
         res.stub("below", bottom_net, bottom_x, plate[1], layer="m3")
         res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
 
-# Input pair, first ABBA row, and the fast CMFB pair
-n1 = Row("n1", "avss")
-rows.append(n1)
-edge = pair_row(n1, "gp", "gn")
-mirrored(n1, edge + 1.5, "nfet_lvt", 5.0, 0.5,
-         (alternate("cta", "cmc", 2), ["cmi"] * 2), (alternate("ctb", "cmd", 2), ["vcm"] * 2))
+# Fast CMFB pair as A B B A on the axis, dummy poly at the ends
+cm1 = Row("cm1", "avss", order={"above": ["cmi", "vcm"]})
+centred(cm1, "nfet_lvt", 5.0, 0.5, alternate("cmd", "ctb", 2), ["vcm"] * 2)
+edge = mirrored(cm1, 0.935 + 0.6, "nfet_lvt", 5.0, 0.5, (["cmc", "cta"], ["cmi"]), (["cmc", "cta"], ["cmi"]))
+for side in (-1, 1):
+    x = side * (edge + 0.29 + 0.25)
+    box("poly", x - 0.25, -0.13, x + 0.25, 5.13)
+box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 5.125)
+box("lvtn", -edge - 0.18, -0.18, edge + 0.18, 5.18)
+
+# Integrating CMFB pair either side of its tail M15 on the axis
+cm2 = Row("cm2", "avss", order={"above": ["cmi", "vcm", "vbn"]})
+edge = centred(cm2, "nfet", 1.6, 4.0, ["qt", "avss"], ["vbn"])
+edge = mirrored(cm2, edge + 0.6, "nfet_lvt", 4.0, 2.0, (["cmx", "qt"], ["cmi"]), (["qd", "qt"], ["vcm"]))
+box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 4.125)
+
+# Input pair, first ABBA row
+n1 = Row("n1", "avss", order={"above": ["gn", "tail", "gp"]})
+pair_row(n1, "gp", "gn")
 
 # Input pair, second row as BAAB, the integrating CMFB pair and its tail
-n2 = Row("n2", "avss")
-rows.append(n2)
-edge = pair_row(n2, "gn", "gp")
-edge = mirrored(n2, edge + 1.5, "nfet_lvt", 4.0, 2.0, (["qt", "cmx"], ["cmi"]), (["qt", "qd"], ["vcm"]))
-mos(n2, -edge - 2.0 - 4.58, 0.0, "nfet", 1.6, 4.0, ["avss", "qt"], ["vbn"])
+n2 = Row("n2", "avss", order={"above": ["gp", "tail", "gn"], "below": ["avss", "fp", "fn"]})
+pair_row(n2, "gn", "gp")
 
-# Tail, sinks and fast CMFB tails on vbn
+# Fast CMFB tails side by side on the axis between the halves of the tail, sinks
 n3 = Row("n3", "avss")
-rows.append(n3)
-edge = centred(n3, "nfet", 8.0, 4.0, alternate("avss", "tail", 10), ["vbn"] * 10)
-edge = mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
-                (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
-mirrored(n3, edge + 1.5, "nfet", 8.8, 4.0, (["cta", "avss"], ["vbn"]), (["ctb", "avss"], ["vbn"]))
+edge = centred(n3, "nfet", 8.8, 4.0, ["cta", "avss", "ctb"], ["vbn"] * 2)
+edge = mirrored(n3, edge + 1.2, "nfet", 8.0, 4.0, (["tail", "avss"] * 3, ["vbn"] * 5), (["tail", "avss"] * 3, ["vbn"] * 5))
+mirrored(n3, edge + 1.5, "nfet", 8.0, 4.0,
+         (alternate("avss", "ksp", 2), ["vbn"] * 2), (alternate("avss", "ksn", 2), ["vbn"] * 2))
 
 # NMOS cascodes, second-stage drivers and Rz
 n4 = Row("n4", "avss")
-rows.append(n4)
 edge = mirrored(n4, 1.0, "nfet", 3.3, 0.5,
                 (alternate("ksp", "s1p", 2), ["vbnc"] * 2), (alternate("ksn", "s1n", 2), ["vbnc"] * 2))
 edge = mirrored(n4, edge + 1.5, "nfet", 5.0, 0.5,
@@ -309,63 +332,143 @@ for side, bottom, top_net in ((-1, "vop", "zp"), (1, "von", "zn")):
     resistor(n4, xc, -0.3, 1.41, 2.0, bottom, top_net)
     resistor_marks(xc - 0.705, xc + 0.705, -0.3, 2.0)
 
-# Low-threshold PMOS: fold cascodes, CMFB fold shares, CMFB diodes and mirror
+# Low-threshold PMOS: CMFB diodes side by side on the axis with their cascodes
+# either side, then the fold cascodes, CMFB fold shares and integrator shares
 p1 = Row("p1", "avdd")
-rows.append(p1)
-edge = mirrored(p1, 1.0, "pfet_lvt", 3.3, 0.5,
+edge = centred(p1, "pfet_lvt", 5.0, 1.0, ["cpa", "avdd", "cpb"], ["cmc", "cmd"])
+edge = mirrored(p1, edge + 0.6, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
+box("psdm", -edge - 0.125, -0.125, edge + 0.125, 5.125)
+box("lvtn", -edge - 0.18, -0.18, edge + 0.18, 5.18)
+edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.3, 0.5,
                 (alternate("fp", "s1p", 2), ["vbpc"] * 2), (alternate("fn", "s1n", 2), ["vbpc"] * 2))
 edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0,
                 (alternate("fp", "avdd", 5), ["cmc"] * 5), (alternate("fn", "avdd", 5), ["cmc"] * 5))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0, (["cpa", "avdd"], ["cmc"]), (["cpb", "avdd"], ["cmd"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 3.6, 0.5, (["cmc", "cpa"], ["vbpc"]), (["cmd", "cpb"], ["vbpc"]))
-edge = mirrored(p1, edge + 1.2, "pfet_lvt", 2.0, 2.0, (["qd", "avdd"], ["qd"]), (["cmx", "avdd"], ["qd"]))
+mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
 
-# Fixed fold sources and second-stage loads
+# Integrator mirror side by side on the axis, fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
-rows.append(p2)
-edge = mirrored(p2, 0.8, "pfet", 4.5, 4.0,
+edge = centred(p2, "pfet_lvt", 2.0, 2.0, ["cmx", "avdd", "qd"], ["qd", "qd"])
+edge = mirrored(p2, edge + 1.2, "pfet", 4.5, 4.0,
                 (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
          (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
 target[0] = top
+rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 
 
-# Give each row its bands of tracks, one track a net, the tap net lowest
+# Give each row its bands of tracks, one track a net, the tap net outermost. Twin
+# nets that stay on their own sides of the axis share one track height.
+TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
+         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
+         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+twin_of = {}
+for a, b in TWINS:
+    twin_of[a], twin_of[b] = b, a
+
+
+def sides(row, side, net):
+    return {x > 0 for n, x, _, _ in row.stubs[side] if n == net}
+
+
 for row in rows:
     for side in ("below", "above"):
-        nets = sorted({stub[0] for stub in row.stubs[side]})
-        if side == "below":
-            nets = [row.tap_net] + [net for net in nets if net != row.tap_net]
+        present = {stub[0] for stub in row.stubs[side]}
+        fixed = [net for net in row.order.get(side, []) if net in present]
+        nets = fixed + sorted(present - set(fixed))
+        if side == row.tap_side:
+            nets = [net for net in nets if net != row.tap_net]
+            nets = [row.tap_net] + nets if side == "below" else nets + [row.tap_net]
         row.tracks[side] = nets
     target[0] = row.cell
-    count = len(row.tracks["below"])
     row.track_y = {}
-    for k, net in enumerate(row.tracks["below"]):
-        row.track_y[("below", net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
-    for k, net in enumerate(row.tracks["above"]):
-        row.track_y[("above", net)] = row.body_top + 0.7 + TRACK_PITCH * k
-    tap_y = row.track_y[("below", row.tap_net)]
-    tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p")
-    row.bottom = tap_y - 0.6
+    for side in ("below", "above"):
+        level = {}
+        for net in row.tracks[side]:
+            twin = twin_of.get(net)
+            if twin in level and len(sides(row, side, net) | sides(row, side, twin)) == 2 \
+                    and len(sides(row, side, net)) == 1 == len(sides(row, side, twin)):
+                level[net] = level[twin]
+            else:
+                level[net] = len(set(level.values()))
+        count = len(set(level.values()))
+        for net, k in level.items():
+            if side == "below":
+                row.track_y[(side, net)] = -row.below_gap - TRACK_PITCH * (count - 1 - k)
+            else:
+                row.track_y[(side, net)] = row.body_top + 0.7 + TRACK_PITCH * k
+    tap_y = row.track_y[(row.tap_side, row.tap_net)]
+    gaps = []
+    if row in (cm1, cm2, n1, n2):
+        for x in sorted(CORRIDORS.values()):
+            a, b = corridor_span(x)
+            if gaps and gaps[-1][1] > a - 0.35:
+                gaps[-1] = (gaps[-1][0], b + 0.35)
+            else:
+                gaps.append((a - 0.35, b + 0.35))
+    tap_strip(row, -49.5, 49.5, tap_y, "n" if row.tap_net == "avdd" else "p", gaps)
+    below = [row.track_y[("below", net)] for net in row.tracks["below"]]
     above = [row.track_y[("above", net)] for net in row.tracks["above"]]
-    row.top = max(above + [row.body_top]) + 0.4
+    row.bottom = min(below) - 0.6
+    row.top = max(above + [row.body_top]) + (0.6 if row.tap_side == "above" else 0.4)
 target[0] = top
 
 # Stack the rows over the port channel
-CHANNEL_LEVELS = 4
+CHANNEL_LEVELS = 2
 channel_bottom = 0.0
 channel_top = channel_bottom + 1.0 + 0.8 * CHANNEL_LEVELS
+ROW_GAP = 0.4
 y = channel_top + 0.6
 for row in rows:
     row.y = y - row.bottom
-    y = row.y + row.top + 1.0
+    y = row.y + row.top + ROW_GAP
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(row.y))))
-cap_bottom = y + 2.5
+cap_bottom = y + 1.6
 cell_top = cap_bottom + 40.0 + 0.5
 
 # Draw one n-well over both PMOS rows
 box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
+
+# vop and von change tracks at the axis in a crossover of their own
+SWAPPED = {(res, "below"): ("vop", "von")}
+CROSS_HALF = 0.75
+CROSS_M1 = 0.55
+
+
+def track_level(row, side, net, x):
+    """Track height of a net at x; the left-hand net of a crossed pair is low left of the axis."""
+    pair = SWAPPED.get((row, side), ())
+    if net not in pair:
+        return row.y + row.track_y[(side, net)]
+    levels = sorted(row.track_y[(side, other)] for other in pair)
+    lower = (net == pair[0]) == (x < 0)
+    return row.y + (levels[0] if lower else levels[1])
+
+
+def crossover(row, side):
+    """Left net rises from the low track to the high one, the right net falls, both through met1 and met3."""
+    left, right = SWAPPED[(row, side)]
+    low, high = sorted(row.y + row.track_y[(side, net)] for net in (left, right))
+    d1, d3 = CROSS_M1, CROSS_HALF
+    rise, fall = high + 0.08, low - 0.08
+    # left net: met1 up to the rise height, met3 over to the high track
+    via1(-d1, low)
+    box("m1", -d1 - 0.13, low, -d1 + 0.13, rise + 0.13)
+    box("m1", -d1 - 0.13, rise - 0.13, 0.0, rise + 0.13)
+    via1(0.0, rise)
+    via2(0.0, rise)
+    box("m3", 0.0, rise - 0.2, d3 + 0.2, rise + 0.2)
+    box("m3", d3 - 0.2, high - 0.2, d3 + 0.2, rise + 0.2)
+    via2(d3, high)
+    # right net: met3 down to the fall height, met1 over to the low track
+    via2(-d3, high)
+    box("m3", -d3 - 0.2, fall - 0.2, -d3 + 0.2, high + 0.2)
+    box("m3", -d3 - 0.2, fall - 0.2, 0.0, fall + 0.2)
+    via2(0.0, fall)
+    via1(0.0, fall)
+    box("m1", 0.0, fall - 0.13, d1 + 0.13, fall + 0.13)
+    box("m1", d1 - 0.13, fall - 0.13, d1 + 0.13, low)
+    via1(d1, low)
+
 
 # Join the tracks of a net in every row with one vertical met3 spine
 slots = {}
@@ -373,15 +476,19 @@ preferred = {}
 for row in rows:
     for side in ("below", "above"):
         for net in row.tracks[side]:
-            slots.setdefault(net, []).append(row.y + row.track_y[(side, net)])
+            home = -1.0 if net == SWAPPED.get((row, side), ("",))[0] else 1.0
+            slots.setdefault(net, []).append(track_level(row, side, net, home))
         for net, x, _, _ in row.stubs[side]:
             preferred.setdefault(net, []).append(x)
 
-CHANNEL_NETS = ["gp", "gn", "cmi", "cms"]
-TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
-         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
-         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+CHANNEL_NETS = ["gp", "gn", "cmi", "vcm"]
 PLATE_X = (-46.5, -6.5)
+
+# Join the pair rows' substrate taps to the resistor row's avss track at both
+# cell edges, so that no avss spine crosses the gate tracks of the pair rows
+EDGE_X = HALF_WIDTH - 1.0
+edge_avss = [y for y in slots["avss"] if y <= res.y + res.track_y[("below", "avss")]]
+slots["avss"] = [y for y in slots["avss"] if y not in edge_avss[:-1]]
 
 extent = {}
 for net, ys in slots.items():
@@ -395,18 +502,39 @@ for net, ys in slots.items():
     if len(ys) > 1 or low < min(ys) or high > max(ys):
         extent[net] = (low, high)
 
+# Run both spines of a corridor pair to the same height, so they see the same shield
+for left, right in (("gp", "gn"), ("cmi", "vcm")):
+    high = max(extent[left][1], extent[right][1])
+    extent[left] = (extent[left][0], high)
+    extent[right] = (extent[right][0], high)
+
 blocked = []
 for x1, y1, x2, y2 in caps:
     blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + y2 + 1.5))
 
-spines = {}
-
+# Keep other spines out of the crossovers and the corridors. The tail spine
+# stays on the axis, where it crosses both pair rows' gate tracks alike, and
+# hops over the crossover on met4.
+spines = {"tail": (0.0, extent["tail"])}
+extra_spines = []
+hops = []
+for row, side in SWAPPED:
+    ys = [row.y + row.track_y[(side, net)] for net in SWAPPED[(row, side)]]
+    blocked.append((-CROSS_HALF - 0.8, min(ys) - 1.0, CROSS_HALF + 0.8, max(ys) + 1.0))
+    hops.append((min(ys) - 0.9, max(ys) + 0.9))
+corridor_top = {}
+for net, x in CORRIDORS.items():
+    spines[net] = (x, extent[net])
+    corridor_top[net] = extent[net][1]
+    a, b = corridor_span(x)
+    blocked.append((a - 0.6, channel_bottom, b + 0.6, extent[net][1] + 0.6))
 
 def free(net, x):
     low, high = extent[net]
     if abs(x) > HALF_WIDTH - 0.8:
         return False
-    for other, (ox, (olow, ohigh)) in spines.items():
+    others = list(spines.items()) + [(other, (ox, extent[other])) for other, ox in extra_spines]
+    for other, (ox, (olow, ohigh)) in others:
         if abs(ox - x) < SPINE_PITCH and low < ohigh + 0.6 and high > olow - 0.6:
             return False
     for x1, y1, x2, y2 in blocked:
@@ -435,9 +563,19 @@ def place(nets):
     sys.exit(f"no room for the spine of {nets}")
 
 
-twin_of = {}
-for a, b in TWINS:
-    twin_of[a], twin_of[b] = b, a
+# Search for the avss spine's place from the axis outward
+preferred["avss"] = [0.0]
+
+# vbn rises outside the corridors on both sides, so it crosses gp and gn alike
+for x in sorted((i * 0.4 for i in range(25, 60))):
+    if free("vbn", x) and free("vbn", -x):
+        spines["vbn"] = (-x, extent["vbn"])
+        extra_spines.append(("vbn", x))
+        break
+else:
+    sys.exit("no room for the vbn spines")
+
+
 order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
 for net in order:
     if net not in extent or net in spines:
@@ -448,6 +586,15 @@ for net in order:
     else:
         place([net])
 
+
+# Twins on one track height must rise on their own sides
+for row in rows:
+    for side in ("below", "above"):
+        for net in row.tracks[side]:
+            twin = twin_of.get(net)
+            shared = twin in row.tracks[side] and row.track_y[(side, net)] == row.track_y[(side, twin)]
+            if shared and net in spines and {spines[net][0] > 0} != sides(row, side, net):
+                sys.exit(f"the spine of {net} crosses to its twin's side in row {row.name}")
 
 # Run the channel nets to the cell edges, outer spines on the higher levels
 lefts = sorted((spines[n][0], n) for n in CHANNEL_NETS if spines[n][0] < 0)
@@ -460,28 +607,60 @@ for group, edge in ((lefts, -HALF_WIDTH), (rights, HALF_WIDTH)):
         spines[net] = (x, (level, spines[net][1][1]))
         channel_labels[net] = ("m3label", edge - 0.3 if edge > 0 else edge + 0.3, level)
 for net, (x, (low, high)) in spines.items():
+    pieces = [(low - 0.2, high + 0.2)]
+    if net == "tail":
+        for hop_low, hop_high in hops:
+            pieces = [(pieces[0][0], hop_low + 0.2), (hop_high - 0.2, pieces[0][1])]
+            via3(x, hop_low)
+            via3(x, hop_high)
+            box("m4", x - 0.2, hop_low - 0.2, x + 0.2, hop_high + 0.2)
+    for bottom, top_y in pieces:
+        box("m3", x - 0.2, bottom, x + 0.2, top_y)
+    for y in slots[net]:
+        via2(x, y)
+for net, x in extra_spines:
+    low, high = spines[net][1]
     box("m3", x - 0.2, low - 0.2, x + 0.2, high + 0.2)
     for y in slots[net]:
         via2(x, y)
 
+for x in (-EDGE_X, EDGE_X):
+    box("m3", x - 0.2, min(edge_avss) - 0.2, x + 0.2, max(edge_avss) + 0.2)
+    for y in edge_avss:
+        via2(x, y)
+
 # Draw the tracks and the stubs that land on them
+for (row, side), (left, right) in SWAPPED.items():
+    if not spines[left][0] < 0 < spines[right][0]:
+        sys.exit(f"the spines of {left} and {right} must lie on their own sides")
+    crossover(row, side)
 for row in rows:
     for side in ("below", "above"):
         for net in row.tracks[side]:
-            ty = row.y + row.track_y[(side, net)]
             xs = [x for n, x, _, _ in row.stubs[side] if n == net]
             if net in spines:
                 xs.append(spines[net][0])
-            if net == row.tap_net and side == "below":
+            xs += [x for other, x in extra_spines if other == net]
+            if net == row.tap_net and side == row.tap_side:
                 xs += [-49.5, 49.5]
+            if (row, side, net) == (res, "below", "avss"):
+                xs += [-EDGE_X, EDGE_X]
+            if net in SWAPPED.get((row, side), ()):
+                for half in (-1, 1):
+                    ty = track_level(row, side, net, half)
+                    low = ty == min(track_level(row, side, other, half) for other in SWAPPED[(row, side)])
+                    ends = [x for x in xs if x * half > 0] + [half * (CROSS_M1 if low else CROSS_HALF)]
+                    box("m2", min(ends) - 0.185, ty - 0.185, max(ends) + 0.185, ty + 0.185)
+                continue
+            ty = row.y + row.track_y[(side, net)]
             box("m2", min(xs) - 0.185, ty - 0.185, max(xs) + 0.185, ty + 0.185)
         for net, x, y, layer in row.stubs[side]:
-            ty = row.y + row.track_y[(side, net)]
+            ty = track_level(row, side, net, x)
             sy = row.y + y
             if layer == "m1":
                 box("m1", x - 0.13, min(ty, sy), x + 0.13, max(ty, sy))
-                pad = min(TAP_PADS, key=lambda p: abs(p - x))
-                if side == "below" and net == row.tap_net and abs(pad - x) < 0.7:
+                pad = min(row.pads, key=lambda p: abs(p - x))
+                if side == row.tap_side and net == row.tap_net and abs(pad - x) < 0.7:
                     # land on the tap's own via, two vias this close would merge
                     box("m1", min(x, pad) - 0.13, ty - 0.16, max(x, pad) + 0.13, ty + 0.16)
                 else:
@@ -504,14 +683,159 @@ for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
     via3(x, high)
     box("m4", x - 0.3, high - 0.2, x + 0.3, cap_bottom + 0.5)
 
-# Shield the channel with met1 strips across the routes, tied to avss at one tap
-tie = min(TAP_PADS, key=abs)
-for k in range(-60, 61):
-    x = tie + k * 1.0
-    if abs(x) < HALF_WIDTH - 0.5:
-        box("m1", x - 0.2, channel_bottom + 0.5, x + 0.2, channel_top - 0.1)
-box("m1", -HALF_WIDTH + 0.3, channel_bottom + 0.1, HALF_WIDTH - 0.3, channel_bottom + 0.5)
-box("m1", tie - 0.2, channel_top - 0.2, tie + 0.2, res.y + res.track_y[("below", "avss")])
+# Patterned ground shield on li1 under the channel, the corridors and the gate
+# bands of gp, gn, cmi and vcm. Strips run across the route above them and hang
+# from one joining line each, so the shield is one tree, tied to avss only where
+# the axis strip meets the substrate tap of the lowest row.
+STRIP = 0.4
+STRIP_PITCH = 0.8
+shield = []
+
+
+def strip_row(k):
+    return channel_bottom + 0.1 + k * STRIP_PITCH
+
+
+def joining_line(x):
+    a, b = corridor_span(x)
+    return (a, a + 0.3) if x < 0 else (b - 0.3, b)
+
+
+def vertical_strips(y1, y2, keep_out, keep_to=None, offset=0.0):
+    """Strips across horizontal routes from y1 to y2, each side of the axis; keep_out
+    holds x ranges with the highest top there (-1 to leave the range free) or, as a
+    fourth item, the lowest bottom. A strip beside a free range is narrowed to fit."""
+    for j in range(-63, 63):
+        x = (j + offset) * STRIP_PITCH
+        if abs(x) > HALF_WIDTH - 0.4 or (j == 0 and offset == 0.0 and keep_to is None):
+            continue
+        left, right = x - STRIP / 2, x + STRIP / 2
+        bottom_y, top_y = y1, y2
+        for x1, x2, limit, *start in keep_out:
+            if left < x2 + 0.2 and right > x1 - 0.2:
+                if start:
+                    bottom_y = max(bottom_y, start[0])
+                elif limit >= 0:
+                    top_y = min(top_y, limit)
+                elif x < (x1 + x2) / 2:
+                    right = min(right, x1 - 0.2)
+                else:
+                    left = max(left, x2 + 0.2)
+        if j == 0 and offset == 0.0:
+            top_y = keep_to
+        if top_y - bottom_y >= 0.4 and right - left >= 0.2:
+            shield.append((left, bottom_y, right, top_y))
+
+
+first_tap = cm1.y + cm1.track_y[("below", "avss")]
+region_top = res.y
+region_backbone = int((region_top - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+
+# Corridors: strips across each spine, joined along the outer side
+columns = {}
+for net, x in CORRIDORS.items():
+    level = spines[net][1][0]
+    first = int(math.ceil((level - 0.4 - channel_bottom - 0.1) / STRIP_PITCH))
+    last = int((corridor_top[net] + 0.3 - channel_bottom - 0.1) // STRIP_PITCH)
+    a, b = corridor_span(x)
+    for k in range(first, last + 1):
+        shield.append((a, strip_row(k), b, strip_row(k) + STRIP))
+    line = joining_line(x)
+    # the summing-node corridors also carry the gate band shields above them
+    high = strip_row(region_backbone) if net in ("gp", "gn") else strip_row(last) + STRIP
+    shield.append((line[0], strip_row(0), line[1], high))
+    columns[net] = (a, b, strip_row(first), strip_row(last) + STRIP)
+
+# Channel: strips across the port routes, the axis strip runs on to the tap
+keep_out = []
+for net, (a, b, low, high) in columns.items():
+    line = joining_line(CORRIDORS[net])
+    keep_out.append((line[0], line[1], -1.0))
+    keep_out.append((a, b, low - 0.2))
+shield.append((-HALF_WIDTH + 0.3, strip_row(0), HALF_WIDTH - 0.3, strip_row(0) + STRIP))
+vertical_strips(strip_row(0) + STRIP, first_tap - 0.3, keep_out, keep_to=first_tap)
+
+# Gate bands of the CMFB rows and of the first pair row: strips hang from a
+# joining line at the top of the band, each piece of which meets one corridor
+def band(row, above_row, shielded):
+    low = row.y + row.body_top + 0.12
+    tap = above_row.y + above_row.track_y[("below", "avss")]
+    k = int((tap - 0.3 - STRIP - channel_bottom - 0.1) // STRIP_PITCH)
+    y = strip_row(k)
+    reach = max(abs(x) for net, x, _, _ in row.stubs["above"] if net in shielded)
+    reach = max([reach] + [abs(spines[net][0]) for net in shielded if net in spines])
+    keep = []
+    passing = []
+    for net, (a, b, c_low, c_high) in columns.items():
+        if c_low < y and c_high > y + STRIP:
+            passing.append((min(abs(a), abs(b)), max(abs(a), abs(b))))
+            keep.append((a, b, -1.0))
+        elif low < c_high <= y:
+            keep.append((a, b, None, c_high + 0.2))
+    passing = sorted(set(passing))
+    for side in (-1, 1):
+        pieces = [(0.2, passing[0][0])]
+        for (inner, outer), following in zip(passing, passing[1:] + [(reach + 0.6, None)]):
+            end = following[0] - 0.25 if following[1] is not None else following[0]
+            if end - outer >= STRIP:
+                pieces.append((outer, end))
+        for x1, x2 in pieces:
+            shield.append((min(side * x1, side * x2), y, max(side * x1, side * x2), y + STRIP))
+    limit = [(-HALF_WIDTH, -reach - 0.6, -1.0), (reach + 0.6, HALF_WIDTH, -1.0)]
+    vertical_strips(low, y, keep + limit, offset=0.5)
+
+
+for row, above_row, shielded in ((cm1, cm2, ("cmi", "vcm")), (cm2, n1, ("cmi", "vcm")),
+                                 (n1, n2, ("gp", "gn"))):
+    band(row, above_row, shielded)
+
+# Gate band of the second pair row and the resistor row's lower tracks (cms)
+for side in (-1, 1):
+    y = strip_row(region_backbone)
+    shield.append((min(side * 0.2, side * (HALF_WIDTH - 0.3)), y,
+                   max(side * 0.2, side * (HALF_WIDTH - 0.3)), y + STRIP))
+region_keep = []
+for net, (a, b, low, high) in columns.items():
+    line = joining_line(CORRIDORS[net])
+    if net in ("gp", "gn"):
+        region_keep.append((line[0], line[1], -1.0))
+    region_keep.append((a, b, -1.0))
+region_bottom = n2.y + n2.body_top + 0.12
+
+# Under the drops from the Rcm ends and the sense capacitors to the cms track
+# the strips turn across again, hung from the joining line at the top
+cms_y = res.y + res.track_y[("below", "cms")]
+first = int((cms_y - 0.3 - channel_bottom - 0.1) // STRIP_PITCH)
+for _, x, _, _ in [stub for stub in res.stubs["below"] if stub[0] == "cms"]:
+    # edges on the slots of the strips beside
+    reach = abs(x)
+    near = STRIP_PITCH * math.floor((reach - 0.75 - 1.0) / STRIP_PITCH) + 1.0
+    far = STRIP_PITCH * math.ceil((reach + 0.75 + 0.2) / STRIP_PITCH) - 0.2
+    a, b = (-far, -near) if x < 0 else (near, far)
+    for k in range(first, region_backbone):
+        shield.append((a, strip_row(k), b, strip_row(k) + STRIP))
+    line = (a, a + 0.3) if x < 0 else (b - 0.3, b)
+    shield.append((line[0], strip_row(first), line[1], strip_row(region_backbone)))
+    region_keep.append((a, b, -1.0))
+for net, (a, b, low, high) in columns.items():
+    # above each corridor's end the strips hang on down to it
+    span = [(x1, x2, lim) for x1, x2, lim in region_keep if (x1, x2) != (a, b)]
+    shield_start = len(shield)
+    vertical_strips(max(high + 0.2, region_bottom), strip_row(region_backbone), span, offset=0.5)
+    shield[shield_start:] = [s for s in shield[shield_start:] if s[2] > a - 0.2 and s[0] < b + 0.2]
+vertical_strips(region_bottom, strip_row(region_backbone), region_keep, offset=0.5)
+
+# Check that the shield is one tree and draw it
+shield_region = db.Region()
+for x1, y1, x2, y2 in shield:
+    shield_region.insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+shield_region.merge()
+holes = sum(polygon.holes() for polygon in shield_region.each())
+if shield_region.count() != 1 or holes:
+    for polygon in shield_region.each():
+        print("shield piece", polygon.bbox().to_dtype(layout.dbu), "with", polygon.holes(), "loops")
+    sys.exit(f"shield is {shield_region.count()} pieces with {holes} loops")
+top.shapes(index["li"]).insert(shield_region)
 
 # Label the ports on metal in the top cell
 PORTS = ("vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
