@@ -139,27 +139,74 @@ def worst(values):
     return max(abs(value) for value in values)
 
 
-def main(argv):
-    """measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]: print THD of each record."""
-    if len(argv) < 4 or argv[0] != "thd" or (len(argv) > 4 and (len(argv) - 5) % 2):
+def peak_name(name):
+    """Figure name of the output fundamental beside the THD figure `name`."""
+    stem = name[: -len("_dbc")] if name.endswith("_dbc") else name
+    return f"{stem}_peak_v"
+
+
+def gain(time, output, value, f0, periods):
+    """Ratio of the fundamentals of two records on one time base."""
+    out_amplitude = harmonics(time, output, f0, periods, count=1)[0]
+    in_amplitude = harmonics(time, value, f0, periods, count=1)[0]
+    if in_amplitude <= 0:
+        raise MeasureError("no input fundamental")
+    return out_amplitude / in_amplitude
+
+
+def main_thd(argv):
+    if len(argv) < 3 or (len(argv) > 3 and (len(argv) - 4) % 2):
         print("usage: measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]", file=sys.stderr)
         return 2
-    f0, periods = float(argv[2]), int(argv[3])
-    records = [(argv[1], argv[4] if len(argv) > 4 else "thd_dbc")]
-    records += [(argv[index], argv[index + 1]) for index in range(5, len(argv), 2)]
+    f0, periods = float(argv[1]), int(argv[2])
+    records = [(argv[0], argv[3] if len(argv) > 3 else "thd_dbc")]
+    records += [(argv[index], argv[index + 1]) for index in range(4, len(argv), 2)]
 
-    # every record must give its figure, or none is printed
+    # every record must give its figures, or none is printed
     results = []
     for path, name in records:
         try:
             time, (value,) = read_wrdata(path, 1)
-            results.append((name, thd_dbc(time, value, f0, periods)))
+            amplitude = harmonics(time, value, f0, periods, count=1)[0]
+            results.append((name, thd_dbc(time, value, f0, periods), amplitude))
         except MeasureError as error:
             print(f"measure: {error}", file=sys.stderr)
             return 1
-    for name, result in results:
+    for name, result, amplitude in results:
         print(f"{name} = {result:.2f}")
+        print(f"{peak_name(name)} = {amplitude:.4f}")
     return 0
+
+
+def main_gain(argv):
+    if len(argv) not in (4, 5):
+        print("usage: measure.py gain OUTPUT_FILE INPUT_FILE F0 PERIODS [NAME]", file=sys.stderr)
+        return 2
+    f0, periods = float(argv[2]), int(argv[3])
+    name = argv[4] if len(argv) > 4 else "gain"
+
+    # both records must share one time base
+    try:
+        time, (output,) = read_wrdata(argv[0], 1)
+        in_time, (value,) = read_wrdata(argv[1], 1)
+        if len(in_time) != len(time) or np.any(in_time != time):
+            raise MeasureError(f"{argv[0]} and {argv[1]} have different time points")
+        result = gain(time, output, value, f0, periods)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print(f"{name} = {result:.5f}")
+    return 0
+
+
+def main(argv):
+    """measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]: THD and output peak of each record.
+    measure.py gain OUTPUT_FILE INPUT_FILE F0 PERIODS [NAME]: ratio of the fundamentals."""
+    commands = {"thd": main_thd, "gain": main_gain}
+    if not argv or argv[0] not in commands:
+        print("usage: measure.py thd|gain ...", file=sys.stderr)
+        return 2
+    return commands[argv[0]](argv[1:])
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 * freshtrim THD drive, 1.6 Vpp differential at the output
 
-* 0.4 V peak differential input through 100 Ohm each side
-Vsp sp 0 sin(0.9 0.2 200k 0 0 0)
-Vsn sn 0 sin(0.9 -0.2 200k 0 0 0)
+* 0.412 V peak differential input through 100 Ohm each side
+* The source and Rin lose 1.3% of the gain, so 0.2 V a side gave 0.790 V peak
+* at the output. 0.206 V a side gives about 0.81 V peak at every corner.
+Vsp sp 0 sin({vicm} 0.206 200k 0 0 0)
+Vsn sn 0 sin({vicm} -0.206 200k 0 0 0)
 Rsp sp vip 100
 Rsn sn vin 100
 

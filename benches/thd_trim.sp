@@ -2,6 +2,7 @@ freshtrim THD at full trim codes
 .include $ROOT/spice/ftr_analog.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/controls_amplify.spice
+.param vicm=0.9
 .include $ROOT/benches/thd_drive.spice
 
 .control

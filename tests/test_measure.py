@@ -93,7 +93,8 @@ def test_command_line_round_trip(tmp_path, capsys):
     assert measure.main(["thd", str(path), str(F0), "2"]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("thd_dbc = ")
-    assert float(printed.split("=")[1]) == pytest.approx(-60.0, abs=0.5)
+    lines = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(lines["thd_dbc"]) == pytest.approx(-60.0, abs=0.5)
 
 
 def test_command_line_fails_on_a_short_record(tmp_path, capsys):
@@ -192,3 +193,64 @@ def test_one_bad_record_prints_no_figure(tmp_path, capsys):
     write_wrdata(first, time, value)
     assert measure.main(["thd", str(first), str(F0), "2", "thd_a", str(tmp_path / "gone.dat"), "thd_b"]) == 1
     assert "thd_a" not in capsys.readouterr().out
+
+
+# output amplitude beside the THD
+def test_output_peak_is_printed_beside_each_thd(tmp_path, capsys):
+    time, value = sine_record([0.81, 0.0, 0.81e-3])
+    first, second = tmp_path / "a.dat", tmp_path / "b.dat"
+    write_wrdata(first, time, value)
+    time, value = sine_record([0.79])
+    write_wrdata(second, time, value)
+    assert measure.main(["thd", str(first), str(F0), "2", "thd_pos63_dbc", str(second), "thd_neg63_dbc"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["thd_pos63_peak_v"]) == pytest.approx(0.81, abs=1e-4)
+    assert float(lines["thd_neg63_peak_v"]) == pytest.approx(0.79, abs=1e-4)
+
+
+def test_peak_name_of_a_name_without_unit():
+    assert measure.peak_name("thd") == "thd_peak_v"
+
+
+# gain from the fundamentals at the pins
+def test_gain_of_a_known_ratio(tmp_path, capsys):
+    time, output = sine_record([0.8, 0.0, 0.8e-3])
+    time, value = sine_record([0.4])
+    out_path, in_path = tmp_path / "out.dat", tmp_path / "in.dat"
+    write_wrdata(out_path, time, output - 0.9)
+    write_wrdata(in_path, time, value - 0.9)
+    assert measure.main(["gain", str(out_path), str(in_path), str(F0), "2"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("gain = ")
+    assert float(printed.split("=")[1]) == pytest.approx(2.0, abs=1e-4)
+
+
+def test_gain_with_a_missing_input_fails(tmp_path, capsys):
+    time, output = sine_record([0.8])
+    out_path = tmp_path / "out.dat"
+    write_wrdata(out_path, time, output)
+    assert measure.main(["gain", str(out_path), str(tmp_path / "gone.dat"), str(F0), "2"]) == 1
+    assert "gain" not in capsys.readouterr().out
+
+
+def test_gain_with_a_garbled_input_fails(tmp_path, capsys):
+    time, output = sine_record([0.8])
+    out_path, in_path = tmp_path / "out.dat", tmp_path / "in.dat"
+    write_wrdata(out_path, time, output)
+    in_path.write_text(" 0.0 0.4\n 1e-9 0.4 0.1\n")
+    assert measure.main(["gain", str(out_path), str(in_path), str(F0), "2"]) == 1
+    assert "gain" not in capsys.readouterr().out
+
+
+def test_gain_on_different_time_points_fails(tmp_path, capsys):
+    time, output = sine_record([0.8])
+    out_path, in_path = tmp_path / "out.dat", tmp_path / "in.dat"
+    write_wrdata(out_path, time, output)
+    time, value = sine_record([0.4], step=3e-9)
+    write_wrdata(in_path, time, value)
+    assert measure.main(["gain", str(out_path), str(in_path), str(F0), "2"]) == 1
+    assert "gain" not in capsys.readouterr().out
+
+
+def test_unknown_command_fails():
+    assert measure.main(["thdx", "a.dat", str(F0), "2"]) == 2
