@@ -7,9 +7,12 @@ Xrun_n1 run_b run dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 Xrun_p1 run_b run dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrun_n2 run_t run_b dvss dvss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xrun_p2 run_t run_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* third stage drives six Si gates, about 0.7 pF
+* third stage drives six PMOS switch gates, about 0.7 pF
 Xrun_n3 run_a run_t dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrun_p3 run_a run_t dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* run_c is high in amplify mode, six NMOS switch gates, about 50 fF
+Xrun_n4 run_c run_a dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrun_p4 run_c run_a dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * orst drivers
 * about 0.1 pF of reset gates
@@ -19,17 +22,30 @@ Xorst_n2 orst_t orst_b dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 Xorst_p2 orst_t orst_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input switches Si
-* W=32 holds the HD3 from the Sf mid-node shift near -87 dBc at ss_cold
+* Each signal switch is a transmission gate. The summing node sits at
+* (2 vicm + vocm)/3, 0.83 V at an input common mode of 0.8 V, where the PMOS
+* has lost gate drive and its Ron rises steeply as the node falls. The NMOS
+* gains drive there, so the pair's Ron stays flat over 0.8 to 1.0 V.
+* PMOS W=32 holds the HD3 from the Sf mid-node shift near -87 dBc at ss_cold
 * for about 150 fF on gp, because Ron times gp cap is fixed at L=0.35.
 * The smaller diffusion of every switch on gp faces gp.
 Xsi_p gp run_a rip vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 Xsi_n gn run_a rin vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* NMOS W=4 flattens Ron at 0.83 V on both slow PMOS corners for 8 to 27 fF
+* more on gp. W=6 to 12 gave 2.5 to 3.4 dB more HD2 at a full trim code at
+* sf_cold, where gp and gn sit 15 mV apart.
+Xsi_p_nfet gp run_c rip avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsi_n_nfet gn run_c rin avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * feedback switches Sf, two Si in series
 Xsf_p1 gp run_a sf_p vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_p1_nfet gp run_c sf_p avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsf_p2 rfp run_a sf_p vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_p2_nfet rfp run_c sf_p avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsf_n1 gn run_a sf_n vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_n1_nfet gn run_c sf_n avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsf_n2 rfn run_a sf_n vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsf_n2_nfet rfn run_c sf_n avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * summing node clamps Scm
 * carry only gate current, so kept small to spare gp
@@ -64,6 +80,7 @@ XCvcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Cw_run_b run_b dvss 2f
 Cw_run_t run_t dvss 3f
 Cw_run_a run_a dvss 8f
+Cw_run_c run_c dvss 4f
 Cw_orst_b orst_b dvss 3f
 Cw_orst_t orst_t dvss 3f
 Cw_sf_p sf_p vcm 2f
