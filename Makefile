@@ -7,8 +7,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-# cores of each sign-off configuration when they run side by side
-CORES_freshtrim ?= 6
+# cores of each sign-off configuration when they run side by side; ftr_amp
+# ends within a minute or two, so freshtrim takes every core
+CORES_freshtrim ?= $(shell nproc)
 CORES_ftr_amp ?= 2
 CORES_DEFAULT ?= 2
 
@@ -77,7 +78,7 @@ plots:
 # Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.
 CROSSINGS := ff_low_hot ss_cold_rclow ff_hot_rchigh ff_cold_high ss_hot_high \
   ss_hot_rclow tt_high_cold fs_cold fs_hot
-CROSSING_BENCHES := ac stb trim sw decision system thd
+CROSSING_BENCHES := ac stb trim sw decision system thd thd_cm
 CROSSING_JOBS ?= 2
 crossings: all
 	@mkdir -p build/crossings

@@ -15,7 +15,7 @@ import measure  # noqa: E402
 
 RUN = os.environ.get("RUN", "build/signoff/freshtrim/spec")
 AC_RUN = os.environ.get("AC_RUN", os.path.join(RUN, "ac", "{corner}", "ac.dat"))
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
 
 
 def bandwidth():
@@ -29,7 +29,7 @@ def bandwidth():
     axes.set_ylim(-20, 12)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("Closed-loop response, 2 pF per output (schematic)")
+    axes.set_title("Closed-loop response, 2 pF per output (ftr_amp extracted)")
     figure.tight_layout()
     figure.savefig("doc/ac.png", dpi=90)
 
@@ -48,7 +48,7 @@ def spectrum():
     axes.set_ylabel("dBc")
     axes.set_ylim(-160, 5)
     axes.grid(True, alpha=0.3)
-    axes.set_title("Output spectrum, 1.6 Vpp at 200 kHz, tt (schematic)")
+    axes.set_title("Output spectrum, 1.6 Vpp at 200 kHz, tt (ftr_amp extracted)")
     figure.tight_layout()
     figure.savefig("doc/spectrum.png", dpi=90)
 
@@ -69,7 +69,7 @@ def power_up():
     lower.set_ylabel("V")
     lower.legend(loc="center right")
     lower.grid(True, alpha=0.3)
-    upper.set_title("Power-up, calibration and +-0.2 V input steps, tt (schematic)")
+    upper.set_title("Power-up, calibration and +-0.2 V input steps, tt (ftr_amp extracted)")
     figure.tight_layout()
     figure.savefig("doc/power_up.png", dpi=90)
 

@@ -21,10 +21,13 @@ successive-approximation trim, then holds the code and raises `done`.
                        └── cmp ◄── ftr_latch (StrongARM) ◄── vop, von
 ```
 
-Every signal switch is a pfet_01v8_lvt whose n-well is tied to vcm, and every
-one of its terminals sits at 0.9 V in both modes. Its on-resistance is therefore
-linear and has 0.9 V of gate drive at every supply. Sf is two Si in series, so
-Ron_f = 2 Ron_i and the gain (Rf + Ron_f)/(Rin + Ron_i) stays at 2.
+Every signal switch is a transmission gate: a pfet_01v8_lvt whose n-well is
+tied to vcm, beside a small nfet_01v8_lvt. The summing nodes sit at
+(2 vicm + vocm)/3, 0.83 to 0.97 V over the input common-mode range of 0.8 to
+1.0 V. The PMOS carries the signal near 0.9 V, and the NMOS takes over as the
+PMOS loses gate drive at the low end, so the on-resistance stays flat over the
+range at every supply. Sf is two Si in series, so Ron_f = 2 Ron_i and the gain
+(Rf + Ron_f)/(Rin + Ron_i) stays at 2.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's
 findings and their covering tests are in

@@ -17,6 +17,18 @@ Each entry is a failure met while designing, with its cause and the fix.
   reference, nearly forward biasing the well's junctions. It was seen on the
   power-up plot. A 2 pF decoupling capacitor on vcm inside ftr_sw holds the
   dip to 84 mV at tt.
+- **THD at sf_cold reached -62.2 dBc at an input common mode of 0.75 V and
+  -69.96 dBc at 0.80 V.** The summing node sits at (2 vicm + vocm)/3, 0.83 V
+  at vicm = 0.8 V, where the lvt PMOS switches lose gate drive and gain body
+  bias, and their Ron rose from 454 to 986 Ohm. Each signal switch is now a
+  transmission gate: the PMOS (W = 32 um) with an nfet_01v8_lvt of
+  W = 4 um, L = 0.15 um, driven by a fourth inverter (run_c). The NMOS gains
+  drive where the PMOS loses it. THD at 0.8 V on the extracted core is now
+  -92.6 dBc at sf_cold and -93.2 dBc at ss_cold.
+- **Wider NMOS halves (W = 6 to 12 um) cost 2.5 to 3.4 dB of HD2 at a full
+  trim code at sf_cold.** gp and gn then sit 15 mV apart, and the NMOS
+  junctions on gp and gn differ by that much. W = 4 um flattens Ron enough and
+  adds only 8 to 27 fF to gp.
 
 ## ftr_dac
 
@@ -110,3 +122,46 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The logic's absolute path was lowercased on the model line.** cal.py now
   copies the logic into each run folder and loads it by its lowercase file
   name.
+
+## ftr_amp layout
+
+- **Channel ports shorted to the routes above them.** The first port channel
+  put gp and cmi on met2 under met2 tracks of the pair rows. The ports now run
+  on met3 in the channel, and the spines rise in device-free corridors.
+- **LVS counted the input pair's dummies as devices.** With their gates on
+  avss and their diffusions on tail, Netgen kept them. Gate, source and drain
+  of every dummy are now on tail, and LVS drops them.
+- **Resistor dummies left floating gave a false operating point** and the
+  transient fell back to its own start. Both ends of each dummy are on avss.
+- **DRC: rpm.1a, capm.2b and capm.11, li.5, licon.9 with psdm.5a, m3.2 in the
+  vop/von crossover, m3.6 (pad area) and lvtn.2, nsdm.1, psdm.1 at implant
+  edges.** Each was fixed at its cause in the script: resistor implant
+  enclosure, MIM spacing to its plate vias, li1 spacing at the shield strips,
+  tap contacts kept out of the other implant, a wider crossover jog, a minimum
+  area on single met3 landings, and implants drawn to the row's edge.
+- **Via and met1 spacing at the substrate taps.** The taps' met1 met the drops
+  of the row above. The taps sit under one track of their own.
+- **The shield made loops**, which carry eddy currents and break the one-point
+  tie. The script merges the shield and stops unless it is one piece with no
+  hole, tied to avss once.
+- **A short between cmx and qd**, two nets of the CMFB's PMOS rows whose
+  routes met. LVS found it, and their routes were separated.
+- **gp and gn differed by 1.1 to 1.8% of their capacitance to avss** while
+  rows were moved. The tracks of twin nets were not at mirrored heights and
+  the gp and gn spines ran to different heights. Twin nets now share track
+  heights, gp and gn swap places between the pair rows, and the spines end at
+  the same height: 10.640 and 10.665 fF, 0.24%.
+- **The layout fault's check built from a stale GDS.** The fault's patch was
+  applied to the script, but the GDS of the earlier build was used. The
+  fault's build step now rebuilds the GDS from the patched copy.
+
+## Benches on the extracted core
+
+- **Device names inside ftr_amp vanished on extraction.** cal.py read a
+  drawn parameter of XM1P and decision.sp altered XM8P; the extracted
+  netlist renumbers them. cal.py now reads an input device of the latch
+  (a schematic cell expanded after ftr_amp), and the 7 mV second-stage
+  mismatch is a current source from vop to avss set to gm8 x 7 mV, 13.1 uA,
+  the largest over the five corners.
+- **The noise shares named the extracted fingers one by one.** noise_shares.py now sums
+  them by the schematic device that each finger came from.
