@@ -4,10 +4,20 @@ Design review
 The plan of freshtrim was read against its specification by readers who had no
 part in it. They worked concrete cases by hand (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the run time) and reported
-only the faults they could show. A second reading of the plan added cases 8 to
-10. Each row names the test or run that covers the case. The result column
-gives the figures of the latest sign-off run (see the README), all from the
-schematic, and says so where the item is not built yet.
+only the faults they could show (cases 1 to 7). A second reading of the plan
+added cases S1 to S3. The first whole circuit was then reviewed from
+simulations outside the sign-off run (cases 8 to 14), and the plan for the
+layout, the model, the logic bench and the flow was reviewed last (cases 15
+to 18).
+
+Each row names the test or run that covers the case. The result column gives
+the figures of the latest sign-off run (see the README), with ftr_amp
+simulated from its extracted layout (capacitance only) and every other cell
+from its schematic, unless the row says otherwise. Where an item is not built
+yet, the row says so, and its rows stand in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +103,21 @@ schematic, and says so where the item is not built yet.
      - ``stb`` bench, row ``pm_cm`` at every corner with the crossover printed.
      - Common-mode margin 64.0 deg (ff_hot, 7.5 MHz) to 70.8 deg; differential crossover 11.2 to 14.7 MHz.
 
-   * - 8
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - S1
      - A vop-von reset switch that only settles leaves a static error. At
        ss_cold a 15 kOhm switch with 7 mV of second-stage mismatch held 70 mV
        between the outputs, a 0.54 mV decision error that the search trims
@@ -104,17 +128,19 @@ schematic, and says so where the item is not built yet.
      - ``sw`` bench prints the reset gate's resistance; ``decision`` bench.
      - Reset gate 1.7 kOhm at ss_cold. With 7 mV of second-stage mismatch the reset leaves 9.5 mV at ss_cold and the decisions still flip.
 
-   * - 9
+   * - S2
      - Bandwidth and both phase margins are required on the extracted layout,
        but a configuration of kind models runs them on the schematic. 200 fF
        of shield and routing at gp costs about 5 degrees.
      - medium
      - ftr_amp gets a configuration of kind analog that runs ``ac`` and
        ``stb`` on its extracted netlist at every corner, once it is drawn.
-     - Not built yet: the layout is listed in ``signoff/pending``.
-     - Open: listed in signoff/pending until ftr_amp is drawn.
+     - ``signoff/ftr_amp.toml`` (kind analog): DRC, LVS, extraction and row
+       ``pm_dm_drawn`` at the five corners; ``signoff/freshtrim.toml`` runs
+       every bench with ftr_amp extracted.
+     - @@S2@@
 
-   * - 10
+   * - S3
      - Dumping the off bits of the trim DAC makes its common-mode load depend
        on the code, so a full code moved the output common mode by up to
        47 mV and cut the load's headroom at 1.62 V.
@@ -124,3 +150,148 @@ schematic, and says so where the item is not built yet.
      - ``thd_trim`` bench, rows ``thd_trimmed_pos`` and ``thd_trimmed_neg``
        at ss_cold with the code at +63 and -63.
      - -79.5 dBc at both codes, output common mode 0.902 V in both.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - 8
+     - The THD drive gave 0.790 V peak at the output, 1.58 Vpp, not the
+       1.6 Vpp that the row names; HD3 read about 0.2 dB low.
+     - medium
+     - The drive is raised so that the output fundamental is at least 0.8 V
+       peak differential, and each THD figure is printed beside its output
+       amplitude.
+     - Rows ``thd_swing``, ``thd_swing_trimmed_pos`` and ``_neg``,
+       ``thd_swing_mismatch``, ``thd_swing_mismatch_sf_cold`` and
+       ``thd_swing_input_cm``, beside every THD row.
+     - @@8@@
+
+   * - 9
+     - Below vcm the summing node follows (2 vicm + vocm)/3. At vicm = 0.75 V
+       the PMOS switches lost gate drive: Ron_i 986 Ohm and THD -62.2 dBc at
+       sf_cold, -69.96 dBc at 0.80 V.
+     - high
+     - Input common-mode range stated as 0.8 to 1.0 V. Each signal switch is
+       a transmission gate: an nfet_01v8_lvt of W = 4 um beside the PMOS
+       takes over as the PMOS loses drive.
+     - ``thd_cm`` bench, rows ``thd_input_cm`` and ``gain_input_cm`` at
+       0.8 V and 1.0 V at ss_cold and sf_cold; ``thd_cm`` also runs at the
+       nine crossings.
+     - @@9@@
+
+   * - 10
+     - sf at 1.62 V and -20 C was worse than every signed-off corner (THD
+       -82.4 dBc, a mismatch sample -74.9 dBc, Ron_i 516 Ohm).
+     - medium
+     - sf_cold is the fifth sign-off corner.
+     - Every row at sf_cold; ``sw``, ``thd_trim`` and ``thd_cm`` rows at
+       sf_cold; row ``thd_mismatch_sf_cold`` over 8 samples.
+     - @@10@@
+
+   * - 11
+     - The reset has no synchroniser; a release on a clock edge counted that
+       edge.
+     - medium
+     - Asynchronous assert, synchronised release (two flops on clk).
+     - The logic bench around the model.
+     - Not built yet: it comes with the model and the logic bench, listed in
+       ``signoff/pending``. The datasheet states the release timing meanwhile.
+
+   * - 12
+     - cal.py wrote the logic's absolute path into a model line, which
+       ngspice lowercases; under a path with capitals the logic did not load
+       and the script exited 0.
+     - medium
+     - cal.py copies the logic into its run folder and loads it by a lowercase
+       name. It stops ngspice at the first load error and exits non-zero,
+       naming the cause, also when done never rises.
+     - ``tests/test_cal.py``: a path with capitals, a missing logic build,
+       done never rising, and the exit status of the script.
+     - All pass. The ``cal`` rows run from a lowercase copy at every corner.
+
+   * - 13
+     - Slew of 11 to 13 V/us: THD -56 dBc at 2 MHz (tt), a full-scale step
+       settles in 219 to 263 ns and knocks the output common mode.
+     - medium (beyond the rows)
+     - Datasheet curves of THD against frequency and of step settling, with
+       the full-power limit stated.
+     - Datasheet runs.
+     - Not built yet: the datasheet's curves come with the model, listed in
+       ``signoff/pending``.
+
+   * - 14
+     - avdd ripple reaches the output common mode at -17 dB at 1 MHz and the
+       differential output at -70 dB.
+     - low
+     - A ``psrr`` bench in the datasheet.
+     - ``psrr`` bench, printed.
+     - Not built yet: it comes with the datasheet, listed in
+       ``signoff/pending``.
+
+Review of the next work
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - 15
+     - cal.py and decision.sp named devices inside ftr_amp, which the
+       extraction renumbers; ngspice would stop and void the cal and
+       decision rows and the s1-reset fault.
+     - high
+     - cal.py reads the drawn threshold of an input device of the latch, a
+       schematic cell expanded after ftr_amp. decision.sp applies the 7 mV
+       second-stage mismatch as its port-level equivalent, a current of
+       13.1 uA (the largest gm8 x 7 mV over the corners) from vop to avss.
+     - ``cal`` and ``decision`` rows and the ``no_s1_reset`` fault, on the
+       extracted core at every corner.
+     - @@15@@
+
+   * - 16
+     - A slip in the drawn ftr_amp's schematic moves nothing that is
+       simulated, so the model-moving fault cannot be written as planned.
+     - high
+     - A row of the project's own on the model's largest trim step, from its
+       transistor-derived bit weights, with the slip planted in the DAC
+       generator.
+     - The model-moving fault.
+     - Not built yet: it comes with the model, listed in ``signoff/pending``.
+
+   * - 17
+     - CI time: the fifth corner, the mismatch rows and the extracted core
+       would take CI past 30 minutes on 8 cores, with the configurations run
+       one after the other.
+     - medium
+     - The trim bench reads the carry codes of both ends (39 points), the
+       full sweep is ``make trim-sweep``; the configurations run side by
+       side; the cal transients run two at a time.
+     - CI's wall time in the README.
+     - @@17@@
+
+   * - 18
+     - A gate-level logic row that reads the flow's netlist finds it missing
+       in a clean clone, or stale in a working tree.
+     - medium
+     - One command runs the flow and then the bench on the netlist it has
+       just written.
+     - The flow bench's figures.
+     - Not built yet: it comes with the flow, listed in ``signoff/pending``.
