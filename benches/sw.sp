@@ -11,9 +11,10 @@ Vdvss dvss 0 0
 Vcm vcm_src 0 0.9
 Rcm vcm_src vcm 1k
 
-* amplify mode, reset released
+* amplify mode, reset released; the last op point sets orst
+.param orst_on=0
 Rrun run dvdd 200
-Rorst orst dvss 200
+Vorst orst 0 {orst_on*dvdd}
 
 * hold the summing nodes at 0.9 V
 Vgp gp 0 0.9
@@ -25,11 +26,14 @@ Irin 0 rin {isw}
 Irfp 0 rfp {isw}
 Irfn 0 rfn {isw}
 
-* reset gates left open at mid-rail
+* reset gates left at mid-rail; in the last op point a current crosses each
+.param irst=0
 Rs1p s1p vcm_src 10k
 Rs1n s1n vcm_src 10k
 Rvop vop vcm_src 10k
 Rvon von vcm_src 10k
+Irs1 s1n s1p {irst}
+Irvo von vop {irst}
 
 Xdut rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss ftr_sw
 
@@ -65,5 +69,16 @@ echo "ron_f_ohm = $&ron_f"
 echo "ron_ratio = $&ratio"
 echo "ron_i_n_ohm = $&ron_i_n"
 echo "ron_ratio_n = $&ratio_n"
+
+* reset gates on at 0.9 V, each seen beside the 20 kOhm of its two holders
+alterparam isw=0
+alterparam orst_on=1
+alterparam irst=30u
+reset
+op
+let rs1 = 1 / (30u / (v(s1p) - v(s1n)) - 1 / 20k)
+let rvo = 1 / (30u / (v(vop) - v(von)) - 1 / 20k)
+echo "ron_reset_s1_ohm = $&rs1"
+echo "ron_reset_out_ohm = $&rvo"
 .endc
 .end

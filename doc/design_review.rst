@@ -38,7 +38,8 @@ Review of the plan
      - ``decision`` bench and row ``decision_flip`` at every corner; the
        planted fault ``tests/faults/no_s1_reset.patch`` must fail it; row
        ``offset`` at its worst seeds.
-     - Flips at every corner. The planted fault fails the row. Offset after trim 0.11 mV or less at the worst seeds.
+     - Flips at every corner. The planted fault fails the row. Offset after
+       trim 0.13 mV or less at the worst seeds.
 
    * - 2
      - A transmission gate at 0.9 V with 1.62 V at ss and -20 C has almost no
@@ -47,10 +48,14 @@ Review of the plan
      - high
      - Signal switches are pfet_01v8_lvt (L of at least 0.35 um) in an n-well
        tied to vcm, gate 0 to dvdd. Shunt switches hold every switch terminal
-       at vcm in calibration.
+       at vcm in calibration. For the input common-mode range of case 9 each
+       signal switch became a transmission gate, with a small nfet_01v8_lvt
+       beside the PMOS.
      - ``sw`` bench, rows ``switch_ron`` and ``switch_ratio`` at tt and
-       ss_cold; rows ``thd`` and ``function`` at ss_cold.
-     - Ron_i 359 Ohm (tt) and 466 Ohm (ss_cold), ratio 2.002 and 2.009. THD -86.2 dBc and gain 2.000 at ss_cold.
+       ss_cold, and at sf_cold since case 10; rows ``thd`` and ``function``
+       at every corner.
+     - Ron_i 255 Ohm (tt), 461 Ohm (ss_cold) and 460 Ohm (sf_cold), ratio
+       2.000, 2.005 and 1.996. THD -87.7 dBc and gain 1.999 at ss_cold.
 
    * - 3
      - The noise budget used 24 MHz of noise bandwidth where a 20 MHz
@@ -60,7 +65,8 @@ Review of the plan
      - Crossover lowered to 14 MHz, Rin and Rf to 7.5 and 15 kOhm, first-stage
        sinks at L of at least 4 um.
      - ``noise`` bench at every corner, with each device's share printed.
-     - Dynamic range 65.5 dB at ff_hot (299 uVrms) to 67.3 dB at ss_cold.
+     - Dynamic range 65.7 dB at ff_hot (294 uVrms) to 67.4 dB at ss_cold. The
+       shares of the extracted fingers are summed by schematic device.
 
    * - 4
      - The screening runs and the calibration transients used different
@@ -71,7 +77,9 @@ Review of the plan
      - ``cal`` bench: it compares one drawn parameter of the input pair
        between the two decks and fails on a difference, and fails when the
        forty offsets show no spread.
-     - Both checks pass at every corner; the spread check caught a screening deck that ran at 0 V supply.
+     - Both checks pass at every corner; the spread check caught a screening
+       deck that ran at 0 V supply. Since case 15 the drawn parameter is read
+       from a latch device, which the extraction of ftr_amp leaves alone.
 
    * - 5
      - Keeping a bit while the latch agrees truncates, so up to a whole step
@@ -81,7 +89,8 @@ Review of the plan
        against the magnitude current, makes the search round.
      - row ``offset`` at every corner; the logic's Icarus bench with an
        offset of k + 0.9 steps expects at most half a step left.
-     - Offset after trim 0.11 mV or less at every corner. The Icarus bench with +0.9 steps leaves at most half a step.
+     - Offset after trim 0.13 mV or less at every corner. The Icarus bench
+       with +0.9 steps leaves at most half a step.
 
    * - 6
      - cal_us printed as an absolute value, so a done that was high out of
@@ -101,7 +110,8 @@ Review of the plan
      - Common-mode crossover near half the differential one, error amplifier
        pole at least 2.5 times above it.
      - ``stb`` bench, row ``pm_cm`` at every corner with the crossover printed.
-     - Common-mode margin 64.0 deg (ff_hot, 7.5 MHz) to 70.8 deg; differential crossover 11.2 to 14.7 MHz.
+     - Common-mode margin 62.8 deg (ff_hot, 6.8 MHz) to 69.3 deg;
+       differential crossover 10.7 to 14.0 MHz.
 
 Second reading of the plan
 --------------------------
@@ -126,7 +136,9 @@ Second reading of the plan
      - The vop-von and s1p-s1n reset gates are sized for about 2 kOhm or less
        at ss_cold.
      - ``sw`` bench prints the reset gate's resistance; ``decision`` bench.
-     - Reset gate 1.7 kOhm at ss_cold. With 7 mV of second-stage mismatch the reset leaves 9.5 mV at ss_cold and the decisions still flip.
+     - Each reset gate 304 Ohm at tt, 1.59 kOhm at ss_cold and 890 Ohm at
+       sf_cold. With 7 mV of second-stage mismatch the reset leaves at most
+       9.8 mV (ss_cold) and the decisions still flip.
 
    * - S2
      - Bandwidth and both phase margins are required on the extracted layout,
@@ -138,7 +150,10 @@ Second reading of the plan
      - ``signoff/ftr_amp.toml`` (kind analog): DRC, LVS, extraction and row
        ``pm_dm_drawn`` at the five corners; ``signoff/freshtrim.toml`` runs
        every bench with ftr_amp extracted.
-     - @@S2@@
+     - ``ftr_amp.toml``: SIGNOFF PASS, pm_dm_drawn 61.7 to 64.7 deg. On the
+       extracted core, freshtrim's bandwidth is 18.2 MHz, pm_dm 61.7 deg and
+       pm_cm 62.8 deg at worst, against 18.8 MHz, 62.7 and 64.0 deg on the
+       schematic with estimated wire loads.
 
    * - S3
      - Dumping the off bits of the trim DAC makes its common-mode load depend
@@ -149,7 +164,8 @@ Second reading of the plan
        DAC's total load on the folded nodes does not depend on the code.
      - ``thd_trim`` bench, rows ``thd_trimmed_pos`` and ``thd_trimmed_neg``
        at ss_cold with the code at +63 and -63.
-     - -79.5 dBc at both codes, output common mode 0.902 V in both.
+     - -84.5 dBc at ss_cold and -79.8 dBc at sf_cold at both codes, with
+       0.815 V of output fundamental in each.
 
 Review of the first landing
 ---------------------------
@@ -175,7 +191,8 @@ Review of the first landing
      - Rows ``thd_swing``, ``thd_swing_trimmed_pos`` and ``_neg``,
        ``thd_swing_mismatch``, ``thd_swing_mismatch_sf_cold`` and
        ``thd_swing_input_cm``, beside every THD row.
-     - @@8@@
+     - Output fundamental 0.811 to 0.820 V peak in every THD run, at every
+       corner and sample; 0.808 to 0.820 V at the nine crossings.
 
    * - 9
      - Below vcm the summing node follows (2 vicm + vocm)/3. At vicm = 0.75 V
@@ -188,7 +205,9 @@ Review of the first landing
      - ``thd_cm`` bench, rows ``thd_input_cm`` and ``gain_input_cm`` at
        0.8 V and 1.0 V at ss_cold and sf_cold; ``thd_cm`` also runs at the
        nine crossings.
-     - @@9@@
+     - At 0.8 / 1.0 V: -93.2 / -88.4 dBc and gain 1.997 / 2.001 at ss_cold,
+       -92.6 / -89.9 dBc and 1.999 / 2.001 at sf_cold. At the nine crossings
+       -85.2 dBc and 1.995 at worst.
 
    * - 10
      - sf at 1.62 V and -20 C was worse than every signed-off corner (THD
@@ -197,7 +216,9 @@ Review of the first landing
      - sf_cold is the fifth sign-off corner.
      - Every row at sf_cold; ``sw``, ``thd_trim`` and ``thd_cm`` rows at
        sf_cold; row ``thd_mismatch_sf_cold`` over 8 samples.
-     - @@10@@
+     - Every row met at sf_cold: THD -92.4 dBc, Ron_i 460 Ohm, -79.8 dBc at
+       trim code +63 and -63, and -82.3 dBc at the worst of 8 mismatch
+       samples.
 
    * - 11
      - The reset has no synchroniser; a release on a clock edge counted that
@@ -264,7 +285,9 @@ Review of the next work
        13.1 uA (the largest gm8 x 7 mV over the corners) from vop to avss.
      - ``cal`` and ``decision`` rows and the ``no_s1_reset`` fault, on the
        extracted core at every corner.
-     - @@15@@
+     - Both guards run on the extracted core: offset after trim at most
+       0.13 mV at every corner, decisions flip at every corner with the
+       port-level mismatch, and the fault fails ``decision_flip``.
 
    * - 16
      - A slip in the drawn ftr_amp's schematic moves nothing that is
@@ -285,7 +308,8 @@ Review of the next work
        full sweep is ``make trim-sweep``; the configurations run side by
        side; the cal transients run two at a time.
      - CI's wall time in the README.
-     - @@17@@
+     - 923 s on a clean clone with 8 cores, with each bench's time in the
+       README.
 
    * - 18
      - A gate-level logic row that reads the flow's netlist finds it missing

@@ -36,36 +36,78 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-These figures come from the last full `signoff run signoff/freshtrim.toml`,
-made before ftr_amp was drawn. Every figure is from the schematic with
-estimated wire loads. ftr_amp is now drawn, and the figures of its extracted
-layout are in [doc/layout.md](doc/layout.md). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+The figures below come from `.ci/run` on a clean clone of this repository
+(8 cores, 923 s), which ran `signoff run signoff/freshtrim.toml` and
+`signoff run signoff/ftr_amp.toml` side by side. In that run ftr_amp is
+simulated from the extraction of its drawn layout (`layout/ftr_amp.py`,
+capacitance only), and the bias, switches, DAC, latch and logic buffers from
+their schematics. The column "schematic" repeats the last full run before
+ftr_amp was drawn and before the signal switches became transmission gates,
+with estimated wire loads and four corners; the column
+"extracted" is this run at the five sign-off corners:
 
-| Row | Limit | Worst | Where | Range over the corners |
+| corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | ss_hot | 18.8 to 26.1 |
-| Differential phase margin | >= 55 deg | 62.7 deg | ff_hot | 62.7 to 65.5 |
-| Common-mode phase margin | >= 45 deg | 64.0 deg | ff_hot | 64.0 to 70.8 |
-| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | ss_hot | -94.1 to -85.6 |
-| THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | tt | -93.3 to -90.0 |
-| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | ff_hot | 65.5 to 67.3 |
-| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | tt | 0 to 0.11 |
-| Offset before calibration, same runs | (printed) | 6.18 mV | ss_cold | 0 to 6.18 |
-| Calibration time from reset release | <= 10 us | 6.45 us | ss_cold | 6.45 |
-| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | tt | |
-| Trim range, smaller sign | >= 10 mV | 12.9 mV | ss_cold | 12.9 to 16.5 |
-| Largest trim step | <= 0.4 mV | 0.27 mV | ff_hot | 0.21 to 0.27 |
-| Gain at the pins, whole circuit | 1.98 to 2.02 | 1.999 | ss_hot | 1.999 to 2.000 |
-| Start-up, output common mode within 25 mV | <= 2 us | 1.16 us | ss_hot | 1.09 to 1.16 |
-| Unknown logic outputs after reset | 0 | 0 | Icarus | |
-| THD stretch, tt | <= -80 dBc | -93.3 dBc | tt | |
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| sf_cold | sf | 1.62 V | -20 C | high |
 
-The model, the logic bench around it, the logic's OpenROAD flow and the
-summing-node capacitance are not built yet. Their rows are in
-`signoff/pending`, which CI prints, so the verdict is SIGNOFF OPEN. The
-project's own rows (switch resistance, decisions in calibration, THD at full
-trim codes) are listed in the datasheet.
+| Row | Limit | Schematic, worst | Extracted, worst | Where | Extracted, range over the corners |
+|---|---|---|---|---|---|
+| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | 18.2 MHz | ss_hot | 18.2 to 25.1 |
+| Differential phase margin | >= 55 deg | 62.7 deg | 61.7 deg | ff_hot | 61.7 to 64.7 |
+| Common-mode phase margin | >= 45 deg | 64.0 deg | 62.8 deg | ff_hot | 62.8 to 69.3 |
+| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | -85.4 dBc | ss_hot | -95.2 to -85.4 |
+| THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | -94.8 dBc | tt | -95.2 to -94.8 |
+| THD, 8 mismatch samples at sf_cold | <= -70 dBc | | -82.3 dBc | sf_cold | -92.8 to -82.3 |
+| THD at trim code +63 and -63 | <= -70 dBc | -79.5 dBc | -79.8 dBc | sf_cold | -84.5 (ss_cold), -79.8 (sf_cold) |
+| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | | -88.4 dBc | ss_cold, 1.0 V | -93.2 to -88.4 |
+| Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02 | | 1.997 | ss_cold, 0.8 V | 1.997 to 2.001 |
+| Output fundamental of every THD run, peak differential | >= 0.8 V | 0.790 V | 0.811 V | tt, a mismatch sample | 0.811 to 0.820 |
+| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | 65.7 dB | ff_hot | 65.7 to 67.4 |
+| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | 0.13 mV | ss_hot | 0 to 0.13 |
+| Offset before calibration, same runs | (printed) | 6.18 mV | 3.76 mV | sf_cold | 0 to 3.76 |
+| Calibration time from reset release | <= 10 us | 6.45 us | 6.45 us | ss_cold | 6.45 |
+| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | 0.64 mA | tt | |
+| Trim range, smaller sign | >= 10 mV | 12.9 mV | 13.0 mV | ss_cold | 13.0 to 16.5 |
+| Largest trim step | <= 0.4 mV | 0.27 mV | 0.27 mV | ff_hot | 0.21 to 0.27 |
+| Trim range, 8 mismatch samples at tt | >= 10 mV | | 14.4 mV | tt | 14.4 to 14.7 |
+| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | | 0.26 mV | tt | 0.24 to 0.26 |
+| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | | 5.1 mV | tt | 0.01 to 5.1 |
+| Gain at the pins, whole circuit | 1.98 to 2.02 | 1.999 | 1.999 | ss_cold | 1.999 to 2.000 |
+| Start-up, output common mode within 25 mV | <= 2 us | 1.16 us | 1.17 us | ss_hot | 1.09 to 1.17 |
+| Signal switch Ron at 0.9 V | <= 600 Ohm | 466 Ohm | 461 Ohm | ss_cold | 255 to 461 |
+| Ron_f / Ron_i | 1.98 to 2.02 | 2.009 | 2.005 | ss_cold | 1.996 to 2.005 |
+| Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip | flip | every corner | |
+| Reset residue with that mismatch | <= 20 mV | 9.5 mV | 9.8 mV | ss_cold | 1.1 to 9.8 |
+| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | | 0.24 % | drawn | |
+| Unknown logic outputs after reset | 0 | 0 | 0 | Icarus | |
+| THD stretch, tt | <= -80 dBc | -93.3 dBc | -95.2 dBc | tt | |
+
+The second-stage, switch and decision rows, the THD rows at the full trim
+codes, over the input common mode and over mismatch at sf_cold, and the trim
+and common-mode rows over mismatch are the project's own; the rest are the
+specification's. Ron and the decision rows read a cell that stays schematic
+(ftr_sw, ftr_latch) around the extracted ftr_amp. The worst untrimmed offset fell
+from 6.2 to 3.8 mV with the extraction, because the extracted netlist has a
+device for each finger and a seed draws another circuit: the rms of the 40
+screening offsets at tt is 1.85 mV on the schematic and 1.56 mV extracted
+(`signoff sim signoff/freshtrim.toml cal --corner tt`, with and without
+`--schematic`), a difference within the spread of 40 samples.
+
+`signoff run signoff/ftr_amp.toml` passed on its own: DRC with the kit's
+KLayout deck and Magic's full rules, LVS, capacitance extraction, the planted
+layout fault, and the row pm_dm_drawn at the five corners. The drawn cell is
+100.0 x 182.0 um (18,199 um2); its notes and figures are in
+[doc/layout.md](doc/layout.md).
+
+![ftr_amp layout](doc/ftr_amp_layout.png)
+
+The model, the logic bench around it and the logic's OpenROAD flow are not
+built yet. Their rows are in `signoff/pending`, which CI prints, so the
+verdict of freshtrim is SIGNOFF OPEN, and that of ftr_amp SIGNOFF PASS.
 
 ## Sign-off
 
@@ -101,16 +143,38 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On this machine (8 cores) it took 339 s, before the fifth
-corner and the trim bench's mismatch rows were added. `make plots` draws
-the datasheet's plots from the last sign-off run, and needs matplotlib.
+`signoff/pending`. On a clean clone on this machine (8 cores) it took 923 s
+of wall time: the packages, the tests and the logic's reset test under 15 s,
+and the two configurations side by side: freshtrim on 8 cores, its benches
+887 s, and ftr_amp on 2 cores, 64 s in all with 41 s of stb runs. Each
+freshtrim bench took, per run, from that run's deck to its last output:
+
+| bench | runs | seconds per run |
+|---|---|---|
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 486 to 541 |
+| system (power-up, calibration, steps) | 5 | 192 to 356 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 62 to 160 |
+| thd_trim | 2 | 94 to 100 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 37 to 78 |
+| thd_cm | 4 | 42 to 44 |
+| decision | 5 | 23 to 33 |
+| stb | 5 | 10 to 16 |
+| noise | 5 | 8 to 12 |
+| ac | 5 | 4 to 6 |
+| sw, sumcap, logic | 5 | under 1 |
+
+The five cal runs, each keeping two ngspice runs busy, hold most of the
+cores from 100 s to 670 s; the THD, trim and system runs fill the rest and
+end at 885 s. `make plots` draws the datasheet's plots from the last
+sign-off run, and needs matplotlib.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127
 codes at one corner (`TRIM_CORNER=tt` by default) with the same figures, to
 confirm it. `make crossings` runs the shortest bench of each block at the
-crossings that the sign-off corners leave out (benches/crossings.toml), two
-runs at a time. Narrow it with, for example,
+crossings that the sign-off corners leave out (benches/crossings.toml),
+`CROSSING_JOBS` runs at a time (2 by default; its last run, with 6, took
+34 minutes). Narrow it with, for example,
 `make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim`. Neither is part of CI.
 
 ## Files

@@ -165,3 +165,11 @@ Each entry is a failure met while designing, with its cause and the fix.
   the largest over the five corners.
 - **The noise shares named the extracted fingers one by one.** noise_shares.py now sums
   them by the schematic device that each finger came from.
+- **The worst untrimmed offset fell from 6.1 to 3.5 mV at tt** when ftr_amp
+  became its extraction. Nothing had improved: the extracted netlist has a
+  device for each finger, so each fixed seed draws another circuit, and the
+  schematic's worst seed was a 3.3 sigma draw. The rms of the 40 screening
+  offsets (1.85 and 1.56 mV) is now printed beside it in the README.
+- **The design review's reset-gate check named a print the sw bench did not
+  make.** The sw bench now ends with an operating point with orst high and a
+  current across each reset gate, and prints both resistances.

@@ -82,27 +82,25 @@ n1, fp below fn in n2).
 
 ## Checks
 
-`signoff run signoff/ftr_amp.toml -j 2` passed DRC (the kit's KLayout deck
-and Magic's full rules), LVS, extraction, the planted fault and the row
-pm_dm_drawn in 34 s, with 1226 fF of wiring. Its figures on the extracted cell:
+In `.ci/run` on a clean clone (see the README), `signoff run
+signoff/ftr_amp.toml` on 2 cores passed DRC (the kit's KLayout deck and
+Magic's full rules), LVS, extraction with 1226 fF of wiring, the planted fault
+and the row pm_dm_drawn, in 64 s. Beside it, `signoff run
+signoff/freshtrim.toml` ran every bench with the same extracted ftr_amp. The
+figures of the drawn cell:
 
-| corner | pm_dm_drawn |
-|---|---|
-| tt | 62.9 deg |
-| ss_cold | 64.8 deg |
-| ss_hot | 64.9 deg |
-| ff_hot | 61.9 deg |
-| sf_cold | 65.1 deg |
+| corner | pm_dm_drawn | freshtrim: bandwidth | freshtrim: differential PM, crossover | freshtrim: common-mode PM, crossover |
+|---|---|---|---|---|
+| tt | 62.6 deg | 23.8 MHz | 62.6 deg, 13.7 MHz | 66.7 deg, 5.9 MHz |
+| ss_cold | 64.3 deg | 22.0 MHz | 64.3 deg, 13.2 MHz | 69.3 deg, 5.2 MHz |
+| ss_hot | 64.4 deg | 18.2 MHz | 64.4 deg, 10.7 MHz | 68.4 deg, 4.7 MHz |
+| ff_hot | 61.7 deg | 25.1 MHz | 61.7 deg, 14.0 MHz | 62.8 deg, 6.8 MHz |
+| sf_cold | 64.7 deg | 22.2 MHz | 64.7 deg, 13.4 MHz | 68.2 deg, 4.9 MHz |
 
-With the extracted ftr_amp in `signoff/freshtrim.toml`, the benches gave the
-following, from `signoff sim signoff/freshtrim.toml ac stb --corner ff_hot`
-and the same at ss_hot, run on the GDS of the sign-off run above.
-
-| figure | ff_hot | ss_hot |
-|---|---|---|
-| Closed-loop bandwidth | 25.2 MHz | 18.2 MHz |
-| Differential phase margin, crossover | 61.9 deg, 14.0 MHz | 64.9 deg, 10.7 MHz |
-| Common-mode phase margin, crossover | 62.8 deg, 6.8 MHz | 68.4 deg, 4.7 MHz |
+pm_dm_drawn and freshtrim's pm_dm read the same stb body on the same
+extraction, so they agree. Against the schematic with estimated wire loads,
+the extracted cell lost 0.6 MHz of bandwidth at ss_hot and 1.0 deg of
+differential and 1.2 deg of common-mode margin at ff_hot.
 
 Magic counts the met4 to met3 overlap inside each Cc as wiring as well, which
 adds about 137 fF across each Cc, about 4% of it.
