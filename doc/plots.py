@@ -69,7 +69,7 @@ def power_up():
     lower.set_ylabel("V")
     lower.legend(loc="center right")
     lower.grid(True, alpha=0.3)
-    upper.set_title("Power-up, calibration and +-0.2 V input steps, tt (ftr_amp extracted)")
+    upper.set_title("Power-up, calibration and +-0.2 V steps, tt (ftr_amp extracted)")
     figure.tight_layout()
     figure.savefig("doc/power_up.png", dpi=90)
 

@@ -102,6 +102,9 @@ Input-referred means at the OTA's input: the closed-loop differential output
 divided by the noise gain of 3. The noise figures are small-signal estimates.
 ngspice has no periodic noise analysis, so the clocked parts are not included.
 
+The plots are drawn by `make plots` from the same sign-off run, with ftr_amp
+extracted.
+
 ![Closed-loop response at the five corners](ac.png)
 
 ![Output spectrum at tt](spectrum.png)
