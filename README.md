@@ -54,46 +54,45 @@ with estimated wire loads and four corners; the column
 | ff_hot | ff | 1.98 V | 85 C | low |
 | sf_cold | sf | 1.62 V | -20 C | high |
 
-| Row | Limit | Schematic, worst | Extracted, worst | Where | Extracted, range over the corners |
-|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | 18.2 MHz | ss_hot | 18.2 to 25.1 |
-| Differential phase margin | >= 55 deg | 62.7 deg | 61.7 deg | ff_hot | 61.7 to 64.7 |
-| Common-mode phase margin | >= 45 deg | 64.0 deg | 62.8 deg | ff_hot | 62.8 to 69.3 |
-| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | -85.4 dBc | ss_hot | -95.2 to -85.4 |
-| THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | -94.8 dBc | tt | -95.2 to -94.8 |
-| THD, 8 mismatch samples at sf_cold | <= -70 dBc | | -82.3 dBc | sf_cold | -92.8 to -82.3 |
-| THD at trim code +63 and -63 | <= -70 dBc | -79.5 dBc | -79.8 dBc | sf_cold | -84.5 (ss_cold), -79.8 (sf_cold) |
-| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | | -88.4 dBc | ss_cold, 1.0 V | -93.2 to -88.4 |
-| Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02 | | 1.997 | ss_cold, 0.8 V | 1.997 to 2.001 |
-| Output fundamental of every THD run, peak differential | >= 0.8 V | 0.790 V | 0.811 V | tt, a mismatch sample | 0.811 to 0.820 |
-| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | 65.7 dB | ff_hot | 65.7 to 67.4 |
-| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | 0.13 mV | ss_hot | 0 to 0.13 |
-| Offset before calibration, same runs | (printed) | 6.18 mV | 3.76 mV | sf_cold | 0 to 3.76 |
-| Calibration time from reset release | <= 10 us | 6.45 us | 6.45 us | ss_cold | 6.45 |
-| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | 0.64 mA | tt | |
-| Trim range, smaller sign | >= 10 mV | 12.9 mV | 13.0 mV | ss_cold | 13.0 to 16.5 |
-| Largest trim step | <= 0.4 mV | 0.27 mV | 0.27 mV | ff_hot | 0.21 to 0.27 |
-| Trim range, 8 mismatch samples at tt | >= 10 mV | | 14.4 mV | tt | 14.4 to 14.7 |
-| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | | 0.26 mV | tt | 0.24 to 0.26 |
-| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | | 5.1 mV | tt | 0.01 to 5.1 |
-| Gain at the pins, whole circuit | 1.98 to 2.02 | 1.999 | 1.999 | ss_cold | 1.999 to 2.000 |
-| Start-up, output common mode within 25 mV | <= 2 us | 1.16 us | 1.17 us | ss_hot | 1.09 to 1.17 |
-| Signal switch Ron at 0.9 V | <= 600 Ohm | 466 Ohm | 461 Ohm | ss_cold | 255 to 461 |
-| Ron_f / Ron_i | 1.98 to 2.02 | 2.009 | 2.005 | ss_cold | 1.996 to 2.005 |
-| Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip | flip | every corner | |
-| Reset residue with that mismatch | <= 20 mV | 9.5 mV | 9.8 mV | ss_cold | 1.1 to 9.8 |
-| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | | 0.24 % | drawn | |
-| Unknown logic outputs after reset | 0 | 0 | 0 | Icarus | |
-| THD stretch, tt | <= -80 dBc | -93.3 dBc | -95.2 dBc | tt | |
+| Row | Limit | Schematic, worst | Extracted, worst | Where | Extracted, range over the corners | Extracted column run on |
+|---|---|---|---|---|---|---|
+| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | 18.2 MHz | ss_hot | 18.2 to 25.1 | ftr_amp extracted, other cells schematic |
+| Differential phase margin | >= 55 deg | 62.7 deg | 61.7 deg | ff_hot | 61.7 to 64.7 | ftr_amp extracted, other cells schematic |
+| Common-mode phase margin | >= 45 deg | 64.0 deg | 62.8 deg | ff_hot | 62.8 to 69.3 | ftr_amp extracted, other cells schematic |
+| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | -85.4 dBc | ss_hot | -95.2 to -85.4 | ftr_amp extracted, other cells schematic |
+| THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | -94.8 dBc | tt | -95.2 to -94.8 | ftr_amp extracted, other cells schematic |
+| THD, 8 mismatch samples at sf_cold | <= -70 dBc | | -82.3 dBc | sf_cold | -92.8 to -82.3 | ftr_amp extracted, other cells schematic |
+| THD at trim code +63 and -63 | <= -70 dBc | -79.5 dBc | -79.8 dBc | sf_cold | -84.5 (ss_cold), -79.8 (sf_cold) | ftr_amp extracted, other cells schematic |
+| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | | -88.4 dBc | ss_cold, 1.0 V | -93.2 to -88.4 | ftr_amp extracted, other cells schematic |
+| Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02 | | 1.997 | ss_cold, 0.8 V | 1.997 to 2.001 | ftr_amp extracted, other cells schematic |
+| Output fundamental of every THD run, peak differential | >= 0.8 V | 0.790 V | 0.811 V | tt, a mismatch sample | 0.811 to 0.820 | ftr_amp extracted, other cells schematic |
+| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | 65.7 dB | ff_hot | 65.7 to 67.4 | ftr_amp extracted, other cells schematic |
+| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | 0.13 mV | ss_hot | 0 to 0.13 | ftr_amp extracted, other cells schematic |
+| Offset before calibration, same runs | (printed) | 6.18 mV | 3.76 mV | sf_cold | 0 to 3.76 | ftr_amp extracted, other cells schematic |
+| Calibration time from reset release | <= 10 us | 6.45 us | 6.45 us | ss_cold | 6.45 | ftr_amp extracted, other cells schematic |
+| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | 0.64 mA | tt | | ftr_amp extracted, other cells schematic |
+| Trim range, smaller sign | >= 10 mV | 12.9 mV | 13.0 mV | ss_cold | 13.0 to 16.5 | ftr_amp extracted, other cells schematic |
+| Largest trim step | <= 0.4 mV | 0.27 mV | 0.27 mV | ff_hot | 0.21 to 0.27 | ftr_amp extracted, other cells schematic |
+| Trim range, 8 mismatch samples at tt | >= 10 mV | | 14.4 mV | tt | 14.4 to 14.7 | ftr_amp extracted, other cells schematic |
+| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | | 0.26 mV | tt | 0.24 to 0.26 | ftr_amp extracted, other cells schematic |
+| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | | 5.1 mV | tt | 0.01 to 5.1 | ftr_amp extracted, other cells schematic |
+| Gain at the pins, whole circuit | 1.98 to 2.02 | 1.999 | 1.999 | ss_cold | 1.999 to 2.000 | ftr_amp extracted, other cells schematic |
+| Start-up, output common mode within 25 mV | <= 2 us | 1.16 us | 1.17 us | ss_hot | 1.09 to 1.17 | ftr_amp extracted, other cells schematic |
+| Signal switch Ron at 0.9 V | <= 600 Ohm | 466 Ohm | 461 Ohm | ss_cold | 255 to 461 | ftr_sw schematic alone |
+| Ron_f / Ron_i | 1.98 to 2.02 | 2.009 | 2.005 | ss_cold | 1.996 to 2.005 | ftr_sw schematic alone |
+| Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip | flip | every corner | | ftr_amp extracted, other cells schematic |
+| Reset residue with that mismatch | <= 20 mV | 9.5 mV | 9.8 mV | ss_cold | 1.1 to 9.8 | ftr_amp extracted, other cells schematic |
+| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | | 0.24 % | drawn | | ftr_amp extraction alone |
+| Unknown logic outputs after reset | 0 | 0 | 0 | Icarus | | the logic in Icarus |
+| THD stretch, tt | <= -80 dBc | -93.3 dBc | -95.2 dBc | tt | | ftr_amp extracted, other cells schematic |
 
-The second-stage, switch and decision rows, the THD rows at the full trim
-codes, over the input common mode and over mismatch at sf_cold, and the trim
-and common-mode rows over mismatch are the project's own; the rest are the
-specification's. Ron and the decision rows read a cell that stays schematic
-(ftr_sw, ftr_latch) around the extracted ftr_amp. The worst untrimmed offset fell
-from 6.2 to 3.8 mV with the extraction, because the extracted netlist has a
-device for each finger and a seed draws another circuit: the rms of the 40
-screening offsets at tt is 1.85 mV on the schematic and 1.56 mV extracted
+The switch, decision and output-amplitude rows, the THD rows at the full
+trim codes, over the input common mode and over mismatch at sf_cold, and the
+trim and common-mode rows over mismatch are the project's own; the rest are
+the specification's. The worst untrimmed offset fell from 6.2 to 3.8 mV with
+the extraction, because the extracted netlist has a device for each finger
+and each seed draws another circuit. At tt the rms of the 40 screening
+offsets is 1.85 mV on the schematic and 1.56 mV extracted
 (`signoff sim signoff/freshtrim.toml cal --corner tt`, with and without
 `--schematic`), a difference within the spread of 40 samples.
 
