@@ -308,7 +308,7 @@ Review of the next work
        full sweep is ``make trim-sweep``; the configurations run side by
        side; the cal transients run two at a time.
      - CI's wall time in the README.
-     - 923 s on a clean clone with 8 cores, with each bench's time in the
+     - 902 s on a clean clone with 8 cores, with each bench's time in the
        README.
 
    * - 18

@@ -37,7 +37,7 @@ designing are in [doc/failures.md](doc/failures.md).
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this repository
-(8 cores, 923 s), which ran `signoff run signoff/freshtrim.toml` and
+(8 cores, 902 s), which ran `signoff run signoff/freshtrim.toml` and
 `signoff run signoff/ftr_amp.toml` side by side. In that run ftr_amp is
 simulated from the extraction of its drawn layout (`layout/ftr_amp.py`,
 capacitance only), and the bias, switches, DAC, latch and logic buffers from
@@ -142,29 +142,29 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone on this machine (8 cores) it took 923 s
+`signoff/pending`. On a clean clone on this machine (8 cores) it took 902 s
 of wall time: the packages, the tests and the logic's reset test under 15 s,
 and the two configurations side by side: freshtrim on 8 cores, its benches
-887 s, and ftr_amp on 2 cores, 64 s in all with 41 s of stb runs. Each
+866 s, and ftr_amp on 2 cores, about 50 s in all with 33 s of stb runs. Each
 freshtrim bench took, per run, from that run's deck to its last output:
 
 | bench | runs | seconds per run |
 |---|---|---|
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 486 to 541 |
-| system (power-up, calibration, steps) | 5 | 192 to 356 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 62 to 160 |
-| thd_trim | 2 | 94 to 100 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 37 to 78 |
-| thd_cm | 4 | 42 to 44 |
-| decision | 5 | 23 to 33 |
-| stb | 5 | 10 to 16 |
-| noise | 5 | 8 to 12 |
-| ac | 5 | 4 to 6 |
-| sw, sumcap, logic | 5 | under 1 |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 525 to 576 |
+| system (power-up, calibration, steps) | 5 | 144 to 419 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 49 to 191 |
+| thd_trim | 2 | 70 to 75 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 34 to 78 |
+| thd_cm | 4 | 37 to 41 |
+| decision | 5 | 18 to 25 |
+| stb | 5 | 8 to 12 |
+| noise | 5 | 10 to 14 |
+| ac | 5 | 3 to 5 |
+| sw, sumcap, logic | 5 | 1 or less |
 
 The five cal runs, each keeping two ngspice runs busy, hold most of the
-cores from 100 s to 670 s; the THD, trim and system runs fill the rest and
-end at 885 s. `make plots` draws the datasheet's plots from the last
+cores from 90 s to 660 s; the THD, trim and system runs fill the rest and
+end at 865 s. `make plots` draws the datasheet's plots from the last
 sign-off run, and needs matplotlib.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the

@@ -85,7 +85,7 @@ n1, fp below fn in n2).
 In `.ci/run` on a clean clone (see the README), `signoff run
 signoff/ftr_amp.toml` on 2 cores passed DRC (the kit's KLayout deck and
 Magic's full rules), LVS, extraction with 1226 fF of wiring, the planted fault
-and the row pm_dm_drawn, in 64 s. Beside it, `signoff run
+and the row pm_dm_drawn, in about 50 s. Beside it, `signoff run
 signoff/freshtrim.toml` ran every bench with the same extracted ftr_amp. The
 figures of the drawn cell:
 
