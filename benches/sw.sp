@@ -14,7 +14,8 @@ Rcm vcm_src vcm 1k
 * amplify mode, reset released; the last op point sets orst
 .param orst_on=0
 Rrun run dvdd 200
-Vorst orst 0 {orst_on*dvdd}
+Vorst orst_src 0 {orst_on*dvdd}
+Rorst orst_src orst 200
 
 * hold the summing nodes at 0.9 V
 Vgp gp 0 0.9

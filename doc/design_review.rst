@@ -282,7 +282,8 @@ Review of the next work
      - cal.py reads the drawn threshold of an input device of the latch, a
        schematic cell expanded after ftr_amp. decision.sp applies the 7 mV
        second-stage mismatch as its port-level equivalent, a current of
-       13.1 uA (the largest gm8 x 7 mV over the corners) from vop to avss.
+       13.1 uA (the largest gm8 x 7 mV over the corners) driven into vop, as
+       a vop driver 7 mV weaker would leave.
      - ``cal`` and ``decision`` rows and the ``no_s1_reset`` fault, on the
        extracted core at every corner.
      - Both guards run on the extracted core: offset after trim at most

@@ -161,8 +161,8 @@ Each entry is a failure met while designing, with its cause and the fix.
   drawn parameter of XM1P and decision.sp altered XM8P; the extracted
   netlist renumbers them. cal.py now reads an input device of the latch
   (a schematic cell expanded after ftr_amp), and the 7 mV second-stage
-  mismatch is a current source from vop to avss set to gm8 x 7 mV, 13.1 uA,
-  the largest over the five corners.
+  mismatch is a current of gm8 x 7 mV, 13.1 uA (the largest over the five
+  corners), drawn from avss into vop, as a driver 7 mV weaker would leave.
 - **The noise shares named the extracted fingers one by one.** noise_shares.py now sums
   them by the schematic device that each finger came from.
 - **The worst untrimmed offset fell from 6.1 to 3.5 mV at tt** when ftr_amp
@@ -173,3 +173,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The design review's reset-gate check named a print the sw bench did not
   make.** The sw bench now ends with an operating point with orst high and a
   current across each reset gate, and prints both resistances.
+- **The sw bench's new reset-gate point drove orst from an ideal source.** It
+  now goes through 200 Ohm like every other control of the bench; the
+  figures did not move, as the gates draw no current.
