@@ -309,8 +309,8 @@ Review of the next work
        full sweep is ``make trim-sweep``; the configurations run side by
        side; the cal transients run two at a time.
      - CI's wall time in the README.
-     - 902 s on a clean clone with 8 cores, with each bench's time in the
-       README.
+     - 902 s on a clean clone with 8 cores, and 948 s on a later clean
+       clone with the same figures; each bench's time is in the README.
 
    * - 18
      - A gate-level logic row that reads the flow's netlist finds it missing

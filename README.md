@@ -143,8 +143,9 @@ when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
 `signoff/pending`. On a clean clone on this machine (8 cores) it took 902 s
-of wall time: the packages, the tests and the logic's reset test under 15 s,
-and the two configurations side by side: freshtrim on 8 cores, its benches
+of wall time (a later clean-clone run, with the same figures, took 948 s):
+the packages, the tests and the logic's reset test under 15 s, and the two
+configurations side by side: freshtrim on 8 cores, its benches
 866 s, and ftr_amp on 2 cores, about 50 s in all with 33 s of stb runs. Each
 freshtrim bench took, per run, from that run's deck to its last output:
 
