@@ -27,10 +27,14 @@ Irin 0 rin {isw}
 Irfp 0 rfp {isw}
 Irfn 0 rfn {isw}
 
-* reset gates left at mid-rail; in the last op point a current crosses each
+* reset gates left at mid-rail; in the last op points a current crosses each
+* The first stage's outputs sit anywhere from 0.4 to 1.0 V, so their holders
+* have a level of their own.
 .param irst=0
-Rs1p s1p vcm_src 10k
-Rs1n s1n vcm_src 10k
+.param vs1=0.9
+Vs1 s1_src 0 {vs1}
+Rs1p s1p s1_src 10k
+Rs1n s1n s1_src 10k
 Rvop vop vcm_src 10k
 Rvon von vcm_src 10k
 Irs1 s1n s1p {irst}
@@ -71,15 +75,27 @@ echo "ron_ratio = $&ratio"
 echo "ron_i_n_ohm = $&ron_i_n"
 echo "ron_ratio_n = $&ratio_n"
 
-* reset gates on at 0.9 V, each seen beside the 20 kOhm of its two holders
+* reset gates on, each seen beside the 20 kOhm of its two holders: the
+* output gate at 0.9 V, the first-stage gate over its range, worst printed
 alterparam isw=0
 alterparam orst_on=1
 alterparam irst=30u
-reset
-op
-let rs1 = 1 / (30u / (v(s1p) - v(s1n)) - 1 / 20k)
-let rvo = 1 / (30u / (v(vop) - v(von)) - 1 / 20k)
-echo "ron_reset_s1_ohm = $&rs1"
-echo "ron_reset_out_ohm = $&rvo"
+set rs1_worst = 0
+foreach level 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
+  alterparam vs1 = $level
+  reset
+  op
+  let rs1 = 1 / (30u / (v(s1p) - v(s1n)) - 1 / 20k)
+  echo "ron_reset_s1 at $level V: $&rs1"
+  if rs1 gt $rs1_worst
+    set rs1_worst = $&rs1
+  end
+  if $level eq 0.9
+    let rvo = 1 / (30u / (v(vop) - v(von)) - 1 / 20k)
+    set rvo = $&rvo
+  end
+end
+echo "ron_reset_s1_ohm = $rs1_worst"
+echo "ron_reset_out_ohm = $rvo"
 .endc
 .end

@@ -136,8 +136,10 @@ Second reading of the plan
      - The vop-von and s1p-s1n reset gates are sized for about 2 kOhm or less
        at ss_cold.
      - ``sw`` bench prints the reset gate's resistance; ``decision`` bench.
-     - Each reset gate 304 Ohm at tt, 1.59 kOhm at ss_cold and 890 Ohm at
-       sf_cold. With 7 mV of second-stage mismatch the reset leaves at most
+     - Output reset gate at 0.9 V: 304 Ohm at tt, 1.59 kOhm at ss_cold and
+       890 Ohm at sf_cold. First-stage gate, worst over 0.4 to 1.0 V: 461
+       Ohm at tt, 1.59 kOhm at ss_cold (0.9 V), 1.19 kOhm at sf_cold
+       (1.0 V), from ``signoff sim`` of the sw bench at each corner. With 7 mV of second-stage mismatch the reset leaves at most
        9.8 mV (ss_cold) and the decisions still flip.
 
    * - S2

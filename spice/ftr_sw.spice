@@ -65,7 +65,8 @@ Xro_n vop orst_t von avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as
 Xro_p vop orst_b von avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * first-stage reset gate
-* same as the output gate, s1 sits anywhere from 0.4 to 1.0 V
+* same as the output gate, s1 sits anywhere from 0.4 to 1.0 V; the NMOS
+* carries the low end and the PMOS the high end, 1.6 kOhm at most at ss_cold
 Xrs_n s1p orst_t s1n avss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xrs_p s1p orst_b s1n avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 

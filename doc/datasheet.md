@@ -137,7 +137,7 @@ not depend on the code. A unit is 0.21 to 0.27 mV input-referred.
 |---|---|---|
 | `decision` | in calibration, code +32 then -1 flip the latch, so nothing carries over between decisions | flips at every corner, also with 7 mV of second-stage mismatch, applied as its port-level equivalent (13.1 uA driven into vop, as a vop driver 7 mV weaker would leave) |
 | `decision` | output difference left at the end of a reset with that mismatch | 1.1 to 9.8 mV (ss_cold worst), about 0.08 mV at the input after a preamplifier gain of about 130 |
-| `sw` | Ron and the ratio of the feedback to the input switch at 0.9 V, and Ron of the reset gates | 255 Ohm and 2.000 at tt, 461 Ohm and 2.005 at ss_cold, 460 Ohm and 1.996 at sf_cold; reset gates 1.59 kOhm at most (ss_cold) |
+| `sw` | Ron and the ratio of the feedback to the input switch at 0.9 V, and Ron of the reset gates | 255 Ohm and 2.000 at tt, 461 Ohm and 2.005 at ss_cold, 460 Ohm and 1.996 at sf_cold; reset gates 1.59 kOhm at most (ss_cold), the first-stage gate taken over its 0.4 to 1.0 V range |
 | `thd_trim` | THD with the trim code at +63 and -63, where the output common mode would move if the DAC's load did depend on the code | -84.5 dBc at ss_cold and -79.8 dBc at sf_cold at both codes, output fundamental 0.815 V |
 | `thd_cm` | THD and gain at an input common mode of 0.8 and 1.0 V, where the summing nodes move by -67 and +67 mV from 0.9 V | -88.4 dBc and 1.997 at worst (ss_cold), output fundamental at least 0.814 V |
 | `sumcap` | extracted capacitance of gp and gn to avss | 0.24% apart |

@@ -176,3 +176,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The sw bench's new reset-gate point drove orst from an ideal source.** It
   now goes through 200 Ohm like every other control of the bench; the
   figures did not move, as the gates draw no current.
+- **The sw bench read the first-stage reset gate at 0.9 V only,** while the
+  first stage's outputs sit anywhere from 0.4 to 1.0 V. It now sweeps that
+  range in 50 mV steps and prints the worst. The worst stays 1.59 kOhm at
+  ss_cold at 0.9 V; at tt and sf_cold it lies at 1.0 V (461 Ohm and 1.19
+  kOhm), where the 0.9 V point had read 304 and 890 Ohm.
