@@ -109,4 +109,6 @@ XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 
 XCXP cmx avdd sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 XCXN cmx avss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
+* no wire loads here: the benches read the wiring from the extraction of
+* layout/ftr_amp.py
 .ends ftr_amp
