@@ -13,7 +13,7 @@ CORES_freshtrim ?= $(shell nproc)
 CORES_ftr_amp ?= 2
 CORES_DEFAULT ?= 2
 
-.PHONY: all rtl test tests system signoff check clean plots crossings trim-sweep layout layout-plot
+.PHONY: all rtl test tests system signoff check clean plots datasheet crossings trim-sweep layout layout-plot
 
 # everything that a bench reads
 BUILT := rtl layout
@@ -44,6 +44,12 @@ test tests: all
 system: all
 	$(SIGNOFF) sim signoff/freshtrim.toml system --corner tt
 
+# logic through the stock OpenROAD flow, then its bench on the routed netlist
+FLOW_OUT ?= build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py --out $(FLOW_OUT)
+
 # Run every configuration at once, each with its own cores, out folder and
 # log, then print each log. A failing run must not hide the others.
 signoff: all
@@ -70,9 +76,20 @@ check: test signoff
 clean:
 	rm -rf build
 
-# datasheet plots from the last sign-off run (needs matplotlib)
+# datasheet plots from the last sign-off run and the datasheet runs (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# Transistor runs of the datasheet's curves, outside CI: THD against frequency
+# and amplitude, and the full-scale step, at tt and ss_hot
+DATASHEET_BENCHES := thd_freq thd_amp step
+DATASHEET_CORNERS := tt ss_hot
+DATASHEET_JOBS ?= 2
+datasheet: all
+	@mkdir -p build/datasheet
+	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
+	  echo "$$bench $$corner"; done; done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/datasheet.toml $$0 --corner $$1 -j 1 --out build/signoff/datasheet_$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1; grep "^$$0 " build/datasheet/$$0_$$1.txt'
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.

@@ -17,6 +17,10 @@ Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd 
 
 .control
 noise v(vop,von) Vsp dec 20 1k 100meg 1
+
+* keep the output density for the datasheet
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 
 * full scale is 1.6 Vpp differential, 0.566 Vrms

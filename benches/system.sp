@@ -37,8 +37,12 @@ Xchip vip vin vop von vcm ibias clk rst_n done avdd avss dvdd dvss freshtrim
 
 .control
 save vop von vcm rst_n done vip vin vavdd#branch vdvdd#branch
+save xchip.lclk xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0
 tran 1n 16u 0 2n
 wrdata system.dat v(vop) v(von) v(vcm) v(rst_n) v(done) i(vavdd) i(vdvdd) v(vip) v(vin)
+
+* strobe and trim code for the datasheet's calibration plot
+wrdata system_code.dat v(xchip.lclk) v(xchip.t6) v(xchip.t5) v(xchip.t4) v(xchip.t3) v(xchip.t2) v(xchip.t1) v(xchip.t0)
 echo "system_ran = 1"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the last sign-off run"""
+"""Draw the datasheet's plots"""
 
 import os
 import sys
@@ -13,29 +13,44 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 
+# The sign-off run of CI, and the datasheet runs of make datasheet
 RUN = os.environ.get("RUN", "build/signoff/freshtrim/spec")
-AC_RUN = os.environ.get("AC_RUN", os.path.join(RUN, "ac", "{corner}", "ac.dat"))
+DATASHEET = os.environ.get("DATASHEET", "build/signoff/datasheet_{bench}_{corner}/spec/{bench}/{corner}")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "sf_cold"]
+DATASHEET_CORNERS = ["tt", "ss_hot"]
+EXTRACTED = "ftr_amp extracted"
+
+
+def run_file(bench, corner, name):
+    return os.path.join(RUN, bench, corner, name)
+
+
+def datasheet_file(bench, corner, name):
+    return os.path.join(DATASHEET.format(bench=bench, corner=corner), name)
+
+
+def finish(figure, axes, title, path):
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
 
 
 def bandwidth():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        path = AC_RUN.format(corner=corner)
-        frequency, (gain,) = measure.read_wrdata(path, 1)
+        frequency, (gain,) = measure.read_wrdata(run_file("ac", corner, "ac.dat"), 1)
         axes.semilogx(frequency, gain, label=corner)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
     axes.set_ylim(-20, 12)
-    axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title("Closed-loop response, 2 pF per output (ftr_amp extracted)")
-    figure.tight_layout()
-    figure.savefig("doc/ac.png", dpi=90)
+    finish(figure, axes, f"Closed-loop response, 2 pF per output ({EXTRACTED})", "doc/ac.png")
 
 
 def spectrum():
-    time, (value,) = measure.read_wrdata(os.path.join(RUN, "thd", "tt", "thd.dat"), 1)
+    time, (value,) = measure.read_wrdata(run_file("thd", "tt", "thd.dat"), 1)
     periods, points = 2, 2 * 512
     grid = time[-1] - periods / 200e3 + np.arange(points) * (periods / 200e3 / points)
     samples = np.interp(grid, time, value)
@@ -47,15 +62,11 @@ def spectrum():
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("dBc")
     axes.set_ylim(-160, 5)
-    axes.grid(True, alpha=0.3)
-    axes.set_title("Output spectrum, 1.6 Vpp at 200 kHz, tt (ftr_amp extracted)")
-    figure.tight_layout()
-    figure.savefig("doc/spectrum.png", dpi=90)
+    finish(figure, axes, f"Output spectrum, 1.6 Vpp at 200 kHz, tt ({EXTRACTED})", "doc/spectrum.png")
 
 
 def power_up():
-    path = os.path.join(RUN, "system", "tt", "system.dat")
-    time, (vop, von, vcm, reset_n, done, _, _, vip, vin) = measure.read_wrdata(path, 9)
+    time, (vop, von, vcm, reset_n, done, _, _, _, _) = measure.read_wrdata(run_file("system", "tt", "system.dat"), 9)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     upper.plot(time * 1e6, vop, label="vop")
     upper.plot(time * 1e6, von, label="von")
@@ -68,16 +79,143 @@ def power_up():
     lower.set_xlabel("time (us)")
     lower.set_ylabel("V")
     lower.legend(loc="center right")
-    lower.grid(True, alpha=0.3)
-    upper.set_title("Power-up, calibration and +-0.2 V steps, tt (ftr_amp extracted)")
+    upper.set_title(f"Power-up, calibration and +-0.2 V steps, tt ({EXTRACTED})", fontsize=10)
+    finish(figure, lower, "", "doc/power_up.png")
+
+
+def calibration():
+    time, (vop, von, _, reset_n, done, _, _, _, _) = measure.read_wrdata(run_file("system", "tt", "system.dat"), 9)
+    code_time, columns = measure.read_wrdata(run_file("system", "tt", "system_code.dat"), 8)
+    threshold = max(np.max(reset_n), 1e-3) / 2
+    strobe, bits = columns[0], [column > threshold for column in columns[1:]]
+    magnitude = sum(bit.astype(int) << (5 - index) for index, bit in enumerate(bits[1:]))
+    code = np.where(bits[0], -magnitude, magnitude)
+    window = (time > 3.8e-6) & (time < 11.2e-6)
+    code_window = (code_time > 3.8e-6) & (code_time < 11.2e-6)
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.2), sharex=True)
+    upper.plot(time[window] * 1e6, (vop - von)[window])
+    upper.set_ylabel("vop - von (V)")
+    upper.grid(True, alpha=0.3)
+    middle.step(code_time[code_window] * 1e6, code[code_window], where="post")
+    middle.set_ylabel("trim code")
+    middle.grid(True, alpha=0.3)
+    lower.plot(time[window] * 1e6, reset_n[window], label="rst_n")
+    lower.plot(code_time[code_window] * 1e6, strobe[code_window], label="lclk", linewidth=0.8)
+    lower.plot(time[window] * 1e6, done[window], label="done")
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("V")
+    lower.legend(loc="center left", fontsize=8)
+    upper.set_title(f"Calibration after the release of rst_n, tt ({EXTRACTED})", fontsize=10)
+    finish(figure, lower, "", "doc/calibration.png")
+
+
+def noise_density():
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        frequency, (density,) = measure.read_wrdata(run_file("noise", corner, "noise_density.dat"), 1)
+        axes.loglog(frequency, density * 1e9, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.legend()
+    finish(figure, axes, f"Differential output noise density, .noise ({EXTRACTED})", "doc/noise.png")
+
+
+def trim_transfer():
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        with open(run_file("trim", corner, "trim_codes.txt")) as handle:
+            rows = [line.split() for line in handle][1:]
+        codes = np.array([int(row[0]) for row in rows])
+        shift = np.array([float(row[1]) for row in rows]) * 1e3
+        order = np.argsort(codes)
+        axes.plot(codes[order], shift[order] - shift[codes == 0][0], marker=".", label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("input-referred shift (mV)")
+    axes.legend()
+    finish(figure, axes, f"Trim transfer at the 39 carry codes ({EXTRACTED})", "doc/trim.png")
+
+
+def supply_rejection():
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
+    for axes, supply in ((left, "avdd"), (right, "dvdd")):
+        for corner in ("tt", "ss_hot", "ff_hot"):
+            frequency, (differential, common) = measure.read_wrdata(
+                run_file("psrr", corner, f"psrr_{supply}.dat"), 2)
+            line, = axes.semilogx(frequency, common, label=f"{corner} common mode")
+            axes.semilogx(frequency, differential, color=line.get_color(), linestyle="--",
+                          label=f"{corner} differential")
+        axes.set_xlabel("frequency (Hz)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.set_title(f"1 V on {supply}", fontsize=10)
+    left.set_ylabel("gain to the output (dB)")
+    right.legend(fontsize=7)
+    figure.suptitle(f"Supply to output ({EXTRACTED})", fontsize=10)
     figure.tight_layout()
-    figure.savefig("doc/power_up.png", dpi=90)
+    figure.savefig("doc/psrr.png", dpi=90)
+    plt.close(figure)
+
+
+def distortion():
+    frequencies = [("200k", 200e3, 2), ("500k", 500e3, 4), ("1m", 1e6, 4), ("1m5", 1.5e6, 6), ("2m", 2e6, 8)]
+    levels = ["a02", "a04", "a06", "a08", "a09", "a10"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
+    for corner in DATASHEET_CORNERS:
+        points = []
+        for label, frequency, periods in frequencies:
+            time, (value,) = measure.read_wrdata(datasheet_file("thd_freq", corner, f"thd_{label}.dat"), 1)
+            points.append((frequency, measure.thd_dbc(time, value, frequency, periods)))
+        left.semilogx(*zip(*points), marker="o", label=corner)
+        points = []
+        for level in levels:
+            time, (value,) = measure.read_wrdata(datasheet_file("thd_amp", corner, f"thd_{level}.dat"), 1)
+            peak = measure.harmonics(time, value, 200e3, 2, count=1)[0]
+            points.append((2 * peak, measure.thd_dbc(time, value, 200e3, 2)))
+        right.plot(*zip(*points), marker="o", label=corner)
+    left.set_xlabel("frequency (Hz), 1.6 Vpp differential")
+    left.set_ylabel("THD (dBc)")
+    right.set_xlabel("output (Vpp differential), 200 kHz")
+    for axes in (left, right):
+        axes.axhline(-70, color="grey", linestyle=":")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend()
+    figure.suptitle(f"THD against frequency and output amplitude ({EXTRACTED})", fontsize=10)
+    figure.tight_layout()
+    figure.savefig("doc/thd.png", dpi=90)
+    plt.close(figure)
+
+
+def step():
+    figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.6), sharex=True)
+    for corner in DATASHEET_CORNERS:
+        time, (differential, common) = measure.read_wrdata(datasheet_file("step", corner, "step.dat"), 2)
+        settled = (time > 3.8e-6) & (time < 4e-6)
+        before = (time > 1.8e-6) & (time < 2e-6)
+        size = np.mean(differential[settled]) - np.mean(differential[before])
+        error = np.abs(differential - np.mean(differential[settled])) / size
+        window = (time > 1.95e-6) & (time < 3.0e-6)
+        after = (time - 2.001e-6) * 1e9
+        upper.plot(after[window], differential[window], label=corner)
+        middle.semilogy(after[window], np.maximum(error[window], 1e-6), label=corner)
+        lower.plot(after[window], (common[window] - np.mean(common[settled])) * 1e3, label=corner)
+    upper.set_ylabel("vop - von (V)")
+    upper.legend()
+    upper.grid(True, alpha=0.3)
+    middle.axhline(2.5e-4, color="grey", linestyle=":")
+    middle.set_ylim(1e-5, 2)
+    middle.set_ylabel("error / step")
+    middle.grid(True, which="both", alpha=0.3)
+    lower.set_ylabel("output CM (mV)")
+    lower.set_xlabel("time after the input edge (ns)")
+    upper.set_title(f"Full-scale rising step, 2 pF per output ({EXTRACTED})", fontsize=10)
+    finish(figure, lower, "", "doc/step.png")
 
 
 def main():
-    for step in (bandwidth, spectrum, power_up):
-        print(f"drawing {step.__name__}")
-        step()
+    steps = [bandwidth, spectrum, power_up, calibration, noise_density, trim_transfer, supply_rejection,
+             distortion, step]
+    for draw in steps:
+        print(f"drawing {draw.__name__}", flush=True)
+        draw()
     return 0
 
 
