@@ -38,7 +38,7 @@ rtl: rtl-cosim $(RTL_OUT)/ftr_sar_reset_tb.vvp
 # measurement code and logic tests
 test tests: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory rtl-reset-test
+	$(MAKE) --no-print-directory rtl-reset-test rtl-bench
 
 # the whole circuit at the typical corner
 system: all
@@ -80,8 +80,9 @@ clean:
 plots:
 	$(PYTHON) doc/plots.py
 
-# Transistor runs of the datasheet's curves, outside CI: THD against frequency
-# and amplitude, and the full-scale step, at tt and ss_hot
+# Transistor runs of the datasheet, outside CI: THD against frequency and
+# amplitude and the full-scale step at tt and ss_hot, then the phase margins
+# over the load, ibias and the vcm source at ff_hot and ss_hot
 DATASHEET_BENCHES := thd_freq thd_amp step
 DATASHEET_CORNERS := tt ss_hot
 DATASHEET_JOBS ?= 2
@@ -90,6 +91,10 @@ datasheet: all
 	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
 	  '$(SIGNOFF) sim benches/datasheet.toml $$0 --corner $$1 -j 1 --out build/signoff/datasheet_$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1; grep "^$$0 " build/datasheet/$$0_$$1.txt'
+	@for corner in ff_hot ss_hot; do for point in cload=0.5p,1p,4p ibias_ua=8,12 rvcm=5k; do \
+	  $(SIGNOFF) sim benches/datasheet.toml stb_range --corner $$corner --at $$point -j 1 \
+	    --out build/signoff/datasheet_stb_range_$$corner > build/datasheet/stb_range_$$corner.txt 2>&1 || exit 1; \
+	  grep "^stb_range " build/datasheet/stb_range_$$corner.txt; done; done
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.

@@ -1,34 +1,152 @@
 #!/usr/bin/env python3
-"""Run the calibration logic's Icarus reset test"""
+"""Calibration logic benches in Icarus"""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
 
-TEST = "build/rtl/ftr_sar_reset_tb.vvp"
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+SAR = os.path.join(ROOT, "rtl", "ftr_sar.sv")
+MODEL = os.path.join(ROOT, "model", "ftr_model.sv")
+RESET_TEST = os.path.join(ROOT, "tb", "ftr_sar_reset_tb.sv")
+BENCH = os.path.join(ROOT, "tb", "ftr_sar_tb.sv")
+CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
+GATE_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
 
 
-def main():
+class LogicError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"logic: {text}", flush=True)
+
+
+def compile_test(top, sources, output, defines=(), warnings=True):
+    """Build one Icarus testbench, removing any earlier build first"""
+    missing = [source for source in sources if not os.path.isfile(source)]
+    if missing:
+        raise LogicError(f"missing source {', '.join(missing)}")
+    if os.path.exists(output):
+        os.remove(output)
+    command = ["iverilog", "-g2012"]
+    if warnings:
+        command.append("-Wall")
+    command += [f"-D{define}" for define in defines]
+    command += ["-s", top, "-o", output, *sources]
     try:
-        result = subprocess.run(["vvp", "-n", TEST], capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    # keep the test's own lines in a log, since its failure count is no figure here
-    log = os.path.join(os.environ.get("SIGNOFF_DIR", "build/rtl"), "reset_test.log")
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise LogicError(f"iverilog: {error}") from error
+    if result.returncode != 0 or not os.path.isfile(output):
+        raise LogicError(f"{top} did not compile:\n{result.stderr.strip()}")
+
+
+def run_test(build, folder, log_name, arguments=()):
+    """Run a build in folder, keep its log, and return its output"""
+    try:
+        result = subprocess.run(["vvp", "-n", build, *arguments], cwd=folder,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise LogicError(f"vvp: {error}") from error
+    log = os.path.join(folder, log_name)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
-    print(f"reset test output in {log}")
-    unknown = re.search(r"^unknown_outputs = (\d+)$", result.stdout, re.M)
-    failures = re.search(r"^failures = (\d+)$", result.stdout, re.M)
-    if result.returncode != 0 or not unknown or not failures:
-        print("logic: the reset test did not finish with its result lines", file=sys.stderr)
+    if result.returncode != 0:
+        raise LogicError(f"{os.path.basename(build)} stopped with exit code {result.returncode}, log in {log}")
+
+    # $stop or a crash ends the run without this line
+    if not re.search(r"\$finish called", result.stdout):
+        raise LogicError(f"{os.path.basename(build)} did not reach $finish, log in {log}")
+    progress(f"log in {log}")
+    return result.stdout
+
+
+def result_lines(text, names, where):
+    """Read each 'name = N' line, which must appear exactly once"""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            raise LogicError(f"{where}: {len(found)} lines '{name} = N' where one was expected")
+        values[name] = int(found[0])
+    return values
+
+
+def bench_results(text, where):
+    values = result_lines(text, ("failures", "cases"), where)
+    if values["cases"] == 0:
+        raise LogicError(f"{where}: no case ran")
+    return values
+
+
+def rtl_benches(folder):
+    """Reset test and the bench around the model, both on the RTL"""
+    progress("compiling the reset test")
+    reset_build = os.path.join(folder, "ftr_sar_reset_tb.vvp")
+    compile_test("ftr_sar_reset_tb", [SAR, RESET_TEST], reset_build)
+    progress("running the reset test")
+    reset = result_lines(run_test(reset_build, folder, "reset_test.log"),
+                         ("unknown_outputs", "failures"), "reset test")
+
+    progress("compiling the bench around the model")
+    bench_build = os.path.join(folder, "ftr_sar_tb.vvp")
+    compile_test("ftr_sar_tb", [SAR, MODEL, BENCH], bench_build)
+    progress("running the bench around the model")
+    bench = bench_results(run_test(bench_build, folder, "ftr_sar_tb.log"), "bench")
+
+    # the reset test's own searches use a behavioural comparator and print apart
+    return [
+        ("unknown_outputs", reset["unknown_outputs"]),
+        ("search_failures", reset["failures"]),
+        ("failures", bench["failures"]),
+        ("cases", bench["cases"]),
+    ]
+
+
+def gate_bench(netlist, folder):
+    """The bench around the model on a netlist of kit cells"""
+    if not os.path.isfile(netlist):
+        raise LogicError(f"missing netlist {netlist}")
+    with open(netlist) as handle:
+        if "sky130_fd_sc_hd__" not in handle.read():
+            raise LogicError(f"{netlist} instantiates no sky130_fd_sc_hd cell")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise LogicError("PDK_ROOT is not set, so the cell models cannot be found")
+    cells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    sources = [os.path.join(cells, name) for name in CELL_MODELS]
+    sources += [os.path.abspath(netlist), MODEL, BENCH]
+
+    progress(f"compiling the bench around the model on {netlist}")
+    build = os.path.join(folder, "ftr_sar_gate_tb.vvp")
+    compile_test("ftr_sar_tb", sources, build, GATE_DEFINES, warnings=False)
+    progress("running the gate-level bench")
+    bench = bench_results(run_test(build, folder, "ftr_sar_gate_tb.log"), "gate-level bench")
+    return [("gate_failures", bench["failures"]), ("gate_cases", bench["cases"])]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", help="run the bench on this gate-level netlist in place of the RTL")
+    parser.add_argument("--out", help="folder for builds and logs, $SIGNOFF_DIR by default")
+    options = parser.parse_args(argv)
+
+    folder = options.out or os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise LogicError("no folder: give --out or set SIGNOFF_DIR")
+        os.makedirs(folder, exist_ok=True)
+        folder = os.path.abspath(folder)
+        figures = gate_bench(options.netlist, folder) if options.netlist else rtl_benches(folder)
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    # the search checks use a behavioural comparator, not the model, so they print apart
-    print(f"unknown_outputs = {unknown.group(1)}")
-    print(f"search_failures = {failures.group(1)}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -164,14 +164,17 @@ def distortion():
         for label, frequency, periods in frequencies:
             time, (value,) = measure.read_wrdata(datasheet_file("thd_freq", corner, f"thd_{label}.dat"), 1)
             points.append((frequency, measure.thd_dbc(time, value, frequency, periods)))
-        left.semilogx(*zip(*points), marker="o", label=corner)
+        left.semilogx([frequency / 1e6 for frequency, _ in points], [value for _, value in points],
+                      marker="o", label=corner)
         points = []
         for level in levels:
             time, (value,) = measure.read_wrdata(datasheet_file("thd_amp", corner, f"thd_{level}.dat"), 1)
             peak = measure.harmonics(time, value, 200e3, 2, count=1)[0]
             points.append((2 * peak, measure.thd_dbc(time, value, 200e3, 2)))
         right.plot(*zip(*points), marker="o", label=corner)
-    left.set_xlabel("frequency (Hz), 1.6 Vpp differential")
+    left.set_xticks([0.2, 0.5, 1, 2], ["0.2", "0.5", "1", "2"])
+    left.minorticks_off()
+    left.set_xlabel("frequency (MHz), 1.6 Vpp differential")
     left.set_ylabel("THD (dBc)")
     right.set_xlabel("output (Vpp differential), 200 kHz")
     for axes in (left, right):
@@ -210,9 +213,24 @@ def step():
     finish(figure, lower, "", "doc/step.png")
 
 
+def model_spectrum():
+    rows = []
+    with open(run_file("model", "tt", "model_spectrum.dat")) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                rows.append([float(field) for field in line.split()])
+    frequency, level = np.array(rows).T
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(frequency[1:] / 1e6, level[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS (0.8 V peak differential)")
+    axes.set_ylim(-160, 5)
+    finish(figure, axes, "Long record on the real-number model, 16384 samples at 10 MHz, tt", "doc/model_spectrum.png")
+
+
 def main():
     steps = [bandwidth, spectrum, power_up, calibration, noise_density, trim_transfer, supply_rejection,
-             distortion, step]
+             distortion, step, model_spectrum]
     for draw in steps:
         print(f"drawing {draw.__name__}", flush=True)
         draw()

@@ -7,7 +7,7 @@ RTL_OUT  := build/rtl
 SAR_SOURCES   := rtl/ftr_sar.sv
 COSIM_SOURCES := $(SAR_SOURCES) rtl/ftr_sar_cosim.sv
 
-.PHONY: rtl-cosim rtl-reset-test
+.PHONY: rtl-cosim rtl-reset-test rtl-bench
 
 # d_cosim object that the decks load through ivlng
 rtl-cosim: $(RTL_OUT)/ftr_sar_cosim.vvp
@@ -25,3 +25,7 @@ rtl-reset-test: $(RTL_OUT)/ftr_sar_reset_tb.vvp
 	$(VVP) -n $< | tee $(RTL_OUT)/ftr_sar_reset_tb.log
 	@grep -qx 'unknown_outputs = 0' $(RTL_OUT)/ftr_sar_reset_tb.log
 	@grep -qx 'failures = 0' $(RTL_OUT)/ftr_sar_reset_tb.log
+
+# Reset test and the self-checking bench around the model, logs in build/rtl/logic
+rtl-bench:
+	$(or $(PYTHON),python3) benches/logic.py --out $(RTL_OUT)/logic

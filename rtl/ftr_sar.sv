@@ -20,7 +20,20 @@ module ftr_sar (
   localparam int unsigned LAST_SAMPLE  = WAIT_CYCLES + DECISIONS * SLOT_CYCLES;
   localparam int unsigned FINISH       = LAST_SAMPLE + 1;
 
-  // Cycle count since release, saturating at FINISH
+  // Release synchroniser
+  // Reset still asserts at once, but its release reaches the other flops two
+  // clk edges later, so a release near an edge never splits the counter.
+  logic [1:0] release_sync;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) release_sync <= 2'b00;
+    else        release_sync <= {release_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = release_sync[1];
+
+  // Cycle count since the synchronised release, saturating at FINISH
   logic [6:0] cycle;
   logic [6:0] next_cycle;
   logic       first;
@@ -35,8 +48,8 @@ module ftr_sar (
   assign slot       = 3'((next_cycle - 7'(WAIT_CYCLES)) >> 3);
   assign phase      = 3'(next_cycle - 7'(WAIT_CYCLES));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       cycle <= '0;
       first <= 1'b0;
       run   <= 1'b0;

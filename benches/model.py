@@ -1,0 +1,392 @@
+#!/usr/bin/env python3
+"""freshtrim real-number model against the transistors"""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import ftr_params  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# sweeps and records of the transistor decks
+LOOP_SWEEP = (10.0, 1e9)
+CLOSED_SWEEP = (1e4, 1e9)
+NOISE_SWEEP = (1e3, 1e8)
+THD_FREQUENCY = 200e3
+THD_STOP = 6e-6
+
+# The two poles are matched to the loop gain at 1.6 times its crossover, where
+# a two-pole loop with a 60 degree margin closes its -3 dB point. The Miller
+# zero makes the extracted loop fall more slowly above crossover than two
+# poles do, so poles matched at the crossover itself give a closed loop about
+# 8% narrower. The closed-loop response of the transistors is never fitted.
+MATCH_AT = 1.6
+CODES_FULL = 63
+
+# tones and record of the model testbenches
+AC_TONES = 70
+SNDR_SAMPLES = 16384
+SNDR_CYCLES = 331
+FULL_SCALE = 0.8
+
+SOURCES = """
+* inputs at 0.9 V through 100 Ohm
+Vsp sp 0 {source_p}
+Vsn sn 0 {source_n}
+Rsp sp vip 100
+Rsn sn vin 100
+"""
+
+DUT = """
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
++ ftr_analog
+"""
+
+# The core as ftr_analog wires it, with the differential loop opened by Tian
+# probes between the switches and the OTA inputs
+LOOP_BODY = SOURCES.format(source_p="0.9", source_n="0.9") + """
+Xbias ibias vbn vbnc vbpc vbp2 vbcm vbdac avdd avss ftr_bias
+Xamp vip vin rip rin rfp rfn gpa gna s1p s1n vop von cms cms vcm fp fn vbn vbnc vbpc vbp2 vbcm
++ avdd avss ftr_amp
+Xsw rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss ftr_sw
+Xdac fp fn t6 t5 t4 t3 t2 t1 t0 half vbdac avdd avss dvdd dvss ftr_dac
+Xlatch vop von lclk cmp dvdd dvss ftr_latch
+
+* differential probes in antiphase at the OTA inputs
+Vpp gpa gp dc 0 ac 0
+Ipp 0 gpa dc 0 ac 0
+Vpn gna gn dc 0 ac 0
+Ipn 0 gna dc 0 ac 0
+
+.control
+save gpa gna vpp#branch vpn#branch
+alter Vpp acmag=1
+alter Vpn acmag=1
+alter Vpn acphase=180
+ac dec 20 {start:g} {stop:g}
+let vd1 = (v(gpa) - v(gna)) / 2
+let id1 = (i(Vpp) - i(Vpn)) / 2
+alter Vpp acmag=0
+alter Vpn acmag=0
+alter Ipp acmag=1
+alter Ipn acmag=1
+alter Ipn acphase=180
+ac dec 20 {start:g} {stop:g}
+let vd2 = (v(gpa) - v(gna)) / 2
+let id2 = (i(Vpp) - i(Vpn)) / 2
+let loop = -1 / (1 - 1 / (2 * (ac1.id1 * vd2 - ac1.vd1 * id2) + ac1.vd1 + id2))
+wrdata loop.dat loop
+.endc
+.end
+""".format(start=LOOP_SWEEP[0], stop=LOOP_SWEEP[1])
+
+CLOSED_BODY = SOURCES.format(source_p="dc 0.9 ac 0.5", source_n="dc 0.9 ac 0.5 180") + DUT + """
+.control
+save vop von vip vin
+ac dec 40 {start:g} {stop:g}
+let response = (v(vop) - v(von)) / (v(vip) - v(vin))
+wrdata closed.dat response
+.endc
+.end
+""".format(start=CLOSED_SWEEP[0], stop=CLOSED_SWEEP[1])
+
+NOISE_BODY = SOURCES.format(source_p="dc 0.9 ac 1", source_n="dc 0.9") + DUT + """
+* KLU breaks .noise in this ngspice
+.options sparse
+
+.control
+noise v(vop,von) Vsp dec 20 {start:g} {stop:g} 1
+setplot noise1
+wrdata noise.dat onoise_spectrum
+.endc
+.end
+""".format(start=NOISE_SWEEP[0], stop=NOISE_SWEEP[1])
+
+THD_CONTROL = """
+.control
+save vop von
+tran 2n {stop:g} 0 2n
+let vd = v(vop) - v(von)
+wrdata thd.dat vd
+.endc
+.end
+""".format(stop=THD_STOP)
+
+
+class ModelError(Exception):
+    pass
+
+
+def code_lines(code, half, table):
+    """Control lines that set a code (-64 is the sign bit alone) and append its closed-loop shift."""
+    magnitude = abs(code) % 64
+    lines = [f"alter Vt6 dc = {'$high' if code < 0 else '0'}"]
+    for bit in range(6):
+        lines.append(f"alter Vt{bit} dc = {'$high' if magnitude >> bit & 1 else '0'}")
+    lines += [
+        f"alter Vhalf dc = {'$high' if half else '0'}",
+        "op",
+        "let shift = (v(vop) - v(von)) / 3",
+        f'echo "{code} {half} $&shift" >> {table}',
+    ]
+    return lines
+
+
+def trim_body():
+    """Closed-loop operating points at the single-bit codes, then the open-loop swing in calibration."""
+    lines = [SOURCES.format(source_p="0.9", source_n="0.9"), DUT, ".control", "op",
+             "let high = v(dvdd)", "set high = $&high", 'echo "code half shift_v" > codes.txt']
+    for code, half in ftr_params.weight_codes():
+        lines += code_lines(code, half, "codes.txt")
+
+    # open loop at full code of each sign: the output sits at its swing
+    lines += ["alter Vhalf dc = 0", "alter Vrun dc = 0"]
+    for code in (CODES_FULL, -CODES_FULL):
+        lines += code_lines(code, 0, "swing.txt")[:-2]
+        lines += ["let swing = v(vop) - v(von)", f'echo "swing {code} $&swing"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def deck(title, settings, body, controls=True):
+    parts = [title, f".include {settings['header']}", f".include {settings['netlist']}",
+             settings["analog"], settings["fixture"]]
+    if controls:
+        parts.append(settings["controls"])
+    parts.append(body)
+    return "\n".join(parts) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", output, re.M | re.I):
+        raise ModelError(f"ngspice failed in {folder}/{name}.sp (see {name}.log)")
+    print(f"  {name}: done", flush=True)
+    return output
+
+
+def run_icarus(folder, name, sources, plusargs):
+    """Compile the model with a testbench into the run folder and run it."""
+    binary = os.path.join(folder, name + ".vvp")
+    if os.path.exists(binary):
+        os.remove(binary)
+    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise ModelError(f"iverilog failed on {name}:\n{build.stdout}{build.stderr}")
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", output):
+        raise ModelError(f"the model's {name} run failed (see {folder}/{name}.log)")
+    print(f"  {name}: done", flush=True)
+    return output
+
+
+def transistor_runs(settings):
+    """Run the five transistor decks, two at a time, longest first."""
+    folder = settings["dir"]
+    decks = {
+        "thd": deck("freshtrim model: HD3 at 200 kHz", settings,
+                    ".param vicm=0.9\n" + settings["drive"] + THD_CONTROL),
+        "trim": deck("freshtrim model: trim bit weights and open-loop swing", settings, trim_body()),
+        "loop": deck("freshtrim model: differential loop gain", settings, LOOP_BODY),
+        "closed": deck("freshtrim model: closed-loop response at the pins", settings, CLOSED_BODY),
+        "noise": deck("freshtrim model: output noise density", settings, NOISE_BODY),
+    }
+    outputs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(run_ngspice, os.path.join(folder, name), name, text)
+                for name, text in decks.items()}
+        failures = []
+        for name, job in jobs.items():
+            try:
+                outputs[name] = job.result()
+            except ModelError as error:
+                failures.append(str(error))
+    if failures:
+        raise ModelError("; ".join(failures))
+    return outputs
+
+
+def extract(settings, outputs):
+    """Model parameters from the transistor runs."""
+    def path(name, file):
+        return os.path.join(settings["dir"], name, file)
+
+    # loop gain and closed-loop response
+    freq_loop, (loop,) = ftr_params.read_wrdata(path("loop", "loop.dat"), 1, True, *LOOP_SWEEP)
+    loop_dc = ftr_params.dc_loop_gain(freq_loop, loop)
+    crossover, margin = ftr_params.unity_crossing(freq_loop, loop)
+    freq, (response,) = ftr_params.read_wrdata(path("closed", "closed.dat"), 1, True, *CLOSED_SWEEP)
+    transistor_bw = ftr_params.bandwidth(freq, response)
+    gain = abs(response[0])
+    beta = ftr_params.feedback_factor(gain, loop_dc)
+    f1, f2 = ftr_params.match_two_poles(freq_loop, loop, loop_dc, MATCH_AT * crossover)
+    a0 = loop_dc / beta
+    print(f"transistors: DC loop gain {loop_dc:.1f}, crossover {crossover / 1e6:.2f} MHz at "
+          f"{margin:.1f} deg, closed loop -3 dB at {transistor_bw / 1e6:.2f} MHz")
+    print(f"two poles matched to the loop gain at {MATCH_AT * crossover / 1e6:.2f} MHz: "
+          f"A0 {a0:.1f}, poles {f1:.1f} Hz and {f2 / 1e6:.2f} MHz "
+          f"(loop gain-bandwidth {loop_dc * f1 / 1e6:.2f} MHz)")
+
+    # white noise at the OTA input, from the output density a decade below the bandwidth
+    freq, (density,) = ftr_params.read_wrdata(path("noise", "noise.dat"), 1, False, *NOISE_SWEEP)
+    output_density = ftr_params.band_density(freq, density, transistor_bw / 100, transistor_bw / 10)
+    noise_density = output_density * beta * (1 + loop_dc) / loop_dc
+    print(f"output noise {output_density * 1e9:.2f} nV/rtHz from {transistor_bw / 1e8:.3g} to "
+          f"{transistor_bw / 1e7:.3g} MHz")
+
+    # third-order term from HD3
+    time, (vod,) = ftr_params.read_wrdata(path("thd", "thd.dat"), 1, False, 0.0, THD_STOP)
+    amplitude, a3 = ftr_params.third_order(time, vod, THD_FREQUENCY, 1)
+    print(f"HD3 {ftr_params.hd3_dbc(a3, amplitude):.2f} dBc at {amplitude:.4f} V peak differential")
+
+    # bit weights, and the swing from the open-loop operating points
+    shifts = ftr_params.read_codes(path("trim", "codes.txt"), ftr_params.weight_codes())
+    positive, negative, half_positive, half_negative = ftr_params.bit_weights(shifts)
+    swing = {}
+    for code in (CODES_FULL, -CODES_FULL):
+        match = re.search(rf"^swing {code} (\S+)$", outputs["trim"], re.M)
+        if not match:
+            raise ModelError(f"no open-loop swing at code {code} in the trim log")
+        swing[code] = float(match.group(1))
+    if not (swing[CODES_FULL] > 0 > swing[-CODES_FULL]):
+        raise ModelError(f"codes +{CODES_FULL} and -{CODES_FULL} do not drive the open-loop output "
+                         f"to opposite rails ({swing[CODES_FULL]:.4f} V, {swing[-CODES_FULL]:.4f} V)")
+
+    parameters = {
+        "a0": a0,
+        "p1_hz": f1,
+        "p2_hz": f2,
+        "beta": beta,
+        "gain": gain,
+        "a3": a3,
+        "noise_density": noise_density,
+        "swing_v": min(abs(value) for value in swing.values()),
+    }
+    for k in range(ftr_params.MAGNITUDE_BITS):
+        parameters[f"weight_pos_{k}"] = positive[k]
+    for k in range(ftr_params.MAGNITUDE_BITS):
+        parameters[f"weight_neg_{k}"] = negative[k]
+    parameters["half_pos"] = half_positive
+    parameters["half_neg"] = half_negative
+    return parameters, transistor_bw, amplitude, a3
+
+
+def model_runs(settings, parameters):
+    """Frequency response, trim codes and long record of the model."""
+    folder = settings["dir"]
+    root = settings["root"]
+    parameter_file = os.path.join(folder, "model_params.txt")
+    ftr_params.write_parameters(parameter_file, parameters)
+    model = os.path.join(root, "model", "ftr_model.sv")
+
+    # frequency response and every code's correction
+    output = run_icarus(folder, "model_ac", [model, os.path.join(root, "benches", "model_ac_tb.sv")],
+                        [f"+ftr_params={parameter_file}"])
+    if f"parameters from {parameter_file}" not in output:
+        raise ModelError("the model did not read its parameter file")
+    tones = re.findall(r"^response (\S+) (\S+)$", output, re.M)
+    corrections = {int(code): float(value) for code, value in re.findall(r"^correction (\S+) (\S+)$", output, re.M)}
+    if len(tones) != AC_TONES or sorted(corrections) != list(range(-CODES_FULL, CODES_FULL + 1)):
+        raise ModelError(f"model_ac printed {len(tones)} tones and {len(corrections)} codes, "
+                         f"not {AC_TONES} and {2 * CODES_FULL + 1}")
+    freq = np.array([float(tone[0]) for tone in tones])
+    response = np.array([float(tone[1]) for tone in tones])
+    model_bw = ftr_params.bandwidth(freq, response)
+    step, code = ftr_params.largest_step(corrections)
+
+    # long record at full scale
+    samples_file = os.path.join(folder, "model_samples.txt")
+    run_icarus(folder, "model_sndr", [model, os.path.join(root, "benches", "model_sndr_tb.sv")],
+               [f"+ftr_params={parameter_file}", f"+samples={samples_file}"])
+    try:
+        samples = np.loadtxt(samples_file, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read {samples_file}: {error}") from error
+    if len(samples) != SNDR_SAMPLES or not np.all(np.isfinite(samples)):
+        raise ModelError(f"{samples_file} holds {len(samples)} finite samples, not {SNDR_SAMPLES}")
+    sndr = ftr_params.sndr_db(samples, SNDR_CYCLES)
+
+    # spectrum for the datasheet
+    spectrum = ftr_params.spectrum_dbfs(samples, FULL_SCALE)
+    rate = 10e6
+    with open(os.path.join(folder, "model_spectrum.dat"), "w") as handle:
+        handle.write("# model long record: frequency_hz amplitude_dbfs (0 dBFS is 0.8 V peak differential)\n")
+        for index, value in enumerate(spectrum):
+            handle.write(f"{index * rate / SNDR_SAMPLES:.6e} {value:.4f}\n")
+    return model_bw, step, code, sndr
+
+
+def main():
+    root = os.getcwd()
+    settings = {
+        "root": root,
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+    }
+    for key, name in (("analog", "spice/ftr_analog.spice"), ("fixture", "benches/fixture.spice"),
+                      ("controls", "benches/controls_amplify.spice"), ("drive", "benches/thd_drive.spice")):
+        with open(os.path.join(root, name)) as handle:
+            settings[key] = handle.read()
+    with open(settings["netlist"]) as handle:
+        extracted = "ftr_amp, extracted" in handle.read()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # transistor runs
+    print(f"model: parameters from transistor runs at {corner} "
+          f"(ftr_amp {'extracted' if extracted else 'schematic'}, other cells schematic)", flush=True)
+    outputs = transistor_runs(settings)
+    parameters, transistor_bw, amplitude, a3 = extract(settings, outputs)
+
+    # model runs
+    print("model: running the real-number model in Icarus", flush=True)
+    model_bw, step, code, sndr = model_runs(settings, parameters)
+    error = abs(model_bw - transistor_bw) / transistor_bw * 100
+
+    print("model: every figure below comes from the real-number model, except transistor_bw_mhz "
+          "and transistor_hd3_dbc (ngspice on the transistors) and the param_ figures "
+          "(extracted from those runs); sndr_db is an estimate, with white noise sized from .noise")
+    print(f"model largest trim step from code {code} to {code + 1}")
+    print(f"model_bw_mhz = {model_bw / 1e6:.4f}")
+    print(f"transistor_bw_mhz = {transistor_bw / 1e6:.4f}")
+    print(f"bw_err_pct = {error:.3f}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+    print(f"transistor_hd3_dbc = {ftr_params.hd3_dbc(a3, amplitude):.2f}")
+    scales = {"p1_hz": ("p1_khz", 1e-3), "p2_hz": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
+    for name, value in parameters.items():
+        label, scale = scales.get(name, (name, 1.0))
+        if name.startswith(("weight", "half")):
+            label, scale = name + "_mv", 1e3
+        print(f"param_{label} = {value * scale:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, ftr_params.ParameterError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,240 @@
+"""Tests of the model parameter extraction"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import ftr_params  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+FREQ = np.logspace(4, 9, 201)
+
+
+def two_pole_loop(loop_dc, f1, f2, beta, freq=FREQ):
+    """Closed-loop response vid -> vod of A0 / ((1 + s/w1)(1 + s/w2)) with feedback beta."""
+    s = 1j * freq
+    loop = loop_dc / ((1 + s / f1) * (1 + s / f2))
+    return (1 - beta) / beta * loop / (1 + loop)
+
+
+def write_wrdata(path, axis, values):
+    lines = [f"{x:.10e} {v.real:.10e} {v.imag:.10e}" for x, v in zip(axis, values)]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+# two poles matched to the loop gain
+
+def two_pole_gain(loop_dc, f1, f2, freq=FREQ):
+    return loop_dc / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
+
+
+@pytest.mark.parametrize("at_hz", [5e6, 22e6, 80e6])
+def test_match_recovers_both_poles_of_a_two_pole_loop(at_hz):
+    loop_dc, f1, f2 = 6000.0, 2500.0, 27e6
+    low, high = ftr_params.match_two_poles(FREQ, two_pole_gain(loop_dc, f1, f2), loop_dc, at_hz)
+    assert low == pytest.approx(f1, rel=1e-3)
+    assert high == pytest.approx(f2, rel=1e-3)
+
+
+def test_match_reads_the_loop_where_it_is_asked():
+    # a zero at 40 MHz lifts the loop above crossover, so the second pole
+    # matched at 30 MHz must lie higher than the one matched at 3 MHz
+    loop = two_pole_gain(6000.0, 2500.0, 27e6) * (1 + 1j * FREQ / 40e6)
+    _, low_match = ftr_params.match_two_poles(FREQ, loop, 6000.0, 3e6)
+    _, high_match = ftr_params.match_two_poles(FREQ, loop, 6000.0, 30e6)
+    assert high_match > 1.2 * low_match
+
+
+def test_match_refuses_a_complex_pair_and_a_point_outside_the_sweep():
+    s = 1j * FREQ / 20e6
+    ringing = 10.0 / (1 + 2 * 0.05 * s + s**2)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.match_two_poles(FREQ, ringing, 10.0, 15e6)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.match_two_poles(FREQ, two_pole_gain(6000.0, 2500.0, 27e6), 6000.0, 2e9)
+
+
+def test_feedback_factor_of_a_closed_two_pole_loop():
+    loop_dc, beta = 6000.0, 1 / 3
+    response = two_pole_loop(loop_dc, 2500.0, 27e6, beta)
+    assert ftr_params.feedback_factor(abs(response[0]), loop_dc) == pytest.approx(beta, rel=1e-6)
+
+
+def test_bandwidth_of_one_pole():
+    response = 2.0 / (1 + 1j * FREQ / 10e6)
+    assert ftr_params.bandwidth(FREQ, response) == pytest.approx(10e6, rel=2e-3)
+
+
+def test_bandwidth_needs_the_fall():
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.bandwidth(FREQ, 2.0 / (1 + 1j * FREQ / 10e9))
+
+
+def test_loop_crossover_and_margin():
+    freq = np.logspace(1, 9, 321)
+    loop = 6000 / ((1 + 1j * freq / 2500) * (1 + 1j * freq / 15e6))
+    crossover, margin = ftr_params.unity_crossing(freq, loop)
+    # |T| = 1 where (f / 2500) * sqrt(1 + (f / 15 MHz)^2) = 6000
+    expected = 15e6 * math.sqrt((math.sqrt(1 + 4 * (6000 * 2500 / 15e6) ** 2) - 1) / 2)
+    assert crossover == pytest.approx(expected, rel=2e-3)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected / 15e6)), abs=0.2)
+
+
+def test_dc_loop_gain_needs_a_positive_start():
+    freq = np.logspace(1, 9, 81)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.dc_loop_gain(freq, -6000 / (1 + 1j * freq / 2500))
+
+
+# third-order term
+
+@pytest.mark.parametrize("a3", [-2e-3, 2e-3, -1e-4])
+def test_a3_from_hd3_keeps_size_and_sign(a3):
+    time = np.arange(0, 6e-6, 1e-9)
+    x = 0.8 * np.sin(2 * math.pi * 200e3 * time + 0.3)
+    amplitude, found = ftr_params.third_order(time, x + a3 * x**3, 200e3, 1)
+    assert found == pytest.approx(a3, rel=1e-6)
+    assert amplitude == pytest.approx(0.8 + 0.75 * a3 * 0.8**3, rel=1e-6)
+
+
+def test_hd3_of_a_known_a3():
+    # |a3| A^2 / 4 = 1e-4 at 0.8 V peak is -80 dBc
+    assert ftr_params.hd3_dbc(6.25e-4, 0.8) == pytest.approx(-80.0, abs=1e-9)
+    assert ftr_params.hd3_dbc(-6.25e-4, 0.8) == pytest.approx(-80.0, abs=1e-9)
+
+
+def test_third_order_needs_the_whole_period():
+    time = np.arange(0, 3e-6, 1e-9)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.third_order(time, np.sin(2 * math.pi * 200e3 * time), 200e3, 1)
+
+
+# bit weights and the largest step
+
+def test_bit_weights_from_the_case_table():
+    shifts = ftr_params.read_codes(os.path.join(CASES, "model_codes.txt"), ftr_params.weight_codes())
+    positive, negative, half_positive, half_negative = ftr_params.bit_weights(shifts)
+    assert positive[0] == pytest.approx(2.24e-4)
+    assert negative[0] == pytest.approx(2.24e-4)
+    assert positive[5] == pytest.approx(7.359e-3)
+    assert negative[5] == pytest.approx(7.359e-3)
+    assert negative[3] == pytest.approx(1.839e-3)
+    assert half_positive == pytest.approx(1.11e-4)
+    assert half_negative == pytest.approx(1.11e-4)
+
+
+def test_bit_weights_keep_a_swapped_sign():
+    shifts = {key: 0.0 for key in ftr_params.weight_codes()}
+    for k in range(6):
+        shifts[(2**k, 0)] = -(2**k) * 1e-4
+        shifts[(-(2**k), 0)] = (2**k) * 1e-4
+    positive, negative, _, _ = ftr_params.bit_weights(shifts)
+    assert positive == pytest.approx([-(2**k) * 1e-4 for k in range(6)])
+    assert negative == pytest.approx([-(2**k) * 1e-4 for k in range(6)])
+
+
+def corrections(positive, negative):
+    table = {0: 0.0}
+    for code in range(1, 64):
+        table[code] = sum(weight for bit, weight in enumerate(positive) if code >> bit & 1)
+        table[-code] = -sum(weight for bit, weight in enumerate(negative) if code >> bit & 1)
+    return table
+
+
+def test_largest_step_at_a_short_msb():
+    weights = [2**k * 0.25e-3 for k in range(6)]
+    weights[5] = 16 * 0.25e-3
+    step, code = ftr_params.largest_step(corrections(weights, [2**k * 0.25e-3 for k in range(6)]))
+    assert step == pytest.approx(15 * 0.25e-3)
+    assert code == 31
+
+
+def test_largest_step_either_way_round():
+    # the largest step is on the negative side in one table and the positive in the other
+    even = [2**k * 0.25e-3 for k in range(6)]
+    long_bit = list(even)
+    long_bit[5] = 33 * 0.25e-3
+    step, code = ftr_params.largest_step(corrections(even, long_bit))
+    assert (step, code) == (pytest.approx(2 * 0.25e-3), -32)
+    step, code = ftr_params.largest_step(corrections(long_bit, even))
+    assert (step, code) == (pytest.approx(2 * 0.25e-3), 31)
+
+
+def test_largest_step_picks_the_larger_of_two():
+    assert ftr_params.largest_step({0: 0.0, 1: 1.0, 2: 3.0}) == (2.0, 1)
+    assert ftr_params.largest_step({0: 0.0, 1: 2.0, 2: 3.0}) == (2.0, 0)
+
+
+# noise and SNDR
+
+def test_band_density_of_a_flat_and_a_sloped_density():
+    freq = np.logspace(3, 8, 101)
+    assert ftr_params.band_density(freq, np.full_like(freq, 47e-9), 1e5, 1e6) == pytest.approx(47e-9)
+
+    # density^2 = k / f integrates to k ln(10) over a decade
+    freq = np.logspace(5, 6, 2001)
+    found = ftr_params.band_density(freq, np.sqrt(1e-12 / freq), 1e5, 1e6)
+    assert found == pytest.approx(math.sqrt(1e-12 * math.log(10) / 9e5), rel=1e-3)
+
+
+def test_sndr_of_a_tone_with_known_noise():
+    rng = np.random.default_rng(7)
+    count, cycles = 16384, 331
+    index = np.arange(count)
+    tone = 0.8 * np.sin(2 * math.pi * cycles * index / count)
+    noise = rng.normal(0, 0.8 / math.sqrt(2) * 10 ** (-60 / 20), count)
+    assert ftr_params.sndr_db(tone + noise, cycles) == pytest.approx(60.0, abs=0.2)
+
+
+def test_sndr_needs_the_tone_in_its_bin():
+    index = np.arange(4096)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.sndr_db(np.sin(2 * math.pi * 100 * index / 4096) + 1e-3, 101)
+
+
+# readers
+
+def test_wrdata_reader_reads_the_case():
+    freq, (values,) = ftr_params.read_wrdata(os.path.join(CASES, "model_closed.dat"), 1, True, 1e4, 1e8)
+    assert len(freq) == 5
+    assert values[3] == pytest.approx(1.6 - 1.2j)
+
+
+@pytest.mark.parametrize("name", ["model_closed_short.dat", "model_closed_cut.dat", "model_missing.dat"])
+def test_wrdata_reader_fails_on_a_short_or_missing_file(name):
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.read_wrdata(os.path.join(CASES, name), 1, True, 1e4, 1e8)
+
+
+def test_wrdata_reader_fails_on_a_garbled_value(tmp_path):
+    path = tmp_path / "closed.dat"
+    path.write_text("1e4 2.0 0.0\n1e8 nan 0.0\n")
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.read_wrdata(str(path), 1, True, 1e4, 1e8)
+
+
+def test_wrdata_reader_round_trip(tmp_path):
+    response = two_pole_loop(6000.0, 2500.0, 27e6, 1 / 3)
+    path = write_wrdata(tmp_path / "closed.dat", FREQ, response)
+    freq, (values,) = ftr_params.read_wrdata(path, 1, True, FREQ[0], FREQ[-1])
+    assert values == pytest.approx(response, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["model_codes_short.txt", "model_missing.txt"])
+def test_code_reader_fails_on_a_short_or_missing_table(name):
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.read_codes(os.path.join(CASES, name), ftr_params.weight_codes())
+
+
+def test_figure_reader_needs_every_name():
+    text = "tone 2e5 Hz\nmodel_bw_mhz = 23.5\nsndr_db = 67.2\n"
+    assert ftr_params.read_figures(text, ["model_bw_mhz", "sndr_db"]) == {"model_bw_mhz": 23.5, "sndr_db": 67.2}
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.read_figures(text, ["model_bw_mhz", "trim_step_mv"])
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.read_figures(text + "sndr_db = 60\n", ["sndr_db"])
