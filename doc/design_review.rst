@@ -88,9 +88,11 @@ Review of the plan
      - A half-step cell, on during the six magnitude decisions and steered
        against the magnitude current, makes the search round.
      - row ``offset`` at every corner; the logic's Icarus bench with an
-       offset of k + 0.9 steps expects at most half a step left.
-     - Offset after trim 0.13 mV or less at every corner. The Icarus bench
-       with +0.9 steps leaves at most half a step.
+       offset of k + 0.9 steps expects at most half a step left; since
+       case 11 the bench around the model (``tb/ftr_sar_tb.sv``) runs k +
+       0.1, 0.5 and 0.9 steps.
+     - Offset after trim 0.13 mV or less at every corner. The logic bench
+       leaves at most half a step at k + 0.1, 0.5 and 0.9 steps.
 
    * - 6
      - cal_us printed as an absolute value, so a done that was high out of
@@ -227,9 +229,15 @@ Review of the first landing
        edge.
      - medium
      - Asynchronous assert, synchronised release (two flops on clk).
-     - The logic bench around the model.
-     - Not built yet: it comes with the model and the logic bench, listed in
-       ``signoff/pending``. The datasheet states the release timing meanwhile.
+     - ``logic`` bench (``tb/ftr_sar_tb.sv`` around the real-number model):
+       release at, just before and just after a rising edge, and reset
+       re-asserted during the search and after done; row ``logic_bench``.
+       The same bench on the routed netlist in the ``flow`` bench.
+     - The release passes through two flops on clk, and calibration takes 67
+       cycles, 6.65 us in the cal and system benches. The bench runs 124
+       cases with no failure, on the RTL and on the routed netlist. A release
+       within 1 ns of an edge counts that edge or the next, never a split
+       state. The planted fault ``sar_sign_ignored`` fails it.
 
    * - 12
      - cal.py wrote the logic's absolute path into a model line, which
@@ -249,18 +257,25 @@ Review of the first landing
      - medium (beyond the rows)
      - Datasheet curves of THD against frequency and of step settling, with
        the full-power limit stated.
-     - Datasheet runs.
-     - Not built yet: the datasheet's curves come with the model, listed in
-       ``signoff/pending``.
+     - ``make datasheet``: THD against frequency and against amplitude, and
+       a full-scale step with the output common mode (``thd_freq``,
+       ``thd_amp`` and ``step`` in ``benches/datasheet.toml``), at tt and
+       ss_hot.
+     - THD -77.3 dBc at 1 MHz and -53.1 dBc at 2 MHz at tt, -76.0 and -46.4
+       dBc at ss_hot; the -70 dBc limit holds to about 1.2 MHz at full scale.
+       A 1.58 V step settles to 0.025% in 226 ns (tt) and 270 ns (ss_hot),
+       and the output common mode moves by -81/+55 mV, back within 1 mV after
+       0.70 and 0.83 us. Curves in the datasheet.
 
    * - 14
      - avdd ripple reaches the output common mode at -17 dB at 1 MHz and the
        differential output at -70 dB.
      - low
      - A ``psrr`` bench in the datasheet.
-     - ``psrr`` bench, printed.
-     - Not built yet: it comes with the datasheet, listed in
-       ``signoff/pending``.
+     - ``psrr`` bench at every corner, printed.
+     - From avdd at 1 MHz: -16.5 dB to the output common mode and -71.5 dB
+       to the differential output at tt. From dvdd: -67 dB and -105 dB.
+       Curves in the datasheet.
 
 Review of the next work
 -----------------------
@@ -299,8 +314,13 @@ Review of the next work
      - A row of the project's own on the model's largest trim step, from its
        transistor-derived bit weights, with the slip planted in the DAC
        generator.
-     - The model-moving fault.
-     - Not built yet: it comes with the model, listed in ``signoff/pending``.
+     - Project row ``model_trim_step`` (the model's largest step from its
+       transistor-derived bit weights, at most 0.4 mV); the planted fault
+       ``dac_msb_units`` (an MSB of 16 units in ``spice/gen_ftr_dac.py``)
+       must fail it, and a second entry fails ``trim_step`` on the
+       transistors.
+     - The model's step is 0.21 to 0.28 mV over the corners. With the fault,
+       3.44 mV (model) and 3.45 mV (transistors) at tt, both caught.
 
    * - 17
      - CI time: the fifth corner, the mismatch rows and the extracted core
@@ -320,5 +340,9 @@ Review of the next work
      - medium
      - One command runs the flow and then the bench on the netlist it has
        just written.
-     - The flow bench's figures.
-     - Not built yet: it comes with the flow, listed in ``signoff/pending``.
+     - ``flow`` bench (``flow/run.py``): the stock flow, then
+       ``benches/logic.py --netlist`` on the 6_final.v in its own run folder;
+       project row ``gate_level_bench``.
+     - No violation, setup slack 66.8 ns and hold slack 0.14 ns (5% derate,
+       slow and fast corners), and 124 cases with no failure on the routed
+       netlist.

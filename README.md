@@ -134,7 +134,12 @@ make check
 ```
 
 `make layout` writes build/gds/ftr_amp.gds, which both sign-off configurations
-simulate through its extraction.
+simulate through its extraction. `make flow` takes the calibration logic
+through the stock OpenROAD flow on sky130_fd_sc_hd in build/flow, prints its
+violations and its setup and hold slack at the slow and fast corners, and
+runs the logic's self-checking bench on the netlist it has just routed.
+`make rtl-bench` runs the logic's reset test and its bench around the
+real-number model in Icarus.
 
 The configurations under `signoff/` run side by side, each on its own share of
 the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
@@ -182,9 +187,11 @@ crossings that the sign-off corners leave out (benches/crossings.toml),
 | folder | contents |
 |---|---|
 | `spice/` | One cell a file: ftr_amp, ftr_bias, ftr_sw, ftr_dac (typed out by `gen_ftr_dac.py`), ftr_latch, and the levels ftr_analog and freshtrim |
-| `rtl/`, `tb/` | The trim search in SystemVerilog, its d_cosim wrapper and its Icarus reset test |
-| `benches/` | ngspice decks, the trim-search command `cal.py` and the measurement code |
+| `rtl/`, `tb/` | The trim search in SystemVerilog, its d_cosim wrapper, its Icarus reset test and its self-checking bench around the model |
+| `model/` | The real-number model `ftr_model.sv` and its parameter extraction `ftr_params.py` |
+| `benches/` | ngspice decks, the trim-search command `cal.py`, the model bench `model.py`, the logic bench `logic.py` and the measurement code |
+| `flow/` | The OpenROAD flow's configuration for sky130hd, its constraints and the script `run.py` |
 | `layout/` | The klayout.db script of ftr_amp and its picture script |
 | `signoff/` | The configurations, the locked limits and `pending` |
-| `tests/` | Tests of the measurement code, and the planted fault under `faults/` |
+| `tests/` | Tests of the measurement and extraction code, and the planted faults under `faults/` |
 | `doc/` | Datasheet, plots, design review table, design failure notes |

@@ -181,3 +181,31 @@ Each entry is a failure met while designing, with its cause and the fix.
   range in 50 mV steps and prints the worst. The worst stays 1.59 kOhm at
   ss_cold at 0.9 V; at tt and sf_cold it lies at 1.0 V (461 Ohm and 1.19
   kOhm), where the 0.9 V point had read 304 and 890 Ohm.
+
+## Model and logic
+
+- **Two poles taken from the loop gain at its crossover gave a closed loop 6
+  to 11% narrower than the transistors.** Least-squares fits of two poles to
+  the loop gain were 14 to 22% narrower at tt, depending on the band. The Miller zero
+  lifts the extracted loop above crossover, more than two poles allow. The
+  model bench now matches its two poles to the loop gain at 1.6 times the
+  crossover, where a loop with a 60 degree margin has its closed-loop -3 dB
+  point, and the model's bandwidth lies within 0.003 to 2.7% of the
+  transistors' at the five corners.
+- **A first model bench fitted the two poles to the transistors' closed-loop
+  response.** The bandwidth row then compared the model with its own fit. The
+  closed-loop response is now only the reference that the model is judged
+  against.
+- **The logic's reset test ended with $fatal on a failure,** so a faulty
+  logic made the logic bench crash instead of printing its figures, and a
+  crash catches no fault. The test now ends with $finish, and `make` and the
+  bench read the failure counts.
+- **The calibration time moved from 6.45 to 6.65 us** with the two-flop
+  release synchroniser, as designed. Every fixed event time of the cal and
+  system benches still falls after done.
+
+## Datasheet benches
+
+- **`wrdata thd_$level.dat` inside a `foreach` wrote nothing.** ngspice read
+  `$level.dat` as the name of one variable. The THD-against-amplitude deck now
+  names each record in full.
