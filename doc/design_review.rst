@@ -13,8 +13,8 @@ to 18).
 Each row names the test or run that covers the case. The result column gives
 the figures of the latest sign-off run (see the README), with ftr_amp
 simulated from its extracted layout (capacitance only) and every other cell
-from its schematic, unless the row says otherwise. Where an item is not built
-yet, the row says so, and its rows stand in ``signoff/pending``.
+from its schematic, unless the row says otherwise. Row 13 also names
+the datasheet runs of ``make datasheet``, which CI does not run.
 
 Review of the plan
 ------------------
@@ -319,8 +319,9 @@ Review of the next work
        ``dac_msb_units`` (an MSB of 16 units in ``spice/gen_ftr_dac.py``)
        must fail it, and a second entry fails ``trim_step`` on the
        transistors.
-     - The model's step is 0.21 to 0.28 mV over the corners. With the fault,
-       3.44 mV (model) and 3.45 mV (transistors) at tt, both caught.
+     - The model's step is 0.21 to 0.28 mV over the corners. With the fault
+       it is 3.07 to 3.89 mV from the model's weights and 3.07 to 3.90 mV on
+       the transistors, and both entries are caught.
 
    * - 17
      - CI time: the fifth corner, the mismatch rows and the extracted core
@@ -331,8 +332,9 @@ Review of the next work
        full sweep is ``make trim-sweep``; the configurations run side by
        side; the cal transients run two at a time.
      - CI's wall time in the README.
-     - 902 s on a clean clone with 8 cores, and 948 s on a later clean
-       clone with the same figures; each bench's time is in the README.
+     - 801 s on a clean clone with 8 cores, with the model, the flow, the
+       logic benches and four faults (916 s on the commit before); each
+       bench's time is in the README.
 
    * - 18
      - A gate-level logic row that reads the flow's netlist finds it missing

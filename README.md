@@ -36,15 +36,16 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of this repository
-(8 cores, 902 s), which ran `signoff run signoff/freshtrim.toml` and
-`signoff run signoff/ftr_amp.toml` side by side. In that run ftr_amp is
-simulated from the extraction of its drawn layout (`layout/ftr_amp.py`,
-capacitance only), and the bias, switches, DAC, latch and logic buffers from
-their schematics. The column "schematic" repeats the last full run before
-ftr_amp was drawn and before the signal switches became transmission gates,
-with estimated wire loads and four corners; the column
-"extracted" is this run at the five sign-off corners:
+The figures below come from `.ci/run` on a clean clone of commit 2bafa0a of
+this repository (8 cores, 801 s), which ran `signoff run
+signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
+Both ended in SIGNOFF PASS. In that run ftr_amp is simulated from the
+extraction of its drawn layout (`layout/ftr_amp.py`, capacitance only), and
+the bias, switches, DAC, latch and logic buffers from their schematics. The
+column "schematic" repeats the last full run before ftr_amp was drawn and
+before the signal switches became transmission gates, with estimated wire
+loads and four corners; the column "extracted" is this run at the five
+sign-off corners:
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -69,7 +70,7 @@ with estimated wire loads and four corners; the column
 | Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | 65.7 dB | ff_hot | 65.7 to 67.4 | ftr_amp extracted, other cells schematic |
 | Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | 0.13 mV | ss_hot | 0 to 0.13 | ftr_amp extracted, other cells schematic |
 | Offset before calibration, same runs | (printed) | 6.18 mV | 3.76 mV | sf_cold | 0 to 3.76 | ftr_amp extracted, other cells schematic |
-| Calibration time from reset release | <= 10 us | 6.45 us | 6.45 us | ss_cold | 6.45 | ftr_amp extracted, other cells schematic |
+| Calibration time from reset release | <= 10 us | 6.45 us | 6.65 us | ss_cold | 6.65 (two more cycles for the release synchroniser) | ftr_amp extracted, other cells schematic |
 | Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | 0.64 mA | tt | | ftr_amp extracted, other cells schematic |
 | Trim range, smaller sign | >= 10 mV | 12.9 mV | 13.0 mV | ss_cold | 13.0 to 16.5 | ftr_amp extracted, other cells schematic |
 | Largest trim step | <= 0.4 mV | 0.27 mV | 0.27 mV | ff_hot | 0.21 to 0.27 | ftr_amp extracted, other cells schematic |
@@ -84,12 +85,23 @@ with estimated wire loads and four corners; the column
 | Reset residue with that mismatch | <= 20 mV | 9.5 mV | 9.8 mV | ss_cold | 1.1 to 9.8 | ftr_amp extracted, other cells schematic |
 | Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | | 0.24 % | drawn | | ftr_amp extraction alone |
 | Unknown logic outputs after reset | 0 | 0 | 0 | Icarus | | the logic in Icarus |
+| Logic bench around the model, failures (124 cases) | 0 | | 0 | Icarus | | the logic's RTL with the real-number model |
+| Logic bench on the routed netlist, failures (124 cases) | 0 | | 0 | Icarus | | the flow's netlist with the kit's cell models |
+| Routing and design-rule violations after the OpenROAD flow | 0 | | 0 | sky130_fd_sc_hd | | the flow |
+| Worst setup slack, slow and fast, 5% derate | >= 0 ns | | 66.8 ns | ss_n40C_1v60 | | the flow |
+| Worst hold slack, slow and fast, 5% derate | >= 0 ns | | 0.142 ns | ff_n40C_1v95 | | the flow |
+| Model bandwidth against the transistors | <= 10 % | | 2.7 % | ff_hot | 0.003 to 2.7 | model, parameters from the same corner's transistors |
+| Model's largest trim step from its bit weights | <= 0.4 mV | | 0.277 mV | ff_hot | 0.211 to 0.277 | model, parameters from the same corner's transistors |
+| Long-record SNDR on the model (stretch, an estimate) | (printed) | | 66.5 dB | ff_hot | 66.5 to 68.1 | model |
+| avdd to output common mode at 1 MHz (printed) | | | -14.0 dB | sf_cold | -18.7 to -14.0 | ftr_amp extracted, other cells schematic |
+| avdd to differential output at 1 MHz (printed) | | | -69.7 dB | ff_hot | -74.0 to -69.7 | ftr_amp extracted, other cells schematic |
 | THD stretch, tt | <= -80 dBc | -93.3 dBc | -95.2 dBc | tt | | ftr_amp extracted, other cells schematic |
 
 The switch, decision and output-amplitude rows, the THD rows at the full
 trim codes, over the input common mode and over mismatch at sf_cold, and the
-trim and common-mode rows over mismatch are the project's own; the rest are
-the specification's. The worst untrimmed offset fell from 6.2 to 3.8 mV with
+trim and common-mode rows over mismatch, the model's trim step, the logic
+bench on the routed netlist and the two printed supply rows are the project's
+own; the rest are the specification's. The worst untrimmed offset fell from 6.2 to 3.8 mV with
 the extraction, because the extracted netlist has a device for each finger
 and each seed draws another circuit. At tt the rms of the 40 screening
 offsets is 1.85 mV on the schematic and 1.56 mV extracted
@@ -104,15 +116,18 @@ layout fault, and the row pm_dm_drawn at the five corners. The drawn cell is
 
 ![ftr_amp layout](doc/ftr_amp_layout.png)
 
-The model, the logic bench around it and the logic's OpenROAD flow are not
-built yet. Their rows are in `signoff/pending`, which CI prints, so the
-verdict of freshtrim is SIGNOFF OPEN, and that of ftr_amp SIGNOFF PASS.
+The four planted faults were caught in the same run: `no_s1_reset` by
+`decision_flip`, `dac_msb_units` by the model's trim step (3.07 to 3.89 mV)
+and by `trim_step` on the transistors (3.07 to 3.90 mV), `sar_sign_ignored`
+by the logic bench (117 failures), and `pair_gate_swap` by LVS of the drawn
+ftr_amp. `signoff/pending` is empty.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine,
-besides ngspice 45 with d_cosim, Icarus Verilog and Python 3 with NumPy and
-pytest. `signoff run` judges every row of `signoff/freshtrim.toml` against the
+besides ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, KLayout's Python module, and Python 3
+with NumPy and pytest (matplotlib for `make plots`). `signoff run` judges every row of `signoff/freshtrim.toml` against the
 locked limits in `signoff/freshtrim.limits.toml` at every corner. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -147,31 +162,38 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone on this machine (8 cores) it took 902 s
-of wall time (a later clean-clone run, with the same figures, took 948 s):
-the packages, the tests and the logic's reset test under 15 s, and the two
-configurations side by side: freshtrim on 8 cores, its benches
-866 s, and ftr_amp on 2 cores, about 50 s in all with 33 s of stb runs. Each
-freshtrim bench took, per run, from that run's deck to its last output:
+`signoff/pending`. On a clean clone of 2bafa0a on this machine (8 cores) it
+took 801 s of wall time (a clean-clone run of the commit before, without the
+psrr rows and with the same figures, took 916 s). The packages, the tests
+and the logic benches took under 20 s, and the two configurations ran side
+by side: freshtrim on 8 cores, its benches 674 s and its four faults 114 s,
+and ftr_amp on 2 cores, about 55 s in all. Each freshtrim bench took, per
+run, from that run's deck to its last output:
 
 | bench | runs | seconds per run |
 |---|---|---|
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 525 to 576 |
-| system (power-up, calibration, steps) | 5 | 144 to 419 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 49 to 191 |
-| thd_trim | 2 | 70 to 75 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 34 to 78 |
-| thd_cm | 4 | 37 to 41 |
-| decision | 5 | 18 to 25 |
-| stb | 5 | 8 to 12 |
-| noise | 5 | 10 to 14 |
-| ac | 5 | 3 to 5 |
-| sw, sumcap, logic | 5 | 1 or less |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 357 to 412 |
+| system (power-up, calibration, steps) | 5 | 155 to 249 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 47 to 111 |
+| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 86 |
+| thd_trim | 2 | 65 to 67 |
+| model (five transistor runs, two at a time, then the model in Icarus) | 5 | 40 to 59 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 30 to 54 |
+| thd_cm | 4 | 31 to 34 |
+| decision | 5 | 13 to 18 |
+| stb | 5 | 7 to 10 |
+| noise | 5 | 8 to 10 |
+| logic (reset test and the bench around the model) | 1 | 4 |
+| ac, psrr | 5 | 3 to 4 |
+| sw, sumcap | 5 | 1 or less |
 
-The five cal runs, each keeping two ngspice runs busy, hold most of the
-cores from 90 s to 660 s; the THD, trim and system runs fill the rest and
-end at 865 s. `make plots` draws the datasheet's plots from the last
-sign-off run, and needs matplotlib.
+The four faults rerun only the rows that they must fail: decision at five
+corners, the model and the trim bench at five corners, and the logic bench.
+`make plots` draws the datasheet's plots from the last sign-off run and from
+`make datasheet`, and needs matplotlib. `make datasheet` runs the
+datasheet's transistor benches outside CI (THD against frequency and
+amplitude, the full-scale step, and the phase margins over the load, ibias
+and the vcm source); it took about 6 minutes with `DATASHEET_JOBS=6`.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127
