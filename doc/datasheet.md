@@ -18,7 +18,7 @@ reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
 clone of commit 2bafa0a (see the README), unless a section names another run.
-The curves come from the same run and from `make datasheet`. Each figure comes
+The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
 from one of three sources, which every section names:
 
 - transistors, where ftr_amp, the OTA with its CMFB, feedback resistors and
