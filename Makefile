@@ -91,7 +91,7 @@ datasheet: all
 	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
 	  echo "$$bench $$corner"; done; done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
 	  '$(SIGNOFF) sim benches/datasheet.toml $$0 --corner $$1 -j 1 --out build/signoff/datasheet_$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1; grep "^$$0 " build/datasheet/$$0_$$1.txt'
-	@for corner in ff_hot ss_hot; do for point in cload=0.5p,1p,4p ibias_ua=8,12 rvcm=5k; do \
+	@for corner in ff_hot ss_hot; do for point in cload=0.5p,1p,4p bias_current=8u,12u rvcm=5k; do \
 	  $(SIGNOFF) sim benches/datasheet.toml stb_range --corner $$corner --at $$point -j 1 \
 	    --out build/signoff/datasheet_stb_range_$$corner > build/datasheet/stb_range_$$corner.txt 2>&1 || exit 1; \
 	  grep "^stb_range " build/datasheet/stb_range_$$corner.txt; done; done

@@ -53,44 +53,6 @@ Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd 
 + ftr_analog
 """
 
-# The core as ftr_analog wires it, with the differential loop opened by Tian
-# probes between the switches and the OTA inputs
-LOOP_BODY = SOURCES.format(source_p="0.9", source_n="0.9") + """
-Xbias ibias vbn vbnc vbpc vbp2 vbcm vbdac avdd avss ftr_bias
-Xamp vip vin rip rin rfp rfn gpa gna s1p s1n vop von cms cms vcm fp fn vbn vbnc vbpc vbp2 vbcm
-+ avdd avss ftr_amp
-Xsw rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss ftr_sw
-Xdac fp fn t6 t5 t4 t3 t2 t1 t0 half vbdac avdd avss dvdd dvss ftr_dac
-Xlatch vop von lclk cmp dvdd dvss ftr_latch
-
-* differential probes in antiphase at the OTA inputs
-Vpp gpa gp dc 0 ac 0
-Ipp 0 gpa dc 0 ac 0
-Vpn gna gn dc 0 ac 0
-Ipn 0 gna dc 0 ac 0
-
-.control
-save gpa gna vpp#branch vpn#branch
-alter Vpp acmag=1
-alter Vpn acmag=1
-alter Vpn acphase=180
-ac dec 20 {start:g} {stop:g}
-let vd1 = (v(gpa) - v(gna)) / 2
-let id1 = (i(Vpp) - i(Vpn)) / 2
-alter Vpp acmag=0
-alter Vpn acmag=0
-alter Ipp acmag=1
-alter Ipn acmag=1
-alter Ipn acphase=180
-ac dec 20 {start:g} {stop:g}
-let vd2 = (v(gpa) - v(gna)) / 2
-let id2 = (i(Vpp) - i(Vpn)) / 2
-let loop = -1 / (1 - 1 / (2 * (ac1.id1 * vd2 - ac1.vd1 * id2) + ac1.vd1 + id2))
-wrdata loop.dat loop
-.endc
-.end
-""".format(start=LOOP_SWEEP[0], stop=LOOP_SWEEP[1])
-
 CLOSED_BODY = SOURCES.format(source_p="dc 0.9 ac 0.5", source_n="dc 0.9 ac 0.5 180") + DUT + """
 .control
 save vop von vip vin
@@ -209,7 +171,9 @@ def transistor_runs(settings):
         "thd": deck("freshtrim model: HD3 at 200 kHz", settings,
                     ".param vicm=0.9\n" + settings["drive"] + THD_CONTROL),
         "trim": deck("freshtrim model: trim bit weights and open-loop swing", settings, trim_body()),
-        "loop": deck("freshtrim model: differential loop gain", settings, LOOP_BODY),
+        # the stb bench's probes, which also write the differential loop gain
+        "loop": deck("freshtrim model: loop gains by Tian probes", settings,
+                     settings["stb_body"] + "\n.end\n"),
         "closed": deck("freshtrim model: closed-loop response at the pins", settings, CLOSED_BODY),
         "noise": deck("freshtrim model: output noise density", settings, NOISE_BODY),
     }
@@ -234,7 +198,7 @@ def extract(settings, outputs):
         return os.path.join(settings["dir"], name, file)
 
     # loop gain and closed-loop response
-    freq_loop, (loop,) = ftr_params.read_wrdata(path("loop", "loop.dat"), 1, True, *LOOP_SWEEP)
+    freq_loop, (loop,) = ftr_params.read_wrdata(path("loop", "loop_dm.dat"), 1, True, *LOOP_SWEEP)
     loop_dc = ftr_params.dc_loop_gain(freq_loop, loop)
     crossover, margin = ftr_params.unity_crossing(freq_loop, loop)
     freq, (response,) = ftr_params.read_wrdata(path("closed", "closed.dat"), 1, True, *CLOSED_SWEEP)
@@ -347,7 +311,8 @@ def main():
         "dir": os.environ["SIGNOFF_DIR"],
     }
     for key, name in (("analog", "spice/ftr_analog.spice"), ("fixture", "benches/fixture.spice"),
-                      ("controls", "benches/controls_amplify.spice"), ("drive", "benches/thd_drive.spice")):
+                      ("controls", "benches/controls_amplify.spice"), ("drive", "benches/thd_drive.spice"),
+                      ("stb_body", "benches/stb_body.spice")):
         with open(os.path.join(root, name)) as handle:
             settings[key] = handle.read()
     with open(settings["netlist"]) as handle:

@@ -32,11 +32,12 @@ save gpa gna cmi vpp#branch vpn#branch vpc#branch
 * because the path through Rf and the input pair's tail is a positive loop
 * of gain above one on its own, so the phase is wrapped before it is read.
 
-* differential loop: voltage then current injection
+* differential loop: voltage then current injection, from 10 Hz so that the
+* model bench reads the DC loop gain below the dominant pole
 alter Vpp acmag=1
 alter Vpn acmag=1
 alter Vpn acphase=180
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let vd1 = (v(gpa) - v(gna)) / 2
 let id1 = (i(Vpp) - i(Vpn)) / 2
 alter Vpp acmag=0
@@ -44,10 +45,11 @@ alter Vpn acmag=0
 alter Ipp acmag=1
 alter Ipn acmag=1
 alter Ipn acphase=180
-ac dec 40 10k 1g
+ac dec 40 10 1g
 let vd2 = (v(gpa) - v(gna)) / 2
 let id2 = (i(Vpp) - i(Vpn)) / 2
 let tdm = -1 / (1 - 1 / (2 * (ac1.id1 * vd2 - ac1.vd1 * id2) + ac1.vd1 + id2))
+wrdata loop_dm.dat tdm
 let magdm = db(tdm)
 let phdm = cph(tdm) * 180 / pi
 meas ac fc_dm when magdm=0 fall=1

@@ -19,8 +19,8 @@ module ftr_model (
     real a0 = 17872.0;             // OTA differential DC gain, V/V
     // The two poles match the loop gain at 1.6 times its crossover, so the
     // open-loop gain-bandwidth reads about 20% above the loop's crossover.
-    real p1_hz = 2842.0;           // dominant pole of the OTA
-    real p2_hz = 24.067e6;         // second pole of the OTA
+    real p1_hz = 2842.2;           // dominant pole of the OTA
+    real p2_hz = 24.080e6;         // second pole of the OTA
     real beta = 0.33334;           // feedback factor Rin / (Rin + Rf)
     real gain = 1.99957;           // closed-loop DC gain at the pins
     real a3 = -1.0456e-4;          // third-order coefficient, 1/V^2

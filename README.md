@@ -90,7 +90,7 @@ sign-off corners:
 | Routing and design-rule violations after the OpenROAD flow | 0 | | 0 | sky130_fd_sc_hd | | the flow |
 | Worst setup slack, slow and fast, 5% derate | >= 0 ns | | 66.8 ns | ss_n40C_1v60 | | the flow |
 | Worst hold slack, slow and fast, 5% derate | >= 0 ns | | 0.142 ns | ff_n40C_1v95 | | the flow |
-| Model bandwidth against the transistors | <= 10 % | | 2.7 % | ff_hot | 0.003 to 2.7 | model, parameters from the same corner's transistors |
+| Model bandwidth against the transistors | <= 10 % | | 2.7 % | ff_hot | 0.02 to 2.7 | model, parameters from the same corner's transistors |
 | Model's largest trim step from its bit weights | <= 0.4 mV | | 0.277 mV | ff_hot | 0.211 to 0.277 | model, parameters from the same corner's transistors |
 | Long-record SNDR on the model (stretch, an estimate) | (printed) | | 66.5 dB | ff_hot | 66.5 to 68.1 | model |
 | avdd to output common mode at 1 MHz (printed) | | | -14.0 dB | sf_cold | -18.7 to -14.0 | ftr_amp extracted, other cells schematic |

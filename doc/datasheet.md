@@ -277,10 +277,10 @@ figures below are the model's, except the transistors' bandwidth.
 | figure | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
 | A0 (V/V) | 17872 | 15164 | 8384 | 17330 | 16576 | |
-| Poles (kHz / MHz) | 2.84 / 24.1 | 3.08 / 25.6 | 4.59 / 20.6 | 3.10 / 23.3 | 2.84 / 26.6 | |
+| Poles (kHz / MHz) | 2.84 / 24.1 | 3.08 / 25.6 | 4.60 / 20.6 | 3.10 / 23.3 | 2.84 / 26.6 | |
 | Input noise density (nV/rtHz) | 15.7 | 14.9 | 18.8 | 16.8 | 14.9 | |
-| Bandwidth, model / transistors (MHz) | 23.23 / 23.55 | 21.78 / 21.82 | 17.92 / 18.08 | 24.20 / 24.87 | 22.00 / 22.00 | |
-| Bandwidth error (%) | 1.39 | 0.19 | 0.87 | 2.70 | 0.003 | <= 10 |
+| Bandwidth, model / transistors (MHz) | 23.23 / 23.55 | 21.78 / 21.82 | 17.92 / 18.08 | 24.20 / 24.87 | 22.01 / 22.00 | |
+| Bandwidth error (%) | 1.38 | 0.16 | 0.85 | 2.70 | 0.02 | <= 10 |
 | Largest trim step from the model's weights (mV) | 0.242 | 0.211 | 0.258 | 0.277 | 0.224 | <= 0.4 |
 | SNDR of a 16384-sample record (dB, an estimate) | 67.3 | 68.1 | 66.9 | 66.5 | 68.1 | |
 

@@ -190,7 +190,7 @@ Each entry is a failure met while designing, with its cause and the fix.
   lifts the extracted loop above crossover, more than two poles allow. The
   model bench now matches its two poles to the loop gain at 1.6 times the
   crossover, where a loop with a 60 degree margin has its closed-loop -3 dB
-  point, and the model's bandwidth lies within 0.003 to 2.7% of the
+  point, and the model's bandwidth lies within 0.02 to 2.7% of the
   transistors' at the five corners.
 - **A first model bench fitted the two poles to the transistors' closed-loop
   response.** The bandwidth row then compared the model with its own fit. The
