@@ -332,8 +332,8 @@ Review of the next work
        full sweep is ``make trim-sweep``; the configurations run side by
        side; the cal transients run two at a time.
      - CI's wall time in the README.
-     - 801 s on a clean clone with 8 cores, with the model, the flow, the
-       logic benches and four faults (916 s on the commit before); each
+     - 766 s on a clean clone with 8 cores, with the model, the flow, the
+       logic benches and four faults (787 to 916 s on earlier commits); each
        bench's time is in the README.
 
    * - 18

@@ -36,8 +36,8 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2bafa0a of
-this repository (8 cores, 801 s), which ran `signoff run
+The figures below come from `.ci/run` on a clean clone of commit e6a7eeb of
+this repository (8 cores, 766 s), which ran `signoff run
 signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
 Both ended in SIGNOFF PASS. In that run ftr_amp is simulated from the
 extraction of its drawn layout (`layout/ftr_amp.py`, capacitance only), and
@@ -162,28 +162,28 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone of 2bafa0a on this machine (8 cores) it
-took 801 s of wall time (a clean-clone run of the commit before, without the
-psrr rows and with the same figures, took 916 s). The packages, the tests
-and the logic benches took under 20 s, and the two configurations ran side
-by side: freshtrim on 8 cores, its benches 674 s and its four faults 114 s,
-and ftr_amp on 2 cores, about 55 s in all. Each freshtrim bench took, per
+`signoff/pending`. On a clean clone of e6a7eeb on this machine (8 cores) it
+took 766 s of wall time (earlier clean-clone runs of this work took 787, 801
+and 916 s). The packages, the tests and the logic benches took under 20 s,
+and the two configurations ran side by side: freshtrim on 8 cores, its
+benches 629 s and its four faults 125 s, and ftr_amp on 2 cores, about 55 s
+in all. Each freshtrim bench took, per
 run, from that run's deck to its last output:
 
 | bench | runs | seconds per run |
 |---|---|---|
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 357 to 412 |
-| system (power-up, calibration, steps) | 5 | 155 to 249 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 47 to 111 |
-| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 86 |
-| thd_trim | 2 | 65 to 67 |
-| model (five transistor runs, two at a time, then the model in Icarus) | 5 | 40 to 59 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 30 to 54 |
-| thd_cm | 4 | 31 to 34 |
-| decision | 5 | 13 to 18 |
-| stb | 5 | 7 to 10 |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 320 to 347 |
+| system (power-up, calibration, steps) | 5 | 120 to 237 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 46 to 119 |
+| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 81 |
+| thd_trim | 2 | 68 to 69 |
+| model (five transistor runs, two at a time, then the model in Icarus) | 5 | 45 to 58 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 30 to 55 |
+| thd_cm | 4 | 31 to 36 |
+| decision | 5 | 15 to 17 |
+| stb | 5 | 7 to 8 |
 | noise | 5 | 8 to 10 |
-| logic (reset test and the bench around the model) | 1 | 4 |
+| logic (reset test and the bench around the model) | 1 | 5 |
 | ac, psrr | 5 | 3 to 4 |
 | sw, sumcap | 5 | 1 or less |
 
@@ -193,7 +193,7 @@ corners, the model and the trim bench at five corners, and the logic bench.
 `make datasheet`, and needs matplotlib. `make datasheet` runs the
 datasheet's transistor benches outside CI (THD against frequency and
 amplitude, the full-scale step, and the phase margins over the load, ibias
-and the vcm source); it took about 6 minutes with `DATASHEET_JOBS=6`.
+and the vcm source); it took about 5 minutes with `DATASHEET_JOBS=6`.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127

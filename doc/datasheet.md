@@ -17,7 +17,7 @@ then on the amplifier works closed loop with the code held, until the next
 reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
-clone of commit 2bafa0a (see the README), unless a section names another run.
+clone of commit e6a7eeb (see the README), unless a section names another run.
 The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
 from one of three sources, which every section names:
 

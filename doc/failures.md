@@ -204,8 +204,17 @@ Each entry is a failure met while designing, with its cause and the fix.
   release synchroniser, as designed. Every fixed event time of the cal and
   system benches still falls after done.
 
+- **The model bench carried its own copy of the stb bench's Tian probes,**
+  because the stb sweep started at 10 kHz, above the 2.8 kHz dominant pole,
+  where no DC loop gain can be read. The stb body now sweeps the differential
+  loop from 10 Hz and writes it, and the model bench runs that body; the
+  phase margins did not move.
+
 ## Datasheet benches
 
+- **The stability runs over load, bias and vcm source had a copy of the
+  bench fixture** with those three as parameters. The fixture itself now
+  carries them, with the sign-off values as defaults.
 - **`wrdata thd_$level.dat` inside a `foreach` wrote nothing.** ngspice read
   `$level.dat` as the name of one variable. The THD-against-amplitude deck now
   names each record in full.
