@@ -52,6 +52,8 @@ Vclk clks 0 pulse(0 {dvdd} 1.05u 0.5n 0.5n 49.5n 100n)
 Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 {release} 0 {release_edge} {dvdd})
 Rrst rsts rst_n 200
+Vg4 g4s 0 0
+Rg4 g4s g4 200
 
 * inputs at 0.9 V through 100 Ohm
 Vsp sp 0 {ramp_start}0.9{ramp_end}
@@ -64,7 +66,7 @@ XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 Cdone done dvss 20f
 
-Xchip vip vin vop von vcm ibias clk rst_n done avdd avss dvdd dvss {top}
+Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss {top}
 """
 
 # amplify mode from DC sources at the buffers' inputs: run high, all else low

@@ -23,3 +23,8 @@ Vt1 t1s 0 0
 Rt1 t1s t1 200
 Vt0 t0s 0 0
 Rt0 t0s t0 200
+
+* gain select, gain 2 unless a deck sets g4_level=1 after this file
+.param g4_level=0
+Vg4 g4s 0 {g4_level*dvdd}
+Rg4 g4s g4 200

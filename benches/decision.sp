@@ -33,8 +33,10 @@ Vt1 t1s 0 0
 Rt1 t1s t1 200
 Vt0 t0s 0 pwl(0 0 1.6u 0 1.6005u {dvdd})
 Rt0 t0s t0 200
+Vg4 g4s 0 0
+Rg4 g4s g4 200
 
-Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 
 * second-stage mismatch at the port, off for the first run

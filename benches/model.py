@@ -49,7 +49,7 @@ Rsn sn vin 100
 """
 
 DUT = """
-Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 """
 

@@ -10,7 +10,7 @@ Vsn sn 0 pwl(0 1.1 2u 1.1 2.001u 0.7 4u 0.7 4.001u 1.1)
 Rsp sp vip 100
 Rsn sn vin 100
 
-Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8

@@ -40,7 +40,13 @@ Rvon von vcm_src 10k
 Irs1 s1n s1p {irst}
 Irvo von vop {irst}
 
-Xdut rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss ftr_sw
+Xdut rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b avdd avss dvdd dvss
++ ftr_sw
+
+* gain 2, Sg open with its far end at 0.9 V
+Rg4 g4 dvss 200
+Rrip2 rip2 vcm_src 10k
+Rrin2 rin2 vcm_src 10k
 
 .control
 op

@@ -21,6 +21,8 @@ Vclk clks 0 pulse(0 {dvdd} 1.05u 0.5n 0.5n 49.5n 100n)
 Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 4u 0 4.0005u {dvdd})
 Rrst rsts rst_n 200
+Vg4 g4s 0 0
+Rg4 g4s g4 200
 
 * input held at 0.9 V, then +0.2 V and -0.2 V differential steps
 Vsp sp 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 1.0 14u 1.0 14.005u 0.8)
@@ -33,7 +35,7 @@ XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 Cdone done dvss 20f
 
-Xchip vip vin vop von vcm ibias clk rst_n done avdd avss dvdd dvss freshtrim
+Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss freshtrim
 
 .control
 save vop von vcm rst_n done vip vin vavdd#branch vdvdd#branch

@@ -9,7 +9,7 @@ Vsn sn 0 0.9
 Rsp sp vip 100
 Rsn sn vin 100
 
-Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
+Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 
 .control

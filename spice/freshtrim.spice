@@ -1,13 +1,14 @@
 * freshtrim top level
-.subckt freshtrim vip vin vop von vcm ibias clk rst_n done avdd avss dvdd dvss
+.subckt freshtrim vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss
 
 * analog core
-Xanalog vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp avdd avss dvdd dvss
-+ ftr_analog
+Xanalog vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4_b avdd
++ avss dvdd dvss ftr_analog
 
 * clock and reset input buffers
 Xbclk clk dvss dvss dvdd dvdd clk_b sky130_fd_sc_hd__buf_2
 Xbrst rst_n dvss dvss dvdd dvdd rst_b sky130_fd_sc_hd__buf_2
+Xbg4 g4 dvss dvss dvdd dvdd g4_b sky130_fd_sc_hd__buf_2
 
 * control buffers between the logic and the analog core
 Xbrun run_d dvss dvss dvdd dvdd run sky130_fd_sc_hd__buf_2
@@ -26,6 +27,7 @@ Xbdone done_d dvss dvss dvdd dvdd done sky130_fd_sc_hd__buf_2
 * estimated wiring
 Cw_clk_b clk_b dvss 5f
 Cw_rst_b rst_b dvss 5f
+Cw_g4_b g4_b dvss 5f
 Cw_cmp cmp dvss 5f
 
 * calibration logic

@@ -1,5 +1,6 @@
 * ftr_amp fully differential OTA
-.subckt ftr_amp vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn vbn vbnc vbpc vbp2 vbcm avdd avss
+.subckt ftr_amp vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn vbn vbnc vbpc vbp2 vbcm
++ gsel gsel_b avdd avss
 
 * input pair, weak inversion for tail headroom, gm about 1.1 mS, area for offset
 XM1P fp gp tail avss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=75 ps=83
@@ -43,9 +44,28 @@ XM8N von s1n avss avss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd
 XM9P vop vbp2 avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=47.8 ps=52
 XM9N von vbp2 avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=47.8 ps=52
 
-* Miller capacitors, about 3.3 pF, set the 14 MHz crossover
-XCCP s1p zp sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XCCN s1n zn sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Miller capacitors, about 3.3 pF in all, set the 14 MHz crossover
+* The fixed part and the removable part share the 40 x 40 um area, so gain 2
+* keeps the whole capacitance.
+XCCP s1p zp sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64
+XCCN s1n zn sky130_fd_pr__cap_mim_m3_1 w=34.64 l=34.64
+
+* removable Miller part, a quarter of the area, open only in gain 4
+* Gain 4 keeps 0.8 of gain 2's loop gain with it removed, the most that the
+* dynamic range at ff_hot allows.
+XCRP s1p zrp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCRN s1n zrn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* removable part's switch at the zp end
+* Open, the plate follows s1 through the capacitor and stays inside the
+* rails whatever vop does. zp swings with vop over 0.5 to 1.3 V, so both
+* halves carry it. 275 Ohm at 0.9 V at ss_cold, in series with a quarter of
+* Cc, moves the Rz zero by less than a tenth. Its off capacitance stays on zp
+* and zrp, in the fixed part.
+XMCP_n zrp gsel_b zp avss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMCP_p zrp gsel zp avdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+XMCN_n zrn gsel_b zn avss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMCN_p zrn gsel zn avdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * zero resistors, 715 Ohm, just above 1/gm2
 XRZP zp vop avss sky130_fd_pr__res_high_po_1p41 l=2
@@ -54,6 +74,10 @@ XRZN zn von avss sky130_fd_pr__res_high_po_1p41 l=2
 * input resistors, one 7.5 kOhm unit
 XRIP vip rip avss sky130_fd_pr__res_high_po_1p41 l=31.5
 XRIN vin rin avss sky130_fd_pr__res_high_po_1p41 l=31.5
+
+* second input resistors of gain 4, the same unit
+XRIP2 vip rip2 avss sky130_fd_pr__res_high_po_1p41 l=31.5
+XRIN2 vin rin2 avss sky130_fd_pr__res_high_po_1p41 l=31.5
 
 * feedback resistors, two units in series
 XRFP1 von rfpm avss sky130_fd_pr__res_high_po_1p41 l=31.5

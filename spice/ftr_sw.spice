@@ -1,5 +1,6 @@
 * ftr_sw signal and reset switches
-.subckt ftr_sw rip rin rfp rfn gp gn s1p s1n vop von vcm run orst avdd avss dvdd dvss
+.subckt ftr_sw rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b
++ avdd avss dvdd dvss
 
 * run drivers
 * run_a is low in amplify mode (Si, Sf on), run_t low in calibration
@@ -36,6 +37,27 @@ Xsi_n gn run_a rin vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6
 * sf_cold, where gp and gn sit 15 mV apart.
 Xsi_p_nfet gp run_c rip avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xsi_n_nfet gn run_c rin avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* gain 4 select
+* gsel_b is the NAND of run and g4, so Sg opens and the removable Miller part
+* stays in during calibration whatever g4 is, and one trim code serves both
+* gains. gsel_b drives the Sg PMOS and the Cc switches' NMOS gates, gsel the
+* Sg NMOS and the Cc switches' PMOS gates, each about 0.4 pF.
+Xgsel_na gsel_b run gsel_m dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgsel_nb gsel_m g4 dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgsel_pa gsel_b run dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgsel_pb gsel_b g4 dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgsel_n gsel gsel_b dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xgsel_p gsel gsel_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* gain 4 input switches Sg, copies of Si
+* Open in gain 2, rip2 follows vip up to 1.2 V, 0.3 V above the vcm well.
+* The few nA through that diffusion are bounded by gain 2's THD and offset
+* at an input common mode of 1.0 V at ff_hot.
+Xsg_p gp gsel_b rip2 vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsg_n gn gsel_b rin2 vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xsg_p_nfet gp gsel rip2 avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xsg_n_nfet gn gsel rin2 avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * feedback switches Sf, two Si in series
 Xsf_p1 gp run_a sf_p vcm sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -86,4 +108,7 @@ Cw_orst_b orst_b dvss 3f
 Cw_orst_t orst_t dvss 3f
 Cw_sf_p sf_p vcm 2f
 Cw_sf_n sf_n vcm 2f
+Cw_gsel_m gsel_m dvss 1f
+Cw_gsel_b gsel_b dvss 6f
+Cw_gsel gsel dvss 4f
 .ends

@@ -1,0 +1,8 @@
+freshtrim output noise and dynamic range in gain 4
+.include $ROOT/spice/ftr_analog.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/controls_amplify.spice
+.param g4_level=1
+
+.include $ROOT/benches/noise_body.spice
+.end
