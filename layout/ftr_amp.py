@@ -89,8 +89,9 @@ class Row:
         self.stubs[side].append((net, x, y, layer))
 
 
-def mos(row, x0, y0, kind, w, l, nets, gates):
-    """Fingers left to right: nets are the diffusion nets, gates the gate nets."""
+def mos(row, x0, y0, kind, w, l, nets, gates, bar=False):
+    """Fingers left to right: nets are the diffusion nets, gates the gate nets.
+    With bar, the gates of one net share one contact bar; returns the width."""
     nf = len(gates)
     width = nf * l + (nf + 1) * SD
     box("diff", x0, y0, x0 + width, y0 + w)
@@ -116,8 +117,24 @@ def mos(row, x0, y0, kind, w, l, nets, gates):
         box("m1", xc - 0.13, vias[0] - 0.145, xc + 0.13, vias[-1] + 0.145)
         row.stub("below", net, xc, vias[0])
 
-    # Draw the gates with their contact heads
+    # Fingers under 0.27 um hold no contact, so they hang from one poly bar
     head = y0 + w + 0.275 + lift
+    if bar:
+        for i in range(nf):
+            gx = x0 + SD + i * (l + SD)
+            box("poly", gx, y0 - 0.13, gx + l, head)
+        box("poly", x0 + SD, head - 0.135, x0 + width - SD, head + 0.165)
+        cuts = array(x0 + SD + 0.08, x0 + width - SD - 0.08, 0.17, 0.44)
+        for xc in cuts:
+            square("licon", xc, head, 0.17)
+        box("li", cuts[0] - 0.165, head - 0.085, cuts[-1] + 0.165, head + 0.085)
+        for xc in cuts:
+            square("mcon", xc, head, 0.17)
+        box("m1", cuts[0] - 0.145, head - 0.115, cuts[-1] + 0.145, head + 0.115)
+        row.body_top = max(row.body_top, head + 0.165)
+        return width
+
+    # Draw the gates with their contact heads
     for i, net in enumerate(gates):
         gx = x0 + SD + i * (l + SD)
         box("poly", gx, y0 - 0.13, gx + l, y0 + w + 0.44 + lift)
@@ -244,13 +261,15 @@ def alternate(a, b, nf):
 CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -6.5, "vcm": 6.5}
 
 # Draw the rows
-# Rin and Rf units interleaved between dummies, Rf = RFP1 + RFP2
-res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss", "avdd"]})
+# Rin, Rin2 and Rf units interleaved between dummies, Rf = RFP1 + RFP2. Rin
+# sits at the centroid of its Rf units, so gain 2 keeps its ratio in a gradient.
+res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss"]})
 R_UNIT = 31.5
-for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
-                            (-3.3, "vip", "rip"), (-1.1, "rfp", "rfpm"),
-                            (1.1, "rfn", "rfnm"), (3.3, "vin", "rin"),
-                            (5.5, "vop", "rfnm"), (7.7, "avss", "avss")):
+for xc, bottom, top_net in ((-9.9, "avss", "avss"), (-7.7, "von", "rfpm"),
+                            (-5.5, "vip", "rip"), (-3.3, "rfp", "rfpm"),
+                            (-1.1, "vip", "rip2"), (1.1, "vin", "rin2"),
+                            (3.3, "rfn", "rfnm"), (5.5, "vin", "rin"),
+                            (7.7, "vop", "rfnm"), (9.9, "avss", "avss")):
     heads = resistor(res, xc, 0.0, 1.41, R_UNIT, bottom, top_net, stub=top_net != "avss")
     if top_net == "avss":
         # Short the dummy to avss along its outer side
@@ -258,14 +277,15 @@ for xc, bottom, top_net in ((-7.7, "avss", "avss"), (-5.5, "von", "rfpm"),
         edge = xc + side * 0.655
         box("m1", edge, heads[0] - 1.0, edge + side * 0.6, heads[1] + 1.0)
         res.stub("below", "avss", edge + side * 0.3, heads[0] - 1.0)
-resistor_marks(-8.405, 8.405, 0.0, R_UNIT)
+resistor_marks(-10.605, 10.605, 0.0, R_UNIT)
 
 # Split the CM sense into six l=30 segments a side, linked head to head
 RCM_UNIT = 30.0
+RCM_SPAN = (14.7, 19.7)
 for side, end in ((-1, "vop"), (1, "von")):
-    resistor(res, side * 10.2, 0.0, 0.35, 10.0, "cta" if side < 0 else "ctb", "ctm")
-    resistor_marks(side * 10.2 - 0.175, side * 10.2 + 0.175, 0.0, 10.0)
-    xs = [side * (12.5 + i) for i in range(6)]
+    resistor(res, side * 12.4, 0.0, 0.35, 10.0, "cta" if side < 0 else "ctb", "ctm")
+    resistor_marks(side * 12.4 - 0.175, side * 12.4 + 0.175, 0.0, 10.0)
+    xs = [side * (RCM_SPAN[0] + i) for i in range(6)]
     all_heads = [resistor(res, x, 0.0, 0.35, RCM_UNIT, None, None, stub=False) for x in xs]
     resistor_marks(min(xs) - 0.175, max(xs) + 0.175, 0.0, RCM_UNIT)
     res.stub("below", end, xs[0], all_heads[0][0])
@@ -275,20 +295,26 @@ for side, end in ((-1, "vop"), (1, "von")):
         y = all_heads[i][level]
         box("m1", xs[i], y - 1.0, xs[i + 1], y + 1.0)
 
-# Place the CM sense bypass and integrator capacitors, bottom plate tab on the inner side
+# Stack the CM sense bypass under the integrator capacitor, bottom plate tab on
+# the inner side. The bypass reaches the lower tracks and the integrator the upper.
 CAP_Y = 1.0
+CAP_INNER = 27.0
 caps = []
 for side in (-1, 1):
-    small = (19.0, 10.0, "vop" if side < 0 else "von", "cms")
-    large = (30.9, 16.8 if side < 0 else 18.5, "cmx", "avdd" if side < 0 else "avss")
-    for inner, size, top_net, bottom_net in (small, large):
-        x0 = inner if side > 0 else -inner - size
-        plate = mim(x0, CAP_Y, size, size)
-        caps.append(plate)
+    small = (CAP_Y, 10.0, "vop" if side < 0 else "von", "cms", "below")
+    large = (CAP_Y + 15.5, 16.8 if side < 0 else 18.5, "cmx", "avdd" if side < 0 else "avss", "above")
+    for y0, size, top_net, bottom_net, tracks in (small, large):
+        x0 = CAP_INNER if side > 0 else -CAP_INNER - size
+        plate = mim(x0, y0, size, size)
+        caps.append((plate, tracks))
         bottom_x = x0 + 1.5 if side > 0 else x0 + size - 1.5
         top_x = x0 + size - 1.5 if side > 0 else x0 + 1.5
-        res.stub("below", bottom_net, bottom_x, plate[1], layer="m3")
-        res.stub("below", top_net, top_x, CAP_Y + 0.5, layer="m4")
+        if tracks == "below":
+            res.stub(tracks, bottom_net, bottom_x, plate[1], layer="m3")
+            res.stub(tracks, top_net, top_x, y0 + 0.5, layer="m4")
+        else:
+            res.stub(tracks, bottom_net, bottom_x, plate[3] - 0.3, layer="m3")
+            res.stub(tracks, top_net, top_x, y0 + size - 0.5, layer="m4")
 
 # Fast CMFB pair as A B B A on the axis, dummy poly at the ends
 cm1 = Row("cm1", "avss", order={"above": ["cmi", "vcm"]})
@@ -359,8 +385,9 @@ rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 # Give each row its bands of tracks, one track a net, the tap net outermost. Twin
 # nets that stay on their own sides of the axis share one track height.
 TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
-         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
-         ("cmx", "qd"), ("vip", "vin"), ("rip", "rin"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+         ("cmi", "vcm"), ("ksp", "ksn"), ("cta", "ctb"), ("cpa", "cpb"),
+         ("vip", "vin"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+BOTH_SIDES = ["cmx", "qd", "cmc", "cmd"]
 twin_of = {}
 for a, b in TWINS:
     twin_of[a], twin_of[b] = b, a
@@ -423,7 +450,87 @@ for row in rows:
     y = row.y + row.top + ROW_GAP
     top.insert(db.CellInstArray(row.cell.cell_index(), db.Trans(0, um(row.y))))
 cap_bottom = y + 1.6
-cell_top = cap_bottom + 40.0 + 0.5
+
+# Miller capacitors: the fixed part over the rows, the removable part above it
+# on the inner side, its switch beside it on the outer side
+CC_FIXED = 34.64
+CC_REMOVABLE = 20.0
+PLATE_X = (-6.5 - CC_FIXED, -6.5)
+switch_band = {}
+for k, net in enumerate(("gsel_b", "gsel", "avss", "avdd", "z", "zr")):
+    switch_band[net] = cap_bottom + CC_FIXED + 0.8 + 0.6 * k
+removable_bottom = switch_band["zr"] + 1.0
+cell_top = removable_bottom + CC_REMOVABLE + 0.5
+
+
+class Switch:
+    """Stubs of the switch of one side."""
+
+    def __init__(self):
+        self.stubs = {"below": [], "above": []}
+        self.body_top = 0.0
+
+    def stub(self, side, net, x, y, layer="m1"):
+        self.stubs[side].append((net, x, y, layer))
+
+
+def tap_piece(x1, x2, y, well, pads):
+    box("tap", x1, y - 0.205, x2, y + 0.205)
+    box("psdm" if well == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    cuts = array(x1 + 0.12, x2 - 0.12, 0.17, 0.34)
+    for xc in cuts:
+        square("licon", xc, y, 0.17)
+    box("li", cuts[0] - 0.165, y - 0.085, cuts[-1] + 0.165, y + 0.085)
+    for xc in pads:
+        square("mcon", xc, y, 0.17)
+        via1(xc, y)
+
+
+# Draw the transmission gate of each side, NMOS outer, PMOS in its own n-well
+SWITCH_Y = switch_band["zr"] + 0.7
+N_SWITCH = (6.0, 0.15, 6)
+P_SWITCH = (9.0, 0.35, 8)
+switch_tracks = {}
+switch_tabs = {}
+for side, z, zr in ((-1, "zp", "zrp"), (1, "zn", "zrn")):
+    switch = Switch()
+    target[0] = top
+    spans = {}
+    for kind, (w, l, nf), inner, gate in (("nfet_lvt", N_SWITCH, 37.4, "gsel_b"), ("pfet_lvt", P_SWITCH, 29.8, "gsel")):
+        width = nf * l + (nf + 1) * SD
+        x0 = -inner - width if side < 0 else inner
+        nets = alternate(z, zr, nf)
+        mos(switch, x0, SWITCH_Y, kind, w, l, nets, [gate] * nf, bar=True)
+        spans[kind] = (x0, x0 + width)
+        head = SWITCH_Y + w + 0.275 + (0.045 if kind.startswith("p") else 0.0)
+
+        # Run the gate bar out to a strip on the far side from the other device
+        outward = (kind == "nfet_lvt") == (side < 0)
+        strip = x0 - 0.6 if outward else x0 + width + 0.6
+        box("m1", min(strip, x0 + SD) - 0.13, head - 0.115, max(strip, x0 + width - SD) + 0.13, head + 0.115)
+        box("m1", strip - 0.13, switch_band[gate], strip + 0.13, head)
+        via1(strip, switch_band[gate])
+        switch_tracks.setdefault(gate, []).append(strip)
+
+        # Tap the body under the device on the supply track
+        well = "n" if kind.startswith("p") else "p"
+        supply = "avdd" if well == "n" else "avss"
+        pads = array(x0 + 0.4, x0 + width - 0.4, 0.32, 1.2)
+        tap_piece(x0 + 0.1, x0 + width - 0.1, switch_band[supply], well, pads)
+        switch_tracks.setdefault((side, supply), []).extend(pads)
+        if well == "n":
+            box("nwell", x0 - 0.4, switch_band["avdd"] - 0.6, x0 + width + 0.4, SWITCH_Y + w + 0.4)
+
+    # Land the diffusion stubs on the z and zr tracks
+    for net, x, y, layer in switch.stubs["below"]:
+        track = switch_band["z" if net == z else "zr"]
+        box("m1", x - 0.13, track, x + 0.13, y)
+        via1(x, track)
+        switch_tracks.setdefault(net, []).append(x)
+    switch_tabs[z] = side * 36.3
+    switch_tabs[zr] = side * 25.5
+    switch_tracks[z].append(switch_tabs[z])
+    switch_tracks[zr].append(switch_tabs[zr])
 
 # Draw one n-well over both PMOS rows
 box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
@@ -482,13 +589,11 @@ for row in rows:
             preferred.setdefault(net, []).append(x)
 
 CHANNEL_NETS = ["gp", "gn", "cmi", "vcm"]
-PLATE_X = (-46.5, -6.5)
 
-# Join the pair rows' substrate taps to the resistor row's avss track at both
-# cell edges, so that no avss spine crosses the gate tracks of the pair rows
-EDGE_X = HALF_WIDTH - 1.0
-edge_avss = [y for y in slots["avss"] if y <= res.y + res.track_y[("below", "avss")]]
-slots["avss"] = [y for y in slots["avss"] if y not in edge_avss[:-1]]
+# Join every supply track at both cell edges, so that the two halves see the
+# same supply wiring and no avss spine crosses the gate tracks of the pair rows
+EDGES = {"avss": HALF_WIDTH - 1.0, "avdd": HALF_WIDTH - 1.8}
+edge_slots = {net: slots.pop(net) + [switch_band[net]] for net in EDGES}
 
 extent = {}
 for net, ys in slots.items():
@@ -509,8 +614,8 @@ for left, right in (("gp", "gn"), ("cmi", "vcm")):
     extent[right] = (extent[right][0], high)
 
 blocked = []
-for x1, y1, x2, y2 in caps:
-    blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + y2 + 1.5))
+for (x1, y1, x2, y2), _ in caps:
+    blocked.append((x1 - 1.5, res.y + res.bottom, x2 + 1.5, res.y + res.top))
 
 # Keep other spines out of the crossovers and the corridors. The tail spine
 # stays on the axis, where it crosses both pair rows' gate tracks alike, and
@@ -531,7 +636,7 @@ for net, x in CORRIDORS.items():
 
 def free(net, x):
     low, high = extent[net]
-    if abs(x) > HALF_WIDTH - 0.8:
+    if abs(x) > min(EDGES.values()) - 0.8:
         return False
     others = list(spines.items()) + [(other, (ox, extent[other])) for other, ox in extra_spines]
     for other, (ox, (olow, ohigh)) in others:
@@ -540,6 +645,8 @@ def free(net, x):
     for x1, y1, x2, y2 in blocked:
         if x1 - 0.2 < x < x2 + 0.2 and low < y2 and high > y1:
             return False
+    if net in ("vop", "von") and not RCM_SPAN[0] < abs(x) < RCM_SPAN[1]:
+        return False
     if net in ("zp", "s1p") and not PLATE_X[0] + 1.0 < x < PLATE_X[1] - 1.0:
         return False
     if net in ("zn", "s1n") and not -PLATE_X[1] + 1.0 < x < -PLATE_X[0] - 1.0:
@@ -563,20 +670,25 @@ def place(nets):
     sys.exit(f"no room for the spine of {nets}")
 
 
-# Search for the avss spine's place from the axis outward
-preferred["avss"] = [0.0]
+def place_both(net, start):
+    """A spine at x and its copy at -x, searched from start outward."""
+    for x in sorted(i * 0.4 for i in range(int(start / 0.4), 124)):
+        if free(net, x) and free(net, -x):
+            spines[net] = (-x, extent[net])
+            extra_spines.append((net, x))
+            return
+    sys.exit(f"no room for the spines of {net}")
+
 
 # vbn rises outside the corridors on both sides, so it crosses gp and gn alike
-for x in sorted((i * 0.4 for i in range(25, 60))):
-    if free("vbn", x) and free("vbn", -x):
-        spines["vbn"] = (-x, extent["vbn"])
-        extra_spines.append(("vbn", x))
-        break
-else:
-    sys.exit("no room for the vbn spines")
+place_both("vbn", 10.0)
 
 
 order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
+
+# The CMFB integrator's nets reach both halves through a spine on each side
+for net in BOTH_SIDES:
+    place_both(net, 1.0)
 for net in order:
     if net not in extent or net in spines:
         continue
@@ -624,10 +736,11 @@ for net, x in extra_spines:
     for y in slots[net]:
         via2(x, y)
 
-for x in (-EDGE_X, EDGE_X):
-    box("m3", x - 0.2, min(edge_avss) - 0.2, x + 0.2, max(edge_avss) + 0.2)
-    for y in edge_avss:
-        via2(x, y)
+for net, edge in EDGES.items():
+    for x in (-edge, edge):
+        box("m3", x - 0.2, min(edge_slots[net]) - 0.2, x + 0.2, max(edge_slots[net]) + 0.2)
+        for y in edge_slots[net]:
+            via2(x, y)
 
 # Draw the tracks and the stubs that land on them
 for (row, side), (left, right) in SWAPPED.items():
@@ -643,8 +756,8 @@ for row in rows:
             xs += [x for other, x in extra_spines if other == net]
             if net == row.tap_net and side == row.tap_side:
                 xs += [-49.5, 49.5]
-            if (row, side, net) == (res, "below", "avss"):
-                xs += [-EDGE_X, EDGE_X]
+            if net in EDGES:
+                xs += [-EDGES[net], EDGES[net]]
             if net in SWAPPED.get((row, side), ()):
                 for half in (-1, 1):
                     ty = track_level(row, side, net, half)
@@ -677,11 +790,34 @@ for row in rows:
 # Draw the mirrored Miller capacitors on their spines
 for side, top_net, bottom_net in ((-1, "s1p", "zp"), (1, "s1n", "zn")):
     x0 = PLATE_X[0] if side < 0 else -PLATE_X[1]
-    mim(x0, cap_bottom, 40.0, 40.0)
+    mim(x0, cap_bottom, CC_FIXED, CC_FIXED)
     x = spines[top_net][0]
     high = spines[top_net][1][1]
     via3(x, high)
     box("m4", x - 0.3, high - 0.2, x + 0.3, cap_bottom + 0.5)
+
+    # Removable part on the inner side, its top plate strapped to the fixed one
+    inner = 6.5 if side > 0 else -6.5 - CC_REMOVABLE
+    mim(inner, removable_bottom, CC_REMOVABLE, CC_REMOVABLE)
+    strap = side * 16.5
+    box("m4", strap - 1.0, cap_bottom + CC_FIXED - 1.0, strap + 1.0, removable_bottom + 1.0)
+
+# Drop the switch's plate tabs on met3 to their tracks
+for net, x in switch_tabs.items():
+    track = switch_band["zr" if net.startswith("zr") else "z"]
+    plate_edge = removable_bottom - 0.1 if net.startswith("zr") else cap_bottom + CC_FIXED + 0.1
+    box("m3", x - 0.2, min(track, plate_edge), x + 0.2, max(track, plate_edge))
+    via2(x, track)
+
+# Draw the switch band's tracks, the gates across the axis and the supplies out to the edges
+for key, xs in switch_tracks.items():
+    if isinstance(key, tuple):
+        side, net = key
+        xs = xs + [side * EDGES[net]]
+    else:
+        net = key
+    track = switch_band[net if net in switch_band else ("zr" if net.startswith("zr") else "z")]
+    box("m2", min(xs) - 0.185, track - 0.185, max(xs) + 0.185, track + 0.185)
 
 # Patterned ground shield on li1 under the channel, the corridors and the gate
 # bands of gp, gn, cmi and vcm. Strips run across the route above them and hang
@@ -838,10 +974,14 @@ if shield_region.count() != 1 or holes:
 top.shapes(index["li"]).insert(shield_region)
 
 # Label the ports on metal in the top cell
-PORTS = ("vip vin rip rin rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
-         "vbn vbnc vbpc vbp2 vbcm avdd avss").split()
+PORTS = ("vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
+         "vbn vbnc vbpc vbp2 vbcm gsel gsel_b avdd avss").split()
 for net in PORTS:
-    if net in channel_labels:
+    if net in EDGES:
+        layer, x, y = "m3label", -EDGES[net], sum(edge_slots[net][:2]) / 2
+    elif net in ("gsel", "gsel_b"):
+        layer, x, y = "m2label", 0.0, switch_band[net]
+    elif net in channel_labels:
         layer, x, y = channel_labels[net]
     elif net in spines:
         x, (low, high) = spines[net]
@@ -852,6 +992,10 @@ for net in PORTS:
         xs = [x for n, x, _, _ in row.stubs[side] if n == net]
         layer, x, y = "m2label", xs[0], row.y + row.track_y[(side, net)]
     label(layer, net, x, y)
+
+# Label the Miller nodes, which the benches probe
+for net, x in switch_tabs.items():
+    label("m2label", net, x, switch_band["zr" if net.startswith("zr") else "z"])
 
 # Flatten, merge and write
 top.flatten(True)
