@@ -8,6 +8,8 @@ import sys
 CELL = "ftr_amp"
 GROUND = "avss"
 NODES = ("gp", "gn")
+PAIRS = (("gp", "gn"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("fp", "fn"),
+         ("s1p", "s1n"), ("vop", "von"))
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -88,6 +90,23 @@ def figures(text):
     }
 
 
+def mirror_figures(text):
+    """Capacitance to ground of each mirrored pair, each pair's mismatch and the worst."""
+    lines = extracted_cell(text)
+    result = {}
+    worst = None
+    for positive, negative in PAIRS:
+        first, second = (capacitance(lines, node) for node in (positive, negative))
+        mismatch = abs(first - second) / ((first + second) / 2) * 100
+        result[f"c_{positive}_avss_ff"] = first * 1e15
+        result[f"c_{negative}_avss_ff"] = second * 1e15
+        result[f"mismatch_{positive}_{negative}_pct"] = mismatch
+        if worst is None or mismatch > worst[1]:
+            worst = (f"{positive}/{negative}", mismatch)
+    result["mirror_mismatch_pct"] = worst[1]
+    return result, worst[0]
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST")
     if not path:
@@ -95,7 +114,9 @@ def main(argv):
         return 1
     try:
         with open(path) as handle:
-            result = figures(handle.read())
+            text = handle.read()
+        result = figures(text)
+        mirror, worst = mirror_figures(text)
     except OSError as error:
         print(f"sumcap: cannot read {path}: {error}", file=sys.stderr)
         return 1
@@ -105,6 +126,11 @@ def main(argv):
     print(f"reading {CELL} from {path}")
     for name, number in result.items():
         print(f"{name} = {number:.4f}")
+
+    # mirrored pairs to ground
+    for name, number in mirror.items():
+        print(f"{name} = {number:.4f}")
+    print(f"worst mirrored pair: {worst}")
     return 0
 
 

@@ -72,10 +72,67 @@ def test_cell_missing_or_twice_fails():
         sumcap.figures(case("known") + case("known"))
 
 
+def test_mirrored_pairs_known_netlist():
+    result, worst = sumcap.mirror_figures(case("mirror_known"))
+    expected = {"gp": 10.0, "gn": 10.1, "rip": 0.7, "rin": 0.7, "rip2": 0.75, "rin2": 0.74,
+                "rfp": 0.85, "rfn": 0.85, "fp": 4.5, "fn": 4.6, "s1p": 9.0, "s1n": 9.0,
+                "vop": 15.0, "von": 15.6}
+    for net, value in expected.items():
+        assert result[f"c_{net}_avss_ff"] == pytest.approx(value, abs=1e-9), net
+    assert result["mismatch_fp_fn_pct"] == pytest.approx(0.1 / 4.55 * 100, abs=1e-9)
+    assert result["mismatch_rip2_rin2_pct"] == pytest.approx(0.01 / 0.745 * 100, abs=1e-9)
+    assert result["mismatch_rfp_rfn_pct"] == 0.0
+    assert result["mirror_mismatch_pct"] == pytest.approx(0.6 / 15.3 * 100, abs=1e-9)
+    assert worst == "vop/von"
+
+
+def test_worst_pair_in_either_order():
+    known, _ = sumcap.mirror_figures(case("mirror_known"))
+    swapped, worst = sumcap.mirror_figures(case("mirror_swapped"))
+    assert swapped["c_vop_avss_ff"] == pytest.approx(known["c_von_avss_ff"])
+    assert swapped["c_von_avss_ff"] == pytest.approx(known["c_vop_avss_ff"])
+    assert swapped["mirror_mismatch_pct"] == pytest.approx(known["mirror_mismatch_pct"])
+    assert worst == "vop/von"
+
+
+def test_worst_pair_first_in_the_list():
+    result, worst = sumcap.mirror_figures(case("mirror_first"))
+    assert worst == "gp/gn"
+    assert result["mirror_mismatch_pct"] == pytest.approx(0.9 / 10.55 * 100, abs=1e-9)
+    assert result["mismatch_vop_von_pct"] == pytest.approx(0.1 / 15.55 * 100, abs=1e-9)
+
+
+def test_mirrored_pair_missing_net_fails():
+    with pytest.raises(sumcap.SumcapError, match="net rin2"):
+        sumcap.mirror_figures(case("mirror_missing_net"))
+
+
+def test_mirrored_pair_garbled_value_fails():
+    with pytest.raises(sumcap.SumcapError, match="4.5g5f"):
+        sumcap.mirror_figures(case("mirror_garbled"))
+
+
+def test_mirrored_pair_without_capacitance_to_ground_fails():
+    text = case("mirror_known").replace("Cw14 s1p avss 9f", "Cw14 s1p avdd 9f")
+    with pytest.raises(sumcap.SumcapError, match="no capacitance between s1p"):
+        sumcap.mirror_figures(text)
+
+
 def test_main_reads_the_signoff_netlist(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "sumcap_known.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "sumcap_mirror_known.spice"))
     assert sumcap.main(["sumcap.py"]) == 0
-    assert "mismatch_pct = 5.1282" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "\nmismatch_pct = 0.9950" in printed
+    assert "mirror_mismatch_pct = 3.9216" in printed
+    assert "worst mirrored pair: vop/von" in printed
+
+
+def test_main_fails_without_every_mirrored_pair(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "sumcap_known.spice"))
+    assert sumcap.main(["sumcap.py"]) == 1
+    printed = capsys.readouterr()
+    assert "mismatch_pct" not in printed.out
+    assert "no capacitance between rip and avss" in printed.err
 
 
 def test_main_fails_without_a_netlist(monkeypatch, tmp_path, capsys):
