@@ -385,9 +385,9 @@ rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
 # Give each row its bands of tracks, one track a net, the tap net outermost. Twin
 # nets that stay on their own sides of the axis share one track height.
 TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
-         ("cmi", "vcm"), ("ksp", "ksn"), ("cta", "ctb"), ("cpa", "cpb"),
+         ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
          ("vip", "vin"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("rfpm", "rfnm")]
-BOTH_SIDES = ["cmx", "qd", "cmc", "cmd"]
+BOTH_SIDES = ["cmx", "qd"]
 twin_of = {}
 for a, b in TWINS:
     twin_of[a], twin_of[b] = b, a
