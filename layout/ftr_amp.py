@@ -686,17 +686,18 @@ place_both("vbn", 10.0)
 
 order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
 
-# The CMFB integrator's nets reach both halves through a spine on each side
-for net in BOTH_SIDES:
-    place_both(net, 1.0)
 for net in order:
-    if net not in extent or net in spines:
+    if net not in extent or net in spines or net in BOTH_SIDES:
         continue
     twin = twin_of.get(net)
     if twin in extent and twin not in spines:
         place([net, twin])
     else:
         place([net])
+
+# The CMFB integrator's nets reach both halves through a spine on each side
+for net in BOTH_SIDES:
+    place_both(net, 1.0)
 
 
 # Twins on one track height must rise on their own sides
