@@ -8,7 +8,7 @@ never committed. `make layout-plot` draws the picture below from it.
 
 ## Floorplan
 
-The cell is 100.0 um wide and 182.0 um tall (18,199 um2). Every device of
+The cell is 100.0 um wide and 203.2 um tall (20,323 um2). Every device of
 the positive half sits left of the vertical axis and its twin is the mirror
 image on the right. The CMFB pairs are the exception: each pair stands side by
 side on the axis. The rows, from the bottom, are:
@@ -20,21 +20,51 @@ side on the axis. The rows, from the bottom, are:
 | cm2 | Integrator tail M15 on the axis, M14A and M14B either side of it |
 | n1 | Input pair, first row in ABBA order with a dummy at each end |
 | n2 | Input pair, second row in BAAB order |
-| resistors | Rin and Rf units interleaved between two dummies, Rcm and the CMFB degeneration, Ccm and the integrator capacitors |
+| resistors | Rin, Rin2 and Rf units interleaved between two dummies, Rcm and the CMFB degeneration, each sense bypass Ccm with its integrator capacitor stacked above it |
 | n3 | M11A and M11B side by side on the axis between the two halves of the tail, then the sinks |
 | n4 | NMOS cascodes, second-stage drivers and Rz |
 | p1 | M12A and M12B side by side on the axis, M13A and M13B either side, fold cascodes, CMFB fold shares, integrator fold shares |
 | p2 | M16A and M16B side by side on the axis, fixed fold sources and second-stage loads |
-| Miller capacitors | The two 40 x 40 um Cc, mirrored |
+| Miller capacitors | The fixed 34.64 x 34.64 um Cc, mirrored |
+| switch band | Tracks of gsel_b, gsel, avss, avdd, zp and zrp (zn and zrn on the right) |
+| removable Cc | The removable 20 x 20 um Cc on the inner side, its transmission gate beside it on the outer side, mirrored |
+
+The resistor array holds ten units of l = 31.5 um at a 2.2 um pitch. From
+the left edge they are a dummy, RFP1, RIP, RFP2 and RIP2, and the right half
+is the mirror image (RIN2, RFN2, RIN, RFN1 and a dummy). Rin sits at the
+centroid of its two Rf units, so the gain-2 ratio holds in a linear gradient.
+RIP2 and RIN2 stand next to the axis, where their bottom ends on vip and vin
+face each other and the ends on rfp and rfn stay clear of the vop and von
+crossover.
+
+The transmission gate of each side is XMCP_n (six fingers of 6 x 0.15 um)
+on the outer side and XMCP_p (eight fingers of 9 x 0.35 um) in an n-well of
+its own, tapped to avdd. The fingers of each device hang from one poly bar,
+because a 0.15 um finger cannot hold a contact. The body taps lie under the
+avss and avdd tracks of the switch band. zp reaches the switch through a
+met3 tab from the top edge of the fixed plate, and zrp through a tab from the
+bottom edge of the removable plate. A met4 strap joins the two top plates of
+each side on s1p or s1n. gsel and gsel_b cross the axis in the switch band,
+between the fixed and the removable capacitors. zp, zn, zrp and zrn are
+labelled on their switch-band tracks, so the extracted netlist keeps these
+names for probes.
 
 Each device terminal drops on met1 to a met2 track of its net, in a band
 below its row for sources and drains and above it for gates. A met3 spine
 for each net joins its tracks in every row, and the spines of twin nets are
 placed in mirrored pairs. Twins whose terminals stay on their own sides of the
-axis share one track height. Each row taps the substrate or its n-well under
-one track: the lowest one in the transistor rows and the highest one in the
-resistor row. The avss taps of the rows below the resistors are joined by a
-met3 spine at each cell edge, so no avss spine crosses the pair's gate tracks.
+axis share one track height. vbn, cmx and qd rise in one spine on each side of
+the axis, so that fp and fn see the same CMFB wiring. Each row taps the
+substrate or its n-well under one track: the lowest one in the transistor rows
+and the highest one in the resistor row.
+
+The supplies run on met3 at both cell edges: avss at x = -49.0 and 49.0 um,
+avdd at x = -48.2 and 48.2 um. Every avss and avdd track, including those of
+the switch band, runs out to both edges and lands on both spines. No supply
+spine runs inside the cell, so no avss spine crosses the pair's gate tracks
+and both halves see the same supply wiring. The spines of vop and von are kept
+over the Rcm units, about 7 um from the integrator capacitors, whose bottom plates
+are avdd on the left and avss on the right.
 
 The input pair's dummies have their gate, source and drain on tail, and the
 resistor dummies have both ends on avss, so LVS drops them. Rcm is drawn as
@@ -60,10 +90,35 @@ meets avss at exactly one point, where its axis strip reaches the substrate tap
 of row cm1. The substrate taps of rows cm1 to n2 are broken where a corridor
 crosses them.
 
-With the extraction of the sign-off run below, the capacitance to avss is
-10.640 fF on gp and 10.665 fF on gn, a mismatch of 0.24%. Against every other
-net, gp and gn differ by at most 0.02 fF once each net is compared with its
-mirror twin (gp to fp with gn to fn, gp to cmi with gn to vcm).
+## Mirrored pairs
+
+The sumcap bench reads the extracted ftr_amp and prints the capacitance to
+avss of every mirrored pair. The project's own row mirror_cap_mismatch in
+`signoff/freshtrim.toml` holds the worst pair's mismatch to at most 2%. The
+figures below are from the extracted layout, run `signoff sim
+signoff/freshtrim.toml sumcap -j 1 --out build/signoff/lay_sumcap`:
+
+| pair | positive | negative | mismatch |
+|---|---|---|---|
+| gp / gn | 10.684 fF | 10.688 fF | 0.04% |
+| rip / rin | 0.702 fF | 0.702 fF | 0.00% |
+| rip2 / rin2 | 0.747 fF | 0.747 fF | 0.00% |
+| rfp / rfn | 0.852 fF | 0.852 fF | 0.00% |
+| fp / fn | 4.559 fF | 4.585 fF | 0.57% |
+| s1p / s1n | 9.071 fF | 9.071 fF | 0.00% |
+| vop / von | 15.693 fF | 15.812 fF | 0.75% |
+
+The worst pair is vop and von, whose spines still see the avdd and avss
+plates of the integrator capacitors. In the same extraction fp and fn couple
+0.98 fF each to cmx and 5.33 and 5.35 fF to qd, and s1p and s1n couple 0.99 fF
+each to avdd. The CMFB outputs cmc and cmd keep one spine each, in a mirrored
+pair, so fp couples 1.89 fF to cmc and 0.19 fF to cmd against 1.69 and 0.38 fF
+on fn. A trial layout with a spine of each on both sides made these equal,
+but it added 33 fF to cmc, mostly to cmd beside it, and its stb run at ff_hot
+gave 2.1 deg less common-mode margin.
+
+Against every other net, gp and gn differ by at most 0.02 fF once each net is
+compared with its mirror twin (gp to fp with gn to fn).
 
 ## Crossovers
 
@@ -82,28 +137,44 @@ n1, fp below fn in n2).
 
 ## Checks
 
-In `.ci/run` on a clean clone (see the README), `signoff run
-signoff/ftr_amp.toml` on 2 cores passed DRC (the kit's KLayout deck and
-Magic's full rules), LVS, extraction with 1226 fF of wiring, the planted fault
-and the row pm_dm_drawn, in about 50 s. Beside it, `signoff run
-signoff/freshtrim.toml` ran every bench with the same extracted ftr_amp. The
-figures of the drawn cell:
+`signoff run -j 2 signoff/ftr_amp.toml` (out folder build/signoff/lay_ftr_amp)
+passed DRC (the kit's KLayout deck and Magic's full rules), LVS (57 devices
+and 28 ports), extraction with 1411 fF of wiring, the planted fault and the
+row pm_dm_drawn, in about 25 s on 2 cores. The loop figures of the drawn cell
+below are from `signoff sim signoff/freshtrim.toml ac stb ac_g4 stb_g4
+--corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2 --out build/signoff/lay_loops`,
+with ftr_amp extracted and the other cells as schematics:
 
-| corner | pm_dm_drawn | freshtrim: bandwidth | freshtrim: differential PM, crossover | freshtrim: common-mode PM, crossover |
+| corner | pm_dm_drawn | bandwidth | differential PM, crossover | common-mode PM, crossover |
 |---|---|---|---|---|
-| tt | 62.6 deg | 23.8 MHz | 62.6 deg, 13.7 MHz | 66.7 deg, 5.9 MHz |
-| ss_cold | 64.3 deg | 22.0 MHz | 64.3 deg, 13.2 MHz | 69.3 deg, 5.2 MHz |
-| ss_hot | 64.4 deg | 18.2 MHz | 64.4 deg, 10.7 MHz | 68.4 deg, 4.7 MHz |
-| ff_hot | 61.7 deg | 25.1 MHz | 61.7 deg, 14.0 MHz | 62.8 deg, 6.8 MHz |
-| sf_cold | 64.7 deg | 22.2 MHz | 64.7 deg, 13.4 MHz | 68.2 deg, 4.9 MHz |
+| tt | 62.6 deg | 23.7 MHz | 62.6 deg, 13.6 MHz | 66.5 deg, 5.9 MHz |
+| ss_cold | 64.7 deg | 21.8 MHz | 64.7 deg, 13.1 MHz | 69.3 deg, 5.1 MHz |
+| ss_hot | 64.6 deg | 18.1 MHz | 64.6 deg, 10.6 MHz | 68.3 deg, 4.7 MHz |
+| ff_hot | 61.6 deg | 25.1 MHz | 61.6 deg, 14.0 MHz | 62.4 deg, 6.8 MHz |
+| sf_cold | 64.9 deg | 22.0 MHz | 64.9 deg, 13.3 MHz | 68.1 deg, 4.9 MHz |
+
+In gain 4 (g4 high, the removable Cc switched out), the same run gave:
+
+| corner | bandwidth | differential PM, crossover | common-mode PM, crossover |
+|---|---|---|---|
+| tt | 17.7 MHz | 70.5 deg, 11.3 MHz | 64.4 deg, 7.5 MHz |
+| ss_cold | 16.4 MHz | 71.7 deg, 10.9 MHz | 68.1 deg, 6.6 MHz |
+| ss_hot | 13.3 MHz | 71.9 deg, 8.8 MHz | 66.5 deg, 6.0 MHz |
+| ff_hot | 18.4 MHz | 70.0 deg, 11.5 MHz | 59.1 deg, 8.5 MHz |
+| sf_cold | 16.5 MHz | 72.0 deg, 11.1 MHz | 67.6 deg, 6.3 MHz |
 
 pm_dm_drawn and freshtrim's pm_dm read the same stb body on the same
-extraction, so they agree. Against the schematic with estimated wire loads,
-the extracted cell lost 0.6 MHz of bandwidth at ss_hot and 1.0 deg of
-differential and 1.2 deg of common-mode margin at ff_hot.
+extraction, so they agree. Against the schematic, which now carries no wire
+loads (run `signoff sim signoff/freshtrim.toml stb stb_g4 ac_g4 --corner
+ff_hot,ss_hot --schematic`), the extracted cell lost 1.1 deg of differential
+and 2.1 deg of common-mode margin at ff_hot in gain 2, and 0.4 MHz of gain-4
+bandwidth at ss_hot (13.7 MHz on the schematic).
 
 Magic counts the met4 to met3 overlap inside each Cc as wiring as well, which
-adds about 137 fF across each Cc, about 4% of it.
+adds about 104 fF across each fixed Cc and 35 fF across each removable Cc,
+about 4% of each. zp and zrp couple 17 fF through the switch band and the
+facing plate edges, which stays across the open switch in gain 4, about 2% of
+the removable part.
 
 ## Planted fault
 
