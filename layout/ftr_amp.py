@@ -117,8 +117,9 @@ def mos(row, x0, y0, kind, w, l, nets, gates, bar=False):
         box("m1", xc - 0.13, vias[0] - 0.145, xc + 0.13, vias[-1] + 0.145)
         row.stub("below", net, xc, vias[0])
 
-    # Fingers under 0.27 um hold no contact, so they hang from one poly bar
     head = y0 + w + 0.275 + lift
+
+    # Fingers under 0.27 um hold no contact, so they hang from one poly bar
     if bar:
         for i in range(nf):
             gx = x0 + SD + i * (l + SD)
@@ -495,13 +496,11 @@ switch_tabs = {}
 for side, z, zr in ((-1, "zp", "zrp"), (1, "zn", "zrn")):
     switch = Switch()
     target[0] = top
-    spans = {}
     for kind, (w, l, nf), inner, gate in (("nfet_lvt", N_SWITCH, 37.4, "gsel_b"), ("pfet_lvt", P_SWITCH, 29.8, "gsel")):
         width = nf * l + (nf + 1) * SD
         x0 = -inner - width if side < 0 else inner
         nets = alternate(z, zr, nf)
         mos(switch, x0, SWITCH_Y, kind, w, l, nets, [gate] * nf, bar=True)
-        spans[kind] = (x0, x0 + width)
         head = SWITCH_Y + w + 0.275 + (0.045 if kind.startswith("p") else 0.0)
 
         # Run the gate bar out to a strip on the far side from the other device
@@ -685,7 +684,6 @@ place_both("vbn", 10.0)
 
 
 order = [net for pair in TWINS for net in pair] + sorted(extent, key=lambda n: -(extent[n][1] - extent[n][0]))
-
 for net in order:
     if net not in extent or net in spines or net in BOTH_SIDES:
         continue
@@ -979,7 +977,7 @@ PORTS = ("vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cmi vcm fp
          "vbn vbnc vbpc vbp2 vbcm gsel gsel_b avdd avss").split()
 for net in PORTS:
     if net in EDGES:
-        layer, x, y = "m3label", -EDGES[net], sum(edge_slots[net][:2]) / 2
+        layer, x, y = "m3label", -EDGES[net], (min(edge_slots[net]) + max(edge_slots[net])) / 2
     elif net in ("gsel", "gsel_b"):
         layer, x, y = "m2label", 0.0, switch_band[net]
     elif net in channel_labels:
