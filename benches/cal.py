@@ -229,7 +229,7 @@ def calibrate(seed, settings, netlist, logic, ends):
     calibration = measure.calibration_time(time, reset_n, done, settings["dvdd"] / 2)
     if calibration is None:
         raise CalibrationError(f"done never rose after the reset release in {folder}")
-    offset = measure.input_offset_mv(measure.level_at(time, vop - von, OFFSET_AT))
+    offset = measure.input_offset_mv(measure.level_at(time, vop - von, OFFSET_AT), measure.NOISE_GAIN_G2)
     return calibration, offset, echoed(output, "transient drawn")
 
 
@@ -259,7 +259,7 @@ def main():
         jobs = {seed: pool.submit(screen, seed, settings, netlist, ends) for seed in [None, *SEEDS]}
         for seed, job in jobs.items():
             output, parameter = job.result()
-            offsets[seed], drawn[seed] = measure.input_offset_mv(output), parameter
+            offsets[seed], drawn[seed] = measure.input_offset_mv(output, measure.NOISE_GAIN_G2), parameter
             print(f"  seed {seed or 'nominal'}: untrimmed {offsets[seed]:.3f} mV", flush=True)
     check_probe(drawn)
     picked = worst_seeds({seed: offsets[seed] for seed in SEEDS})

@@ -7,6 +7,11 @@ import sys
 import numpy as np
 
 
+# noise gain 1 + Rf/Rin of each gain setting, which refers the output to the input
+NOISE_GAIN_G2 = 3.0
+NOISE_GAIN_G4 = 5.0
+
+
 class MeasureError(Exception):
     pass
 
@@ -127,9 +132,52 @@ def settling_time(time, value, target, band, start=0.0):
     return (time[last + 1] - start) * 1e6
 
 
-def input_offset_mv(output_difference, noise_gain=3.0):
-    """Input-referred offset in mV, as a magnitude, from the closed-loop output difference."""
+def settling_to_final(time, value, start, end, fraction, steady=0.3e-6):
+    """Microseconds from `start` until `value` stays within `fraction` of its level at `end`.
+
+    None when the value still moves by more than half that band over the last
+    `steady` seconds before `end`, so that a slow drift is never taken as settled.
+    """
+    if not start < end - steady:
+        raise MeasureError(f"a window from {start:.3g} s to {end:.3g} s is too short")
+    final = level_at(time, value, end)
+    band = fraction * abs(final)
+    if band <= 0:
+        raise MeasureError(f"the final level {final:.3g} gives no relative band")
+    if abs(level_at(time, value, end - steady) - final) > band / 2:
+        return None
+    window = (time >= start) & (time <= end)
+    return settling_time(time[window], value[window], final, band, start=start)
+
+
+def input_offset_mv(output_difference, noise_gain):
+    """Input-referred offset in mV, as a magnitude: the closed-loop output difference over the noise gain."""
+    if not math.isfinite(output_difference):
+        raise MeasureError(f"output difference {output_difference} is not finite")
+    if not math.isfinite(noise_gain) or noise_gain < 1:
+        raise MeasureError(f"noise gain {noise_gain} is not a closed-loop noise gain")
     return abs(output_difference / noise_gain) * 1000
+
+
+def read_value(path):
+    """The number of a file holding one 'name = number' line, as ngspice's print writes it."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: expected one 'name = number' line, got {len(lines)}")
+    fields = lines[0].split("=")
+    try:
+        if len(fields) != 2 or not fields[0].strip():
+            raise ValueError(f"not a 'name = number' line: {lines[0].strip()!r}")
+        value = float(fields[1])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: non-finite value")
+    return value
 
 
 def worst(values):
@@ -199,12 +247,27 @@ def main_gain(argv):
     return 0
 
 
+def main_offset(argv):
+    if len(argv) not in (2, 3):
+        print("usage: measure.py offset FILE NOISE_GAIN [NAME]", file=sys.stderr)
+        return 2
+    name = argv[2] if len(argv) > 2 else "input_offset_mv"
+    try:
+        result = input_offset_mv(read_value(argv[0]), float(argv[1]))
+    except (MeasureError, ValueError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print(f"{name} = {result:.4f}")
+    return 0
+
+
 def main(argv):
     """measure.py thd FILE F0 PERIODS [NAME [FILE NAME ...]]: THD and output peak of each record.
-    measure.py gain OUTPUT_FILE INPUT_FILE F0 PERIODS [NAME]: ratio of the fundamentals."""
-    commands = {"thd": main_thd, "gain": main_gain}
+    measure.py gain OUTPUT_FILE INPUT_FILE F0 PERIODS [NAME]: ratio of the fundamentals.
+    measure.py offset FILE NOISE_GAIN [NAME]: the output difference in FILE referred to the input, in mV."""
+    commands = {"thd": main_thd, "gain": main_gain, "offset": main_offset}
     if not argv or argv[0] not in commands:
-        print("usage: measure.py thd|gain ...", file=sys.stderr)
+        print("usage: measure.py thd|gain|offset ...", file=sys.stderr)
         return 2
     return commands[argv[0]](argv[1:])
 

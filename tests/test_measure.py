@@ -158,6 +158,34 @@ def test_settling_time_none_when_never_settled():
     assert measure.settling_time(TIME, value, 0.9, 0.025) is None
 
 
+def test_settling_to_final_of_a_decay_of_either_sign():
+    for sign in (1, -1):
+        value = sign * (0.4 + 0.2 * np.exp(-TIME / 0.1e-6))
+        # 0.2 V into 0.1% of 0.4 V
+        assert measure.settling_to_final(TIME, value, 0.0, 3e-6, 1e-3) == pytest.approx(0.1 * math.log(500), abs=0.002)
+
+
+def test_settling_to_final_from_a_later_start():
+    value = np.where(TIME < 5e-6, -0.2, -0.4 + 0.2 * np.exp(-(TIME - 5e-6) / 0.2e-6))
+    assert measure.settling_to_final(TIME, value, 5e-6, 8e-6, 1e-3) == pytest.approx(0.2 * math.log(500), abs=0.002)
+
+
+def test_settling_to_final_refuses_a_drift():
+    value = 0.4 + 0.2 * np.exp(-TIME / 2e-6)
+    assert measure.settling_to_final(TIME, value, 0.0, 3e-6, 1e-3) is None
+
+
+@pytest.mark.parametrize("start, end", [(3e-6, 3e-6), (2.9e-6, 3e-6), (0.0, 30e-6)])
+def test_settling_to_final_fails_outside_the_record_or_a_short_window(start, end):
+    with pytest.raises(measure.MeasureError):
+        measure.settling_to_final(TIME, 0.4 + 0 * TIME, start, end, 1e-3)
+
+
+def test_settling_to_final_at_zero_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_to_final(TIME, 0 * TIME, 0.0, 3e-6, 1e-3)
+
+
 @pytest.mark.parametrize("values", [[0.3, -0.5], [-0.5, 0.3], [0.5, -0.3], [-0.3, 0.5]])
 def test_worst_offset_takes_magnitude_in_either_order(values):
     assert measure.worst(values) == pytest.approx(0.5)
@@ -172,7 +200,56 @@ def test_worst_of_nothing_fails():
 def test_input_offset_of_both_signs(offset_mv):
     # an input offset shows at the output times the noise gain of 3
     output = 3 * offset_mv / 1000
-    assert measure.input_offset_mv(output) == pytest.approx(abs(offset_mv))
+    assert measure.input_offset_mv(output, measure.NOISE_GAIN_G2) == pytest.approx(abs(offset_mv))
+
+
+def test_input_offset_in_gain_4_takes_its_noise_gain():
+    # 2.5 mV at the output of gain 4 is 0.5 mV at the input; a noise gain of 3 would read 0.833
+    assert measure.input_offset_mv(2.5e-3, measure.NOISE_GAIN_G4) == pytest.approx(0.5, abs=1e-6)
+    assert measure.input_offset_mv(-2.5e-3, 5.0) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("outputs", [[2.5e-3, -1.0e-3], [-1.0e-3, 2.5e-3], [-2.5e-3, 1.0e-3], [1.0e-3, -2.5e-3]])
+def test_worst_gain_4_offset_in_either_order(outputs):
+    offsets = [measure.input_offset_mv(output, measure.NOISE_GAIN_G4) for output in outputs]
+    assert measure.worst(offsets) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_input_offset_needs_its_noise_gain():
+    with pytest.raises(TypeError):
+        measure.input_offset_mv(1e-3)
+
+
+@pytest.mark.parametrize("output, noise_gain", [(float("nan"), 5.0), (1e-3, float("nan")), (1e-3, 0.0), (1e-3, -5.0)])
+def test_garbled_offset_inputs_fail(output, noise_gain):
+    with pytest.raises(measure.MeasureError):
+        measure.input_offset_mv(output, noise_gain)
+
+
+# offset from ngspice's printed output difference
+def test_offset_command_in_both_gains(tmp_path, capsys):
+    path = tmp_path / "offset.txt"
+    path.write_text("vd = -2.500000e-03\n")
+    assert measure.main(["offset", str(path), "5"]) == 0
+    assert capsys.readouterr().out == "input_offset_mv = 0.5000\n"
+    assert measure.main(["offset", str(path), "3", "offset_g2_mv"]) == 0
+    assert capsys.readouterr().out == "offset_g2_mv = 0.8333\n"
+
+
+@pytest.mark.parametrize("text", ["", "vd = \n", "vd = abc\n", "vd = nan\n", "vd 1e-3\n", "vd = 1e-3\nvd = 2e-3\n", "= 1e-3\n"])
+def test_offset_command_fails_on_garbled_files(tmp_path, capsys, text):
+    path = tmp_path / "offset.txt"
+    path.write_text(text)
+    assert measure.main(["offset", str(path), "5"]) == 1
+    assert "input_offset_mv" not in capsys.readouterr().out
+
+
+def test_offset_command_fails_on_a_missing_file_or_gain(tmp_path, capsys):
+    assert measure.main(["offset", str(tmp_path / "none.txt"), "5"]) == 1
+    path = tmp_path / "offset.txt"
+    path.write_text("vd = 1e-3\n")
+    assert measure.main(["offset", str(path), "five"]) == 1
+    assert "input_offset_mv" not in capsys.readouterr().out
 
 
 def test_two_named_records(tmp_path, capsys):
