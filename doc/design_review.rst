@@ -7,8 +7,11 @@ start-up at the worst corner, the logic's sequences, the run time) and reported
 only the faults they could show (cases 1 to 7). A second reading of the plan
 added cases S1 to S3. The first whole circuit was then reviewed from
 simulations outside the sign-off run (cases 8 to 14), and the plan for the
-layout, the model, the logic bench and the flow was reviewed last (cases 15
-to 18).
+layout, the model, the logic bench and the flow was reviewed next (cases 15
+to 18). The plan for the second gain setting, the column bank and the drawn
+blocks was reviewed last (cases 19 to 32). This page lists the cases of the
+second gain setting; the cases of the column bank and of the drawn blocks
+(20 to 24, 27 and 29 to 31) are covered by work that is not built yet.
 
 Each row names the test or run that covers the case. The result column gives
 the figures of the latest sign-off run (see the README), with ftr_amp
@@ -348,3 +351,93 @@ Review of the next work
      - No violation, setup slack 66.8 ns and hold slack 0.14 ns (5% derate,
        slow and fast corners), and 124 cases with no failure on the routed
        netlist.
+
+Review of the second gain setting
+---------------------------------
+
+The figures of this section come from transistor runs with ftr_amp extracted
+and the other cells from their schematics, at the corners that each row
+names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - 19
+     - Gain 4 with an unchanged Cc would close at about 10.4 MHz at ss_hot.
+       Removing 0.4 Cc restores gain 2's loop gain but leaves a dynamic range
+       of about 62.5 dB at ff_hot, because gain 4's output noise density is
+       about 1.43 times gain 2's.
+     - high
+     - A quarter of the Miller capacitance (20 x 20 um of the 40 x 40 um) is
+       removed in gain 4, which keeps 0.8 of gain 2's loop gain.
+     - Rows ``bandwidth_g4`` and ``dynamic_range_g4`` at every corner, read in
+       the same pass; the noise bench prints the input-referred noise in both
+       gains.
+     - Bandwidth 13.3 MHz at ss_hot (13.3 to 18.4 MHz). Dynamic range
+       64.1 dB at ff_hot (64.1 to 65.8 dB). Input-referred noise at ff_hot
+       91 uVrms in gain 4 against 147 uVrms in gain 2.
+
+   * - 25
+     - A Cc switch at the s1 end leaves the removed plate following vop, which
+       falls below avss when g4 rises at a high output. A switch that follows
+       g4 in calibration changes the preamplifier's integration between the
+       settings.
+     - medium
+     - The removable part's switch is a transmission gate at the zp end,
+       closed unless run and g4 are both high, so calibration keeps the whole
+       Cc in both settings.
+     - Bench ``toggle_g4``: g4 toggled both ways with the input at +-0.2 V
+       (output between 0.4 and 0.8 V), rows ``g4_plate_low``,
+       ``g4_plate_high`` and ``g4_toggle_settle`` at every corner. Bench
+       ``cal_g4``: rows ``cal_time_g4``, ``cal_code_g4`` and ``offset_g4``.
+     - The open plates stay between avss + 0.52 V and avdd - 0.33 V. The
+       output settles within 0.1% in 0.09 us at most. The search with g4
+       high ends at the same code as with g4 low, in 6.65 us, with 0.09 mV
+       left in gain 4.
+
+   * - 26
+     - The open Sg's diffusion facing rip2 is 0.3 V forward biased at an
+       input of 1.2 V and leaks 3 to 4.5 nA at 85 C.
+     - low
+     - Its effect is bounded at the output, not its current.
+     - Rows ``thd_input_cm_ff_hot``, ``thd_swing_input_cm_ff_hot`` and
+       ``offset_input_cm_ff_hot`` (gain 2, input common mode 1.0 V, ff_hot).
+     - THD -93.3 dBc at 0.812 V peak. The offset of the nominal circuit reads
+       0.000 mV, because both sides leak alike; the row bounds only a
+       difference between the sides.
+
+   * - 28
+     - A Cc switch closed only when run and g4 are high leaves gain 2 and
+       calibration on 0.75 Cc, and pm_dm of gain 2 falls to about 55 degrees
+       at ff_hot.
+     - high
+     - The switch is driven by the NAND of run and g4 and its complement, so
+       it is closed in gain 2 and in calibration.
+     - Gain 2's ``stb`` at ff_hot, run first on the schematic; rows ``pm_dm``
+       and ``pm_dm_drawn`` at every corner.
+     - pm_dm at ff_hot 62.6 degrees on the schematic (62.8 before the split)
+       and 61.6 degrees extracted (61.7 before).
+
+   * - 32
+     - The g4-high calibration check at code zero with no offset cannot see a
+       Sg closed in calibration, toggling g4 at gain 2's full output asks for
+       3.2 Vpp, and a fault in ftr_amp's schematic alone changes nothing in
+       its extraction.
+     - medium
+     - The check injects 4 uA into fp (about 3.6 mV of offset) and holds
+       0.1 V differential at the input during both searches. The toggle runs
+       at gain 4's full scale. The planted fault sits in ftr_sw, which is
+       simulated from its schematic.
+     - Bench ``cal_g4`` at tt; planted fault
+       ``tests/faults/sg_from_g4_alone.patch`` (Sg driven from g4 alone) must
+       fail ``cal_code_g4``.
+     - Both searches end at code +15. With the fault the g4-high search ends
+       at -63, a difference of -78, and the row fails.

@@ -41,12 +41,14 @@ def bandwidth():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         frequency, (gain,) = measure.read_wrdata(run_file("ac", corner, "ac.dat"), 1)
-        axes.semilogx(frequency, gain, label=corner)
+        line, = axes.semilogx(frequency, gain, label=f"{corner} gain 2")
+        frequency, (gain,) = measure.read_wrdata(run_file("ac_g4", corner, "ac.dat"), 1)
+        axes.semilogx(frequency, gain, color=line.get_color(), linestyle="--", label=f"{corner} gain 4")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("differential gain (dB)")
-    axes.set_ylim(-20, 12)
-    axes.legend()
-    finish(figure, axes, f"Closed-loop response, 2 pF per output ({EXTRACTED})", "doc/ac.png")
+    axes.set_ylim(-20, 16)
+    axes.legend(fontsize=7, ncol=2)
+    finish(figure, axes, f"Closed-loop response in both gains, 2 pF per output ({EXTRACTED})", "doc/ac.png")
 
 
 def spectrum():
@@ -79,7 +81,8 @@ def power_up():
     lower.set_xlabel("time (us)")
     lower.set_ylabel("V")
     lower.legend(loc="center right")
-    upper.set_title(f"Power-up, calibration and +-0.2 V steps, tt ({EXTRACTED})", fontsize=10)
+    upper.set_title(f"Power-up, calibration, steps in gain 2, then g4 and steps in gain 4, tt ({EXTRACTED})",
+                    fontsize=9)
     finish(figure, lower, "", "doc/power_up.png")
 
 
@@ -113,10 +116,12 @@ def noise_density():
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         frequency, (density,) = measure.read_wrdata(run_file("noise", corner, "noise_density.dat"), 1)
-        axes.loglog(frequency, density * 1e9, label=corner)
+        line, = axes.loglog(frequency, density * 1e9, label=f"{corner} gain 2")
+        frequency, (density,) = measure.read_wrdata(run_file("noise_g4", corner, "noise_density.dat"), 1)
+        axes.loglog(frequency, density * 1e9, color=line.get_color(), linestyle="--", label=f"{corner} gain 4")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz)")
-    axes.legend()
+    axes.legend(fontsize=7, ncol=2)
     finish(figure, axes, f"Differential output noise density, .noise ({EXTRACTED})", "doc/noise.png")
 
 

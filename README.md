@@ -1,24 +1,27 @@
 # freshtrim
 
 freshtrim is a fully differential ADC driver for the column readout of an
-image sensor, built from SKY130 1.8 V devices. It has a gain of 2 and drives
-1.6 Vpp differential into the 2 pF sampling capacitor on each output at better
-than -70 dBc THD. At power-up it nulls its own input offset with a 7-bit
-successive-approximation trim, then holds the code and raises `done`.
+image sensor, built from SKY130 1.8 V devices. It has a gain of 2, or 4 with
+the pin `g4` high, and drives 1.6 Vpp differential into the 2 pF sampling
+capacitor on each output at better than -70 dBc THD. At power-up it nulls its
+own input offset with a 7-bit successive-approximation trim, then holds the
+code and raises `done`. One trim code serves both gains.
 
 ```
             Rin 7.5k       Si                                      +-- 2 pF
- vip ──/\/\/\── rip ──[S]── gp ──┬──────────────────────┐          |
-                                 │   folded cascode      ├── s1p ─ CS ──●── vop
-                     Scm [S]─vcm │   lvt pair   fp fn    │   Cc, Rz     |
- vin ──/\/\/\── rin ──[S]── gn ──┴──────────────────────┘── s1n ─ CS ──●── von
-                                        ▲                               |
+ vip ─┬─/\/\/\── rip ──[S]── gp ──┬──────────────────────┐          |
+      └─/\/\/\── rip2 ─[S]──┘     │   folded cascode      ├── s1p ─ CS ──●── vop
+           Rin2 7.5k  Sg     Scm [S]─vcm   lvt pair  fp fn│  Cc, Rz     |
+ vin ─┬─/\/\/\── rin ──[S]── gn ──┴──────────────────────┘── s1n ─ CS ──●── von
+      └─/\/\/\── rin2 ─[S]──┘            ▲       0.25 Cc [S] out in gain 4  |
+                                         │                               |
            von ─/\/\/\─[S]─ gp      ftr_dac (7 bit)      CMFB ◄─ Rcm ───+
            vop ─/\/\/\─[S]─ gn          ▲                               +-- 2 pF
                Rf 15k   Sf = 2 Si       │
  clk, rst_n ──► ftr_sar (d_cosim) ──► run, orst, lclk, half, trim[6:0], done
                        ▲
                        └── cmp ◄── ftr_latch (StrongARM) ◄── vop, von
+ g4 ──► NAND(run, g4) ──► Sg closed and 0.25 Cc removed only when run and g4 are high
 ```
 
 Every signal switch is a transmission gate: a pfet_01v8_lvt whose n-well is
@@ -28,6 +31,15 @@ tied to vcm, beside a small nfet_01v8_lvt. The summing nodes sit at
 PMOS loses gate drive at the low end, so the on-resistance stays flat over the
 range at every supply. Sf is two Si in series, so Ron_f = 2 Ron_i and the gain
 (Rf + Ron_f)/(Rin + Ron_i) stays at 2.
+
+With `g4` high a second input branch, Rin2 and Sg (copies of Rin and Si), joins
+each summing node in parallel with the first, so the gain is
+2 (Rf + 2 Ron_i)/(Rin + Ron_i) = 4 with the same switch ratio. The feedback
+factor falls from 1/3 to 1/5, so a quarter of each Miller capacitor is
+switched out by a transmission gate at its zp end, and gain 4 keeps 0.8 of
+gain 2's loop gain. Sg and that gate follow the NAND of run and `g4`, so
+during calibration both settings are the same circuit and the search finds
+the same code. `g4` is static and may change at any time after `done`.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's
 findings and their covering tests are in

@@ -218,3 +218,35 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **`wrdata thd_$level.dat` inside a `foreach` wrote nothing.** ngspice read
   `$level.dat` as the name of one variable. The THD-against-amplitude deck now
   names each record in full.
+
+## Gain 4
+
+- **The removable Miller part's switch at W = 12/24 um was 823 Ohm at 0.9 V at
+  ss_cold.** zp swings with vop, so the gate sits at mid-rail at the output's
+  common mode, where both halves of a transmission gate are weakest on a
+  1.62 V supply. At W = 36/72 um it is 274 Ohm there, about a third of Rz in
+  series with a quarter of Cc.
+- **The noise bench's first input-referred figure read 533 uVrms in gain 2.**
+  ngspice's inoise_total integrates the output density divided by the gain at
+  each frequency, which grows without bound above the closed-loop bandwidth.
+  The bench now divides the integrated output noise by its own low-frequency
+  gain, read by a one-point AC run before the noise run.
+- **A loop variable in the layout script shadowed the table of the switch
+  band's track heights,** so the gate and supply tracks of the Cc switches were
+  drawn at the zp height. LVS showed zp shorted to zn with the switch gates
+  open. The table has its own name now.
+- **vop and von differed by 5.3% in capacitance to avss** after the split
+  Miller capacitors moved the integrator capacitors next to their spines; their
+  bottom plates are avdd on the left and avss on the right. The spines now run
+  over the Rcm units and the capacitors start 27 um from the axis (0.75%).
+- **rfp and rfn differed by 1.55%,** because the Rf ends sat beside the vop and
+  von crossover at the axis, which is not mirror-symmetric. RIP2 and RIN2 now
+  sit next to the axis (0.00%).
+- **A spine of cmc and cmd on each side added 33 fF to cmc,** and pm_cm at
+  ff_hot fell to 60.3 degrees. cmc and cmd keep one mirrored pair of spines,
+  and the spines of cmx and qd, which do go to both sides, are placed last
+  (62.4 degrees).
+- **The first settling measurement took the final value at the end of its
+  window,** so a slow drift read as settled. The post scripts now print no
+  figure unless the output moves by less than half the 0.1% band over the
+  window's last 0.3 us.
