@@ -26,12 +26,10 @@ NOISE_SWEEP = (1e3, 1e8)
 THD_FREQUENCY = 200e3
 THD_STOP = 6e-6
 
-# The two poles are matched to the loop gain at 1.6 times its crossover, where
-# a two-pole loop with a 60 degree margin closes its -3 dB point. The Miller
-# zero makes the extracted loop fall more slowly above crossover than two
-# poles do, so poles matched at the crossover itself give a closed loop about
-# 8% narrower. The closed-loop response of the transistors is never fitted.
-MATCH_AT = 1.6
+# The two poles start from the two-pole loop with the measured DC gain,
+# crossover and phase margin, then move to the least-squares fit of the
+# closed loop T / (1 + T) over the whole loop sweep. The closed-loop response
+# of the transistors is never fitted.
 CODES_FULL = 63
 
 # tones and record of the model testbenches
@@ -165,17 +163,25 @@ def run_icarus(folder, name, sources, plusargs):
 
 
 def transistor_runs(settings):
-    """Run the five transistor decks, two at a time, longest first."""
+    """Run the transistor decks of both gains, two at a time, longest first."""
     folder = settings["dir"]
+    g4_high = ".param g4_level=1\n"
+    thd_g4 = ".param vicm=0.9\n" + settings["drive"] + settings["thd_g4_drive"] + "\n" + THD_CONTROL
     decks = {
         "thd": deck("freshtrim model: HD3 at 200 kHz", settings,
                     ".param vicm=0.9\n" + settings["drive"] + THD_CONTROL),
+        "thd_g4": deck("freshtrim model: HD3 at 200 kHz in gain 4", settings, thd_g4),
         "trim": deck("freshtrim model: trim bit weights and open-loop swing", settings, trim_body()),
         # the stb bench's probes, which also write the differential loop gain
         "loop": deck("freshtrim model: loop gains by Tian probes", settings,
                      settings["stb_body"] + "\n.end\n"),
+        "loop_g4": deck("freshtrim model: loop gains by Tian probes in gain 4", settings,
+                        g4_high + settings["stb_body"] + "\n.end\n"),
         "closed": deck("freshtrim model: closed-loop response at the pins", settings, CLOSED_BODY),
+        "closed_g4": deck("freshtrim model: closed-loop response at the pins in gain 4", settings,
+                          g4_high + CLOSED_BODY),
         "noise": deck("freshtrim model: output noise density", settings, NOISE_BODY),
+        "noise_g4": deck("freshtrim model: output noise density in gain 4", settings, g4_high + NOISE_BODY),
     }
     outputs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -192,10 +198,11 @@ def transistor_runs(settings):
     return outputs
 
 
-def extract(settings, outputs):
-    """Model parameters from the transistor runs."""
+def extract_gain(settings, suffix):
+    """Loop, closed-loop, noise and HD3 figures of one gain setting from its transistor runs."""
     def path(name, file):
-        return os.path.join(settings["dir"], name, file)
+        return os.path.join(settings["dir"], name + suffix, file)
+    setting = "gain 4" if suffix else "gain 2"
 
     # loop gain and closed-loop response
     freq_loop, (loop,) = ftr_params.read_wrdata(path("loop", "loop_dm.dat"), 1, True, *LOOP_SWEEP)
@@ -205,28 +212,48 @@ def extract(settings, outputs):
     transistor_bw = ftr_params.bandwidth(freq, response)
     gain = abs(response[0])
     beta = ftr_params.feedback_factor(gain, loop_dc)
-    f1, f2 = ftr_params.match_two_poles(freq_loop, loop, loop_dc, MATCH_AT * crossover)
+    start = ftr_params.poles_from_crossover(loop_dc, crossover, margin)
+    f1, f2 = ftr_params.fit_two_poles(freq_loop, loop, loop_dc, start)
     a0 = loop_dc / beta
-    print(f"transistors: DC loop gain {loop_dc:.1f}, crossover {crossover / 1e6:.2f} MHz at "
+    print(f"{setting} transistors: DC loop gain {loop_dc:.1f}, crossover {crossover / 1e6:.2f} MHz at "
           f"{margin:.1f} deg, closed loop -3 dB at {transistor_bw / 1e6:.2f} MHz")
-    print(f"two poles matched to the loop gain at {MATCH_AT * crossover / 1e6:.2f} MHz: "
-          f"A0 {a0:.1f}, poles {f1:.1f} Hz and {f2 / 1e6:.2f} MHz "
+    print(f"{setting} two poles from the crossover and margin: {start[0]:.1f} Hz and {start[1] / 1e6:.2f} MHz")
+    print(f"{setting} two poles fitted to the closed loop: A0 {a0:.1f}, poles {f1:.1f} Hz and {f2 / 1e6:.2f} MHz "
           f"(loop gain-bandwidth {loop_dc * f1 / 1e6:.2f} MHz)")
 
     # white noise at the OTA input, from the output density a decade below the bandwidth
     freq, (density,) = ftr_params.read_wrdata(path("noise", "noise.dat"), 1, False, *NOISE_SWEEP)
     output_density = ftr_params.band_density(freq, density, transistor_bw / 100, transistor_bw / 10)
     noise_density = output_density * beta * (1 + loop_dc) / loop_dc
-    print(f"output noise {output_density * 1e9:.2f} nV/rtHz from {transistor_bw / 1e8:.3g} to "
+    print(f"{setting} output noise {output_density * 1e9:.2f} nV/rtHz from {transistor_bw / 1e8:.3g} to "
           f"{transistor_bw / 1e7:.3g} MHz")
 
     # third-order term from HD3
     time, (vod,) = ftr_params.read_wrdata(path("thd", "thd.dat"), 1, False, 0.0, THD_STOP)
     amplitude, a3 = ftr_params.third_order(time, vod, THD_FREQUENCY, 1)
-    print(f"HD3 {ftr_params.hd3_dbc(a3, amplitude):.2f} dBc at {amplitude:.4f} V peak differential")
+    hd3 = ftr_params.hd3_dbc(a3, amplitude)
+    print(f"{setting} HD3 {hd3:.2f} dBc at {amplitude:.4f} V peak differential")
+
+    parameters = {
+        "a0": a0,
+        "p1_hz": f1,
+        "p2_hz": f2,
+        "beta": beta,
+        "gain": gain,
+        "a3": a3,
+        "noise_density": noise_density,
+    }
+    return parameters, transistor_bw, hd3
+
+
+def extract(settings, outputs):
+    """Model parameters from the transistor runs, gain 4's under names ending in _g4."""
+    parameters, transistor_bw, hd3 = extract_gain(settings, "")
+    parameters_g4, transistor_bw_g4, hd3_g4 = extract_gain(settings, "_g4")
 
     # bit weights, and the swing from the open-loop operating points
-    shifts = ftr_params.read_codes(path("trim", "codes.txt"), ftr_params.weight_codes())
+    shifts = ftr_params.read_codes(os.path.join(settings["dir"], "trim", "codes.txt"),
+                                   ftr_params.weight_codes())
     positive, negative, half_positive, half_negative = ftr_params.bit_weights(shifts)
     swing = {}
     for code in (CODES_FULL, -CODES_FULL):
@@ -238,52 +265,58 @@ def extract(settings, outputs):
         raise ModelError(f"codes +{CODES_FULL} and -{CODES_FULL} do not drive the open-loop output "
                          f"to opposite rails ({swing[CODES_FULL]:.4f} V, {swing[-CODES_FULL]:.4f} V)")
 
-    parameters = {
-        "a0": a0,
-        "p1_hz": f1,
-        "p2_hz": f2,
-        "beta": beta,
-        "gain": gain,
-        "a3": a3,
-        "noise_density": noise_density,
-        "swing_v": min(abs(value) for value in swing.values()),
-    }
+    parameters["swing_v"] = min(abs(value) for value in swing.values())
     for k in range(ftr_params.MAGNITUDE_BITS):
         parameters[f"weight_pos_{k}"] = positive[k]
     for k in range(ftr_params.MAGNITUDE_BITS):
         parameters[f"weight_neg_{k}"] = negative[k]
     parameters["half_pos"] = half_positive
     parameters["half_neg"] = half_negative
-    return parameters, transistor_bw, amplitude, a3
+    for name, value in parameters_g4.items():
+        parameters[g4_name(name)] = value
+    return parameters, (transistor_bw, transistor_bw_g4), (hd3, hd3_g4)
 
 
-def model_runs(settings, parameters):
-    """Frequency response, trim codes and long record of the model."""
+def g4_name(name):
+    """Gain 4's name of a parameter: p1_hz becomes p1_g4_hz, a0 becomes a0_g4."""
+    for unit in ("_hz",):
+        if name.endswith(unit):
+            return name[:-len(unit)] + "_g4" + unit
+    return name + "_g4"
+
+
+def model_ac(settings, parameter_file, setting):
+    """The model's -3 dB frequency in one setting, and every code's correction."""
     folder = settings["dir"]
     root = settings["root"]
-    parameter_file = os.path.join(folder, "model_params.txt")
-    ftr_params.write_parameters(parameter_file, parameters)
-    model = os.path.join(root, "model", "ftr_model.sv")
-
-    # frequency response and every code's correction
-    output = run_icarus(folder, "model_ac", [model, os.path.join(root, "benches", "model_ac_tb.sv")],
-                        [f"+ftr_params={parameter_file}"])
+    name = "model_ac" + setting
+    sources = [os.path.join(root, "model", "ftr_model.sv"), os.path.join(root, "benches", "model_ac_tb.sv")]
+    output = run_icarus(folder, name, sources, [f"+ftr_params={parameter_file}", f"+g4={int(bool(setting))}"])
     if f"parameters from {parameter_file}" not in output:
         raise ModelError("the model did not read its parameter file")
+    if f"g4 {int(bool(setting))}" not in output.splitlines():
+        raise ModelError(f"{name} did not run with g4 {'high' if setting else 'low'}")
     tones = re.findall(r"^response (\S+) (\S+)$", output, re.M)
     corrections = {int(code): float(value) for code, value in re.findall(r"^correction (\S+) (\S+)$", output, re.M)}
     if len(tones) != AC_TONES or sorted(corrections) != list(range(-CODES_FULL, CODES_FULL + 1)):
-        raise ModelError(f"model_ac printed {len(tones)} tones and {len(corrections)} codes, "
+        raise ModelError(f"{name} printed {len(tones)} tones and {len(corrections)} codes, "
                          f"not {AC_TONES} and {2 * CODES_FULL + 1}")
     freq = np.array([float(tone[0]) for tone in tones])
     response = np.array([float(tone[1]) for tone in tones])
-    model_bw = ftr_params.bandwidth(freq, response)
-    step, code = ftr_params.largest_step(corrections)
+    return ftr_params.bandwidth(freq, response), corrections
 
-    # long record at full scale
-    samples_file = os.path.join(folder, "model_samples.txt")
-    run_icarus(folder, "model_sndr", [model, os.path.join(root, "benches", "model_sndr_tb.sv")],
-               [f"+ftr_params={parameter_file}", f"+samples={samples_file}"])
+
+def model_sndr(settings, parameter_file, setting):
+    """SNDR of the model's long record at full scale in one setting, with its spectrum for the datasheet."""
+    folder = settings["dir"]
+    root = settings["root"]
+    name = "model_sndr" + setting
+    samples_file = os.path.join(folder, f"model_samples{setting}.txt")
+    sources = [os.path.join(root, "model", "ftr_model.sv"), os.path.join(root, "benches", "model_sndr_tb.sv")]
+    output = run_icarus(folder, name, sources,
+                        [f"+ftr_params={parameter_file}", f"+samples={samples_file}", f"+g4={int(bool(setting))}"])
+    if f"g4 {int(bool(setting))}" not in output.splitlines():
+        raise ModelError(f"{name} did not run with g4 {'high' if setting else 'low'}")
     try:
         samples = np.loadtxt(samples_file, ndmin=1)
     except (OSError, ValueError) as error:
@@ -292,14 +325,28 @@ def model_runs(settings, parameters):
         raise ModelError(f"{samples_file} holds {len(samples)} finite samples, not {SNDR_SAMPLES}")
     sndr = ftr_params.sndr_db(samples, SNDR_CYCLES)
 
-    # spectrum for the datasheet
     spectrum = ftr_params.spectrum_dbfs(samples, FULL_SCALE)
     rate = 10e6
-    with open(os.path.join(folder, "model_spectrum.dat"), "w") as handle:
-        handle.write("# model long record: frequency_hz amplitude_dbfs (0 dBFS is 0.8 V peak differential)\n")
+    with open(os.path.join(folder, f"model_spectrum{setting}.dat"), "w") as handle:
+        handle.write(f"# model long record in gain {4 if setting else 2}: frequency_hz amplitude_dbfs "
+                     "(0 dBFS is 0.8 V peak differential)\n")
         for index, value in enumerate(spectrum):
             handle.write(f"{index * rate / SNDR_SAMPLES:.6e} {value:.4f}\n")
-    return model_bw, step, code, sndr
+    return sndr
+
+
+def model_runs(settings, parameters):
+    """Frequency response, trim codes and long record of the model in both gains."""
+    parameter_file = os.path.join(settings["dir"], "model_params.txt")
+    ftr_params.write_parameters(parameter_file, parameters)
+    model_bw, corrections = model_ac(settings, parameter_file, "")
+    model_bw_g4, corrections_g4 = model_ac(settings, parameter_file, "_g4")
+    if corrections_g4 != corrections:
+        raise ModelError("the trim corrections differ between the gains")
+    step, code = ftr_params.largest_step(corrections)
+    sndr = model_sndr(settings, parameter_file, "")
+    sndr_g4 = model_sndr(settings, parameter_file, "_g4")
+    return (model_bw, model_bw_g4), step, code, (sndr, sndr_g4)
 
 
 def main():
@@ -312,9 +359,15 @@ def main():
     }
     for key, name in (("analog", "spice/ftr_analog.spice"), ("fixture", "benches/fixture.spice"),
                       ("controls", "benches/controls_amplify.spice"), ("drive", "benches/thd_drive.spice"),
-                      ("stb_body", "benches/stb_body.spice")):
+                      ("stb_body", "benches/stb_body.spice"), ("thd_g4", "benches/thd_g4.sp")):
         with open(os.path.join(root, name)) as handle:
             settings[key] = handle.read()
+
+    # gain 4's drive, as the thd_g4 bench sets it
+    match = re.search(r"^\.param g4_level=1 .*$", settings["thd_g4"], re.M)
+    if not match:
+        raise ModelError("benches/thd_g4.sp sets no '.param g4_level=1' line for its drive")
+    settings["thd_g4_drive"] = match.group(0)
     with open(settings["netlist"]) as handle:
         extracted = "ftr_amp, extracted" in handle.read()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -323,28 +376,32 @@ def main():
     print(f"model: parameters from transistor runs at {corner} "
           f"(ftr_amp {'extracted' if extracted else 'schematic'}, other cells schematic)", flush=True)
     outputs = transistor_runs(settings)
-    parameters, transistor_bw, amplitude, a3 = extract(settings, outputs)
+    parameters, transistor_bws, hd3s = extract(settings, outputs)
 
     # model runs
     print("model: running the real-number model in Icarus", flush=True)
-    model_bw, step, code, sndr = model_runs(settings, parameters)
-    error = abs(model_bw - transistor_bw) / transistor_bw * 100
+    model_bws, step, code, sndrs = model_runs(settings, parameters)
 
-    print("model: every figure below comes from the real-number model, except transistor_bw_mhz "
-          "and transistor_hd3_dbc (ngspice on the transistors) and the param_ figures "
-          "(extracted from those runs); sndr_db is an estimate, with white noise sized from .noise")
+    print("model: every figure below comes from the real-number model, except the transistor_ "
+          "figures (ngspice on the transistors) and the param_ figures (extracted from those runs); "
+          "the sndr_ figures are estimates, with white noise sized from .noise")
     print(f"model largest trim step from code {code} to {code + 1}")
-    print(f"model_bw_mhz = {model_bw / 1e6:.4f}")
-    print(f"transistor_bw_mhz = {transistor_bw / 1e6:.4f}")
-    print(f"bw_err_pct = {error:.3f}")
-    print(f"sndr_db = {sndr:.2f}")
+    for setting, model_bw, transistor_bw, sndr, hd3 in zip(("", "_g4"), model_bws, transistor_bws, sndrs, hd3s):
+        error = abs(model_bw - transistor_bw) / transistor_bw * 100
+        print(f"model_bw{setting}_mhz = {model_bw / 1e6:.4f}")
+        print(f"transistor_bw{setting}_mhz = {transistor_bw / 1e6:.4f}")
+        print(f"bw_err{setting}_pct = {error:.3f}")
+        print(f"sndr{setting}_db = {sndr:.2f}")
+        print(f"transistor_hd3{setting}_dbc = {hd3:.2f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
-    print(f"transistor_hd3_dbc = {ftr_params.hd3_dbc(a3, amplitude):.2f}")
-    scales = {"p1_hz": ("p1_khz", 1e-3), "p2_hz": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
+    scales = {"p1": ("p1_khz", 1e-3), "p2": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
     for name, value in parameters.items():
-        label, scale = scales.get(name, (name, 1.0))
+        base = name.removesuffix("_g4").removesuffix("_hz").removesuffix("_g4")
+        label, scale = scales.get(base, (base, 1.0))
         if name.startswith(("weight", "half")):
             label, scale = name + "_mv", 1e3
+        if "_g4" in name:
+            label += "_g4"
         print(f"param_{label} = {value * scale:.6g}")
     return 0
 

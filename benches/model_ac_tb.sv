@@ -12,6 +12,7 @@ module model_ac_tb;
 
     real vid = 0.0;
     logic run = 1'b1, orst = 1'b0, lclk = 1'b0, half = 1'b0;
+    logic g4 = 1'b0;
     logic [6:0] trim = 7'd0;
     real vod;
     logic cmp;
@@ -19,10 +20,15 @@ module model_ac_tb;
     ftr_model model (.*);
 
     int tones [$];
+    int setting;
     real in_phase, quadrature, frequency, phase_step;
     int count;
 
     initial begin
+        // gain 4 with +g4=1
+        if (!$value$plusargs("g4=%d", setting)) setting = 0;
+        g4 = setting != 0;
+        $display("g4 %0d", g4);
         model.noise_on = 1'b0;
         model.offset_v = 0.0;
         #1;

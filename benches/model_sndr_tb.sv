@@ -14,6 +14,7 @@ module model_sndr_tb;
 
     real vid = 0.0;
     logic run = 1'b1, orst = 1'b0, lclk = 1'b0, half = 1'b0;
+    logic g4 = 1'b0;
     logic [6:0] trim = 7'd0;
     real vod;
     logic cmp;
@@ -24,6 +25,7 @@ module model_sndr_tb;
     int handle;
     real amplitude, phase_step;
     longint step;
+    int setting;
 
     // Drive the input half a step before the model reads it
     initial begin
@@ -39,6 +41,10 @@ module model_sndr_tb;
         if (!$value$plusargs("samples=%s", path)) $fatal(1, "model_sndr_tb: no +samples=FILE");
         handle = $fopen(path, "w");
         if (handle == 0) $fatal(1, "model_sndr_tb: cannot write %s", path);
+        // gain 4 with +g4=1
+        if (!$value$plusargs("g4=%d", setting)) setting = 0;
+        g4 = setting != 0;
+        $display("g4 %0d", g4);
         model.noise_on = 1'b1;
         model.offset_v = 0.0;
         step = 0;
@@ -47,7 +53,7 @@ module model_sndr_tb;
         #0.25;
 
         // Full scale at the output, from the model's own gain
-        amplitude = FULL_SCALE / model.gain;
+        amplitude = FULL_SCALE / (g4 ? model.gain_g4 : model.gain);
         $display("tone %.6e Hz, input %.6f V peak", 1e9 * CYCLES / (SAMPLES * SAMPLE_NS), amplitude);
 
         // Sample between the model's steps

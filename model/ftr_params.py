@@ -148,24 +148,70 @@ def bandwidth(freq, response):
     return math.exp(np.interp(-math.log(math.sqrt(2)), level[::-1], span[::-1]))
 
 
-def match_two_poles(freq, loop, loop_dc, at_hz):
-    """Poles (f1, f2) in Hz of T0 / ((1 + jf/f1)(1 + jf/f2)) that equal the loop gain at `at_hz`.
+def poles_from_crossover(loop_dc, crossover, margin):
+    """Poles (f1, f2) in Hz of T0 / ((1 + jf/f1)(1 + jf/f2)) that crosses unity at `crossover` with `margin` degrees.
 
-    With x = f/fk, T0 / T = (1 + j x1)(1 + j x2) = 1 - x1 x2 + j (x1 + x2), so
-    one complex point gives the sum and the product of x1 and x2.
+    With tan(theta_k) = fc / fk, the phase at fc gives theta1 + theta2 = 180 - PM
+    and |T(fc)| = 1 gives cos(theta1) cos(theta2) = 1 / T0, so
+    cos(theta1 - theta2) = 2 / T0 + cos(PM).
     """
-    if not freq[0] < at_hz < freq[-1]:
-        raise ParameterError(f"{at_hz:.4g} Hz lies outside the sweep")
-    where = math.log(at_hz)
-    magnitude = math.exp(np.interp(where, np.log(freq), np.log(np.abs(loop))))
-    phase = np.interp(where, np.log(freq), np.unwrap(np.angle(loop)))
-    ratio = loop_dc / (magnitude * complex(math.cos(phase), math.sin(phase)))
-    total, product = ratio.imag, 1 - ratio.real
-    if total <= 0 or product <= 0 or total**2 <= 4 * product:
-        raise ParameterError(f"the loop gain at {at_hz:.4g} Hz ({loop_dc / ratio:.4g}) "
+    values = (loop_dc, crossover, margin)
+    if not all(math.isfinite(value) for value in values) or loop_dc <= 1 or crossover <= 0:
+        raise ParameterError(f"DC loop gain {loop_dc:.4g} and crossover {crossover:.4g} Hz fit no loop")
+    if not 0 < margin < 180:
+        raise ParameterError(f"a phase margin of {margin:.4g} deg fits no two-pole loop")
+    total = math.radians(180 - margin)
+    spread = 2 / loop_dc + math.cos(math.radians(margin))
+    if spread > 1 or math.acos(spread) >= total:
+        raise ParameterError(f"a DC loop gain of {loop_dc:.4g} with {margin:.4g} deg at the crossover "
                              f"fits no pair of real poles")
-    root = math.sqrt(total**2 - 4 * product)
-    return at_hz / ((total + root) / 2), at_hz / ((total - root) / 2)
+    difference = math.acos(spread)
+    return crossover / math.tan((total + difference) / 2), crossover / math.tan((total - difference) / 2)
+
+
+def fit_two_poles(freq, loop, loop_dc, start, iterations=100):
+    """Poles (f1, f2) in Hz of T2 = T0 / ((1 + jf/f1)(1 + jf/f2)) by least squares on the closed loop.
+
+    They minimise the sum over the sweep of |T2 / (1 + T2) - T / (1 + T)|^2, by
+    Gauss-Newton on the logarithms of the poles from `start`, with
+    d(T2 / (1 + T2)) / d(ln fk) = T2 / (1 + T2)^2 * (jf/fk) / (1 + jf/fk).
+    """
+    if len(freq) != len(loop) or len(freq) < 3 or not np.all(np.isfinite(loop)) or not np.all(np.isfinite(freq)):
+        raise ParameterError("the loop gain holds too few or non-finite points")
+    target = loop / (1 + loop)
+
+    def closed(poles):
+        fraction = 1j * freq[:, None] / poles[None, :]
+        two_pole = loop_dc / np.prod(1 + fraction, axis=1)
+        return two_pole / (1 + two_pole), two_pole, fraction
+
+    def cost(poles):
+        return float(np.sum(np.abs(closed(poles)[0] - target) ** 2))
+
+    start = np.sort(np.asarray(start, dtype=float))
+    if start.shape != (2,) or not np.all(np.isfinite(start)) or np.any(start <= 0):
+        raise ParameterError(f"start {start} is not a pair of positive poles")
+    logs = np.log(start)
+    present = cost(np.exp(logs))
+    for _ in range(iterations):
+        response, two_pole, fraction = closed(np.exp(logs))
+        slope = (two_pole / (1 + two_pole) ** 2)[:, None] * fraction / (1 + fraction)
+        jacobian = np.vstack([slope.real, slope.imag])
+        residual = np.concatenate([(response - target).real, (response - target).imag])
+        step = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+
+        # halve the step until the sum falls
+        while True:
+            trial = cost(np.exp(logs + step))
+            if trial <= present or np.max(np.abs(step)) < 1e-12:
+                break
+            step = step / 2
+        logs = logs + step
+        present = min(present, trial)
+        if np.max(np.abs(step)) < 1e-10:
+            low, high = np.sort(np.exp(logs))
+            return float(low), float(high)
+    raise ParameterError(f"the two-pole fit did not settle in {iterations} steps")
 
 
 def feedback_factor(gain, loop_dc):

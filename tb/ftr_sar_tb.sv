@@ -49,6 +49,7 @@ module ftr_sar_tb;
       .orst(orst),
       .lclk(lclk),
       .half(half),
+      .g4  (1'b0),
       .trim(trim),
       .vod (vod),
       .cmp (cmp)

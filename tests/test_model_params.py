@@ -27,36 +27,93 @@ def write_wrdata(path, axis, values):
     return str(path)
 
 
-# two poles matched to the loop gain
+# two poles of the loop
+
+LOOP_FREQ = np.logspace(1, 9, 321)
+
+# DC loop gain and poles of gain 2's and gain 4's loops at tt
+GAIN_2_LOOP = (5946.0, 2760.0, 27.84e6)
+GAIN_4_LOOP = (3254.0, 3972.0, 33.71e6)
+
 
 def two_pole_gain(loop_dc, f1, f2, freq=FREQ):
     return loop_dc / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
 
 
-@pytest.mark.parametrize("at_hz", [5e6, 22e6, 80e6])
-def test_match_recovers_both_poles_of_a_two_pole_loop(at_hz):
-    loop_dc, f1, f2 = 6000.0, 2500.0, 27e6
-    low, high = ftr_params.match_two_poles(FREQ, two_pole_gain(loop_dc, f1, f2), loop_dc, at_hz)
-    assert low == pytest.approx(f1, rel=1e-3)
-    assert high == pytest.approx(f2, rel=1e-3)
+def exact_crossing(loop_dc, f1, f2):
+    """Crossover and margin of a two-pole loop, from |T|^2 = 1 solved as a quadratic in f^2."""
+    product, total = (f1 * f2) ** 2, f1**2 + f2**2
+    square = (-total + math.sqrt(total**2 + 4 * product * (loop_dc**2 - 1))) / 2
+    crossover = math.sqrt(square)
+    return crossover, 180 - math.degrees(math.atan(crossover / f1) + math.atan(crossover / f2))
 
 
-def test_match_reads_the_loop_where_it_is_asked():
-    # a zero at 40 MHz lifts the loop above crossover, so the second pole
-    # matched at 30 MHz must lie higher than the one matched at 3 MHz
-    loop = two_pole_gain(6000.0, 2500.0, 27e6) * (1 + 1j * FREQ / 40e6)
-    _, low_match = ftr_params.match_two_poles(FREQ, loop, 6000.0, 3e6)
-    _, high_match = ftr_params.match_two_poles(FREQ, loop, 6000.0, 30e6)
-    assert high_match > 1.2 * low_match
+@pytest.mark.parametrize("poles", [GAIN_2_LOOP, GAIN_4_LOOP])
+def test_crossover_and_margin_give_back_both_poles(poles):
+    loop_dc, f1, f2 = poles
+    crossover, margin = exact_crossing(loop_dc, f1, f2)
+    low, high = ftr_params.poles_from_crossover(loop_dc, crossover, margin)
+    assert low == pytest.approx(f1, rel=1e-9)
+    assert high == pytest.approx(f2, rel=1e-9)
 
 
-def test_match_refuses_a_complex_pair_and_a_point_outside_the_sweep():
-    s = 1j * FREQ / 20e6
-    ringing = 10.0 / (1 + 2 * 0.05 * s + s**2)
+def test_crossover_of_an_ideal_integrator_puts_the_second_pole_at_fc_tan_pm():
+    low, high = ftr_params.poles_from_crossover(1e9, 10e6, 60.0)
+    assert high == pytest.approx(10e6 * math.tan(math.radians(60)), rel=1e-6)
+    assert low == pytest.approx(10e6 / 1e9 * math.sqrt(1 + 1 / 3), rel=1e-3)
+
+
+@pytest.mark.parametrize("loop_dc, crossover, margin", [
+    (20.0, 10e6, 10.0),       # cos(PM) + 2 / T0 above one: a complex pair
+    (6000.0, 10e6, 0.0),
+    (6000.0, 10e6, 185.0),
+    (0.5, 10e6, 60.0),
+    (6000.0, -1.0, 60.0),
+    (float("nan"), 10e6, 60.0),
+])
+def test_crossover_refuses_a_loop_that_no_two_poles_make(loop_dc, crossover, margin):
     with pytest.raises(ftr_params.ParameterError):
-        ftr_params.match_two_poles(FREQ, ringing, 10.0, 15e6)
+        ftr_params.poles_from_crossover(loop_dc, crossover, margin)
+
+
+@pytest.mark.parametrize("poles", [GAIN_2_LOOP, GAIN_4_LOOP])
+def test_fit_recovers_a_two_pole_loop_from_either_start(poles):
+    loop_dc, f1, f2 = poles
+    loop = two_pole_gain(loop_dc, f1, f2, LOOP_FREQ)
+    for start in ((1.3 * f1, 0.7 * f2), (0.7 * f2, 1.3 * f1)):
+        low, high = ftr_params.fit_two_poles(LOOP_FREQ, loop, loop_dc, start)
+        assert low == pytest.approx(f1, rel=1e-6)
+        assert high == pytest.approx(f2, rel=1e-6)
+
+
+def test_fit_follows_the_closed_loop_of_a_loop_with_a_zero():
+    # a zero at 40 MHz lifts the loop above crossover, which the two poles of
+    # the crossover and margin miss by 3.4% in the closed-loop bandwidth
+    loop = two_pole_gain(6000.0, 2700.0, 28e6, LOOP_FREQ) * (1 + 1j * LOOP_FREQ / 40e6) / (1 + 1j * LOOP_FREQ / 120e6)
+    crossover, margin = ftr_params.unity_crossing(LOOP_FREQ, loop)
+    own = ftr_params.bandwidth(LOOP_FREQ, loop / (1 + loop))
+
+    def closed_bandwidth(poles):
+        fitted = two_pole_gain(6000.0, *poles, LOOP_FREQ)
+        return ftr_params.bandwidth(LOOP_FREQ, fitted / (1 + fitted))
+
+    start = ftr_params.poles_from_crossover(6000.0, crossover, margin)
+    fitted = ftr_params.fit_two_poles(LOOP_FREQ, loop, 6000.0, start)
+    assert closed_bandwidth(start) / own == pytest.approx(1.034, abs=0.005)
+    assert closed_bandwidth(fitted) / own == pytest.approx(0.990, abs=0.005)
+
+
+def test_fit_refuses_a_garbled_loop():
+    loop = two_pole_gain(*GAIN_2_LOOP, LOOP_FREQ)
+    broken = loop.copy()
+    broken[100] = complex("nan")
+    start = (2500.0, 30e6)
     with pytest.raises(ftr_params.ParameterError):
-        ftr_params.match_two_poles(FREQ, two_pole_gain(6000.0, 2500.0, 27e6), 6000.0, 2e9)
+        ftr_params.fit_two_poles(LOOP_FREQ, broken, GAIN_2_LOOP[0], start)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.fit_two_poles(LOOP_FREQ[:-1], loop, GAIN_2_LOOP[0], start)
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.fit_two_poles(LOOP_FREQ, loop, GAIN_2_LOOP[0], (-2500.0, 30e6))
 
 
 def test_feedback_factor_of_a_closed_two_pole_loop():
