@@ -81,11 +81,13 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # Transistor runs of the datasheet, outside CI: THD against frequency and
-# amplitude and the full-scale step at tt and ss_hot, then the phase margins
-# over the load, ibias and the vcm source at ff_hot and ss_hot
+# amplitude and the full-scale step at tt and ss_hot, the phase margins over
+# the load, ibias and the vcm source at ff_hot and ss_hot, then the release
+# of reset during and after a 10 us supply ramp at ss_cold
 DATASHEET_BENCHES := thd_freq thd_amp step
 DATASHEET_CORNERS := tt ss_hot
 DATASHEET_JOBS ?= 2
+RELEASE_TIMES := release_at=3u,9u,9.5u,10u,10.5u,11u,12u
 datasheet: all
 	@mkdir -p build/datasheet
 	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
@@ -95,6 +97,9 @@ datasheet: all
 	  $(SIGNOFF) sim benches/datasheet.toml stb_range --corner $$corner --at $$point -j 1 \
 	    --out build/signoff/datasheet_stb_range_$$corner > build/datasheet/stb_range_$$corner.txt 2>&1 || exit 1; \
 	  grep "^stb_range " build/datasheet/stb_range_$$corner.txt; done; done
+	@$(SIGNOFF) sim benches/datasheet.toml release --corner ss_cold --at $(RELEASE_TIMES) -j $(DATASHEET_JOBS) \
+	  --out build/signoff/datasheet_release_ss_cold > build/datasheet/release_ss_cold.txt 2>&1 || exit 1; \
+	  grep "^release " build/datasheet/release_ss_cold.txt
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.

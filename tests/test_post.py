@@ -1,4 +1,4 @@
-"""Tests of the whole-circuit and noise post scripts"""
+"""Tests of the whole-circuit, release and noise post scripts"""
 
 import os
 import sys
@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import noise_shares  # noqa: E402
+import release_post  # noqa: E402
 import system_post  # noqa: E402
 
 
@@ -130,3 +131,60 @@ def test_noise_names_of_schematic_cells_stay():
     devices = {"m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": 2e-6}
     assert noise_shares.group(devices, parents, mapping) == {
         "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8": (pytest.approx(2e-6), 1)}
+
+
+# calibration released after a slow supply ramp
+
+def release_record(path, release=10e-6, done_at=16.65e-6, offset_out=-0.0036, length=22e-6, done_start=0.0,
+                   code_bits=(1, 1, 0, 0, 1, 0, 1)):
+    time = np.linspace(0, length, 22001)
+    ramp = np.minimum(time / 10e-6, 1.0)
+    out = np.where(time > done_at, offset_out, 0.05)
+    vop, von = 0.9 * ramp + out / 2, 0.9 * ramp - out / 2
+    reset_n = np.where(time > release, 1.8, 0.0)
+    done = np.where((time > done_at) | (time < done_start), 1.8, 0.0)
+    # trim[6:0] from done on, -37 by default
+    bits = [np.where(time > done_at, 1.8 * bit, 0.0) for bit in code_bits]
+    columns = [vop, von, reset_n, done, 1.8 * ramp, 0.9 * ramp, *bits]
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write("".join(f" {t:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+def test_release_figures_read_back(tmp_path):
+    path = tmp_path / "release.dat"
+    release_record(path)
+    result = release_post.figures(str(path), 1.8)
+    assert result["release_us"] == pytest.approx(10.0, abs=0.002)
+    assert result["done_us"] == pytest.approx(6.65, abs=0.002)
+    assert result["offset_mv"] == pytest.approx(1.2, rel=1e-3)
+    assert result["avdd_at_release_v"] == pytest.approx(1.8, rel=1e-3)
+    assert result["code"] == -37
+
+
+def test_release_inside_the_ramp_reads_the_supply_there(tmp_path):
+    path = tmp_path / "release.dat"
+    release_record(path, release=3e-6, done_at=13.55e-6, code_bits=(0, 0, 0, 1, 0, 1, 1))
+    result = release_post.figures(str(path), 1.8)
+    assert result["code"] == 11
+    assert result["done_us"] == pytest.approx(10.55, abs=0.002)
+    assert result["avdd_at_release_v"] == pytest.approx(0.54, abs=0.002)
+    assert result["vcm_at_release_v"] == pytest.approx(0.27, abs=0.002)
+
+
+def test_release_without_done_prints_no_calibration(tmp_path):
+    path = tmp_path / "release.dat"
+    release_record(path, done_at=99e-6)
+    result = release_post.figures(str(path), 1.8)
+    assert "done_us" not in result and "offset_mv" not in result
+
+
+@pytest.mark.parametrize("case", ["missing", "no_release", "done_high"])
+def test_release_bad_record_fails(tmp_path, case):
+    path = tmp_path / "release.dat"
+    if case == "no_release":
+        release_record(path, release=99e-6)
+    elif case == "done_high":
+        release_record(path, done_start=11e-6)
+    with pytest.raises(measure.MeasureError):
+        release_post.figures(str(path), 1.8)

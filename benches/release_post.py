@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Figures of the calibration released after a slow supply ramp"""
+
+import os
+import sys
+
+import measure
+
+# the offset is read this long before the end of the record, 11.9 us after the release
+OFFSET_BEFORE_END = 0.1e-6
+
+
+def figures(path, vdd):
+    time, (vop, von, reset_n, done, avdd, vcm, *bits) = measure.read_wrdata(path, 13)
+    threshold = vdd / 2
+    result = {}
+
+    # release time, and the supply and vcm seen there
+    release = measure.crossing(time, reset_n, threshold, rising=True)
+    if release is None:
+        raise measure.MeasureError("reset is never released")
+    result["release_us"] = release * 1e6
+    result["avdd_at_release_v"] = measure.level_at(time, avdd, release)
+    result["vcm_at_release_v"] = measure.level_at(time, vcm, release)
+
+    # calibration time and the offset left at the end of the record
+    calibration = measure.calibration_time(time, reset_n, done, threshold)
+    if calibration is not None:
+        result["done_us"] = calibration
+        out = measure.level_at(time, vop - von, time[-1] - OFFSET_BEFORE_END)
+        result["offset_mv"] = measure.input_offset_mv(out)
+
+        # trim code held at the end, trim[6] the sign
+        end = time[-1] - OFFSET_BEFORE_END
+        high = [measure.level_at(time, bit, end) > threshold for bit in bits]
+        magnitude = sum(1 << (5 - index) for index, bit in enumerate(high[1:]) if bit)
+        result["code"] = -magnitude if high[0] else magnitude
+    return result
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "release.dat")
+    vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
+    try:
+        result = figures(path, vdd)
+    except measure.MeasureError as error:
+        print(f"release_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
