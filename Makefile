@@ -87,7 +87,7 @@ plots:
 DATASHEET_BENCHES := thd_freq thd_amp step
 DATASHEET_CORNERS := tt ss_hot
 DATASHEET_JOBS ?= 2
-RELEASE_TIMES := release_at=3u,9u,9.5u,10u,10.5u,11u,12u
+RELEASE_TIMES := release_at=3u,6u,7u,8u,9u,9.5u,10u,10.5u,11u,12u
 datasheet: all
 	@mkdir -p build/datasheet
 	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \

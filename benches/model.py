@@ -26,10 +26,6 @@ NOISE_SWEEP = (1e3, 1e8)
 THD_FREQUENCY = 200e3
 THD_STOP = 6e-6
 
-# The two poles start from the two-pole loop with the measured DC gain,
-# crossover and phase margin, then move to the least-squares fit of the
-# closed loop T / (1 + T) over the whole loop sweep. The closed-loop response
-# of the transistors is never fitted.
 CODES_FULL = 63
 
 # tones and record of the model testbenches
@@ -212,6 +208,9 @@ def extract_gain(settings, suffix):
     transistor_bw = ftr_params.bandwidth(freq, response)
     gain = abs(response[0])
     beta = ftr_params.feedback_factor(gain, loop_dc)
+    # Start from the two poles that give the measured crossover and margin,
+    # then fit T / (1 + T) over the whole loop sweep. The closed-loop response
+    # of the transistors is never fitted.
     start = ftr_params.poles_from_crossover(loop_dc, crossover, margin)
     f1, f2 = ftr_params.fit_two_poles(freq_loop, loop, loop_dc, start)
     a0 = loop_dc / beta
@@ -279,9 +278,8 @@ def extract(settings, outputs):
 
 def g4_name(name):
     """Gain 4's name of a parameter: p1_hz becomes p1_g4_hz, a0 becomes a0_g4."""
-    for unit in ("_hz",):
-        if name.endswith(unit):
-            return name[:-len(unit)] + "_g4" + unit
+    if name.endswith("_hz"):
+        return name.removesuffix("_hz") + "_g4_hz"
     return name + "_g4"
 
 
@@ -394,13 +392,13 @@ def main():
         print(f"sndr{setting}_db = {sndr:.2f}")
         print(f"transistor_hd3{setting}_dbc = {hd3:.2f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
-    scales = {"p1": ("p1_khz", 1e-3), "p2": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
+    scales = {"p1_hz": ("p1_khz", 1e-3), "p2_hz": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
     for name, value in parameters.items():
-        base = name.removesuffix("_g4").removesuffix("_hz").removesuffix("_g4")
+        base = name.replace("_g4", "")
         label, scale = scales.get(base, (base, 1.0))
         if name.startswith(("weight", "half")):
             label, scale = name + "_mv", 1e3
-        if "_g4" in name:
+        if base != name:
             label += "_g4"
         print(f"param_{label} = {value * scale:.6g}")
     return 0
