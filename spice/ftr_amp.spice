@@ -116,15 +116,19 @@ XM13B cmd vbpc cpb avdd sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.5 nf=1 ad=1.04 as=
 * The fast path is degenerated, so alone it would leave a CM error of 6 mV per
 * uA of current imbalance in the fold. This undegenerated amplifier integrates
 * that error away on cmx. Its zero lies near 1 MHz, below the CM crossover.
-XM14A cmx cmi qt avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XM14B qd vcm qt avss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* Its offset is the output common-mode error, so the pair and its mirror are
+* sized for about 1.7 mV one sigma with the mirror; at 4 x 2 um the error
+* reached 11.8 mV in one of eight samples. Longer than 2 um, the pair's gate
+* capacitance on cmi cost 4 degrees of common-mode margin at ff_hot.
+XM14A cmx cmi qt avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM14B qd vcm qt avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * integrator tail, 0.2 bias units for a low zero
 XM15 qt vbn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 nf=1 ad=0.46 as=0.46 pd=3.8 ps=3.8
 
-* integrator mirror load
-XM16A qd qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* integrator mirror load, long for matching at little gate area on qd
+XM16A qd qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM16B cmx qd avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * integrator capacitor, 1.3 pF split between avdd and avss
 * The split starts cmx near its settled 0.72 V when the supply ramps. Wholly
