@@ -2,7 +2,8 @@
 
 freshtrim drives the sampling capacitors of a column ADC in an image sensor.
 It is a fully differential amplifier with a closed-loop gain of 2, set by
-res_high_po resistors (Rin = 7.5 kOhm, Rf = 15 kOhm). Its OTA has a folded
+res_high_po resistors (Rin = 7.5 kOhm, Rf = 15 kOhm), or of 4 with `g4` high,
+where a second input resistor Rin2 of 7.5 kOhm joins each side. Its OTA has a folded
 cascode first stage with an nfet_01v8_lvt input pair and a common-source
 second stage with Miller compensation on cap_mim_m3_1. A continuous-time CMFB
 senses the outputs through 200 kOhm res_high_po resistors and sets the folding
@@ -41,6 +42,7 @@ from one of three sources, which every section names:
 | ibias | in | 10 uA bias current flowing into the pin |
 | clk | in | 10 MHz clock |
 | rst_n | in | Active-low reset; calibration starts when it is released |
+| g4 | in | Gain select, static, dvdd domain: gain 2 when low, gain 4 when high |
 | done | out | Low during and after reset, high once the trim code is held |
 | avdd, avss | supply | Analog supply, 1.62 to 1.98 V |
 | dvdd, dvss | supply | Supply of the switch drivers, the latch and the logic, at the avdd level |

@@ -250,3 +250,12 @@ Each entry is a failure met while designing, with its cause and the fix.
   window,** so a slow drift read as settled. The post scripts now print no
   figure unless the output moves by less than half the 0.1% band over the
   window's last 0.3 us.
+- **The output common-mode error reached 11.8 mV in one of the eight mismatch
+  samples at tt** (row `out_cm_error`, 10 mV), in the first full run with gain 4.
+  The new devices changed each seed's draw, and the samples of the previous
+  circuit had stopped at 5.1 mV by chance: over 60 seeds of the extracted core
+  the error had a sigma of 3.9 mV. It is the input offset of the CMFB
+  integrator, its pair M14 (4 x 2 um) and its mirror M16 (2 x 2 um). With M14
+  at 16 x 2 um and M16 at 4 x 8 um the sigma is 1.7 mV on the schematic.
+  M14 at 16 x 4 um gave 1.3 mV, but its gate capacitance on cmi cost 4 degrees
+  of common-mode margin at ff_hot.
