@@ -248,6 +248,15 @@ def pair_row(row, outer, inner):
     return centred(row, "nfet_lvt", 4.0, 0.5, nets, gates)
 
 
+def dummy_poly(spans, w, l, implant):
+    """Dummy poly of length l beyond both ends of each low-threshold device span."""
+    for x1, x2 in spans:
+        box("poly", x1 - SD - l, -0.13, x1 - SD, w + 0.13)
+        box("poly", x2 + SD, -0.13, x2 + SD + l, w + 0.13)
+        box(implant, x1 - SD - l - 0.125, -0.125, x2 + SD + l + 0.125, w + 0.125)
+        box("lvtn", x1 - SD - l - 0.18, -0.18, x2 + SD + l + 0.18, w + 0.18)
+
+
 def corridor_span(x):
     """Shield strips of a corridor, with their joining line on the outer side."""
     return (x - 0.9, x + 0.6) if x < 0 else (x - 0.6, x + 0.9)
@@ -327,11 +336,15 @@ for side in (-1, 1):
 box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 5.125)
 box("lvtn", -edge - 0.18, -0.18, edge + 0.18, 5.18)
 
-# Integrating CMFB pair either side of its tail M15 on the axis
+# Integrating CMFB pair as A A B B, its tail M15, B B A A, so both halves of
+# the pair share the axis as centroid. The pair stands outside the corridors,
+# with dummy poly at both ends of each half.
 cm2 = Row("cm2", "avss", order={"above": ["cmi", "vcm", "vbn"]})
-edge = centred(cm2, "nfet", 1.6, 4.0, ["qt", "avss"], ["vbn"])
-edge = mirrored(cm2, edge + 0.6, "nfet_lvt", 4.0, 2.0, (["cmx", "qt"], ["cmi"]), (["qd", "qt"], ["vcm"]))
-box("nsdm", -edge - 0.125, -0.125, edge + 0.125, 4.125)
+centred(cm2, "nfet", 1.6, 4.0, ["qt", "avss"], ["vbn"])
+CM2_INNER = 12.0
+half = ["qt", "cmx", "qt", "qd", "qt"], ["cmi", "cmi", "vcm", "vcm"]
+edge = mirrored(cm2, CM2_INNER, "nfet_lvt", 4.0, 2.0, half, half)
+dummy_poly([(-edge, -CM2_INNER), (CM2_INNER, edge)], 4.0, 2.0, "nsdm")
 
 # Input pair, first ABBA row
 n1 = Row("n1", "avss", order={"above": ["gn", "tail", "gp"]})
@@ -372,15 +385,19 @@ edge = mirrored(p1, edge + 1.2, "pfet_lvt", 5.0, 1.0,
                 (alternate("fp", "avdd", 5), ["cmc"] * 5), (alternate("fn", "avdd", 5), ["cmc"] * 5))
 mirrored(p1, edge + 1.2, "pfet_lvt", 6.0, 2.0, (["fp", "avdd"], ["cmx"]), (["fn", "avdd"], ["cmx"]))
 
-# Integrator mirror side by side on the axis, fixed fold sources and second-stage loads
+# Fixed fold sources and second-stage loads
 p2 = Row("p2", "avdd")
-edge = centred(p2, "pfet_lvt", 2.0, 2.0, ["cmx", "avdd", "qd"], ["qd", "qd"])
-edge = mirrored(p2, edge + 1.2, "pfet", 4.5, 4.0,
+edge = mirrored(p2, 1.2, "pfet", 4.5, 4.0,
                 (alternate("avdd", "fp", 8), ["vbcm"] * 8), (alternate("avdd", "fn", 8), ["vbcm"] * 8))
 mirrored(p2, edge + 1.2, "pfet", 4.0, 0.5,
          (alternate("vop", "avdd", 10), ["vbp2"] * 10), (alternate("von", "avdd", 10), ["vbp2"] * 10))
+
+# Integrator mirror side by side on the axis as B B A A, dummy poly at the ends
+p3 = Row("p3", "avdd")
+edge = centred(p3, "pfet_lvt", 2.0, 8.0, ["avdd", "cmx", "avdd", "qd", "avdd"], ["qd"] * 4)
+dummy_poly([(-edge, edge)], 2.0, 8.0, "psdm")
 target[0] = top
-rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2]
+rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2, p3]
 
 
 # Give each row its bands of tracks, one track a net, the tap net outermost. Twin
@@ -531,8 +548,8 @@ for side, z, zr in ((-1, "zp", "zrp"), (1, "zn", "zrn")):
     switch_tracks[z].append(switch_tabs[z])
     switch_tracks[zr].append(switch_tabs[zr])
 
-# Draw one n-well over both PMOS rows
-box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p2.y + p2.body_top + 0.2)
+# Draw one n-well over the PMOS rows
+box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p3.y + p3.body_top + 0.2)
 
 # vop and von change tracks at the axis in a crossover of their own
 SWAPPED = {(res, "below"): ("vop", "von")}
