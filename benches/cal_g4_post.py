@@ -17,19 +17,6 @@ ZERO_TOLERANCE = 1e-3
 COLUMNS = 14
 
 
-def signed_code(bits, threshold):
-    """Trim code from the levels of t6 (sign, high for negative) and t5..t0 (magnitude)."""
-    if len(bits) != 7:
-        raise measure.MeasureError(f"a trim code has 7 bits, got {len(bits)}")
-    high = [level > threshold for level in bits]
-    magnitude = sum(1 << (5 - index) for index, bit in enumerate(high[1:]) if bit)
-    return -magnitude if high[0] else magnitude
-
-
-def code_at(time, bits, when, threshold):
-    return signed_code([measure.level_at(time, bit, when) for bit in bits], threshold)
-
-
 def figures(path, vdd):
     time, columns = measure.read_wrdata(path, COLUMNS)
     reset_n, done, g4, vop, von, vip, vin = columns[:7]
@@ -69,8 +56,8 @@ def figures(path, vdd):
         result[f"cal_{name}_us"] = calibration
 
     # codes held at the end of each search, and the offset left in gain 4
-    result["code_g2"] = code_at(time, bits, again - 20e-9, threshold)
-    result["code_g4"] = code_at(time, bits, OFFSET_AT, threshold)
+    result["code_g2"] = measure.code_at(time, bits, again - 20e-9, threshold)
+    result["code_g4"] = measure.code_at(time, bits, OFFSET_AT, threshold)
     result["code_diff"] = result["code_g4"] - result["code_g2"]
     if abs(measure.level_at(time, held, OFFSET_AT)) > ZERO_TOLERANCE:
         raise measure.MeasureError("the input is not at zero difference where the offset is read")
@@ -82,14 +69,7 @@ def figures(path, vdd):
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal_g4.dat")
     vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
-    try:
-        result = figures(path, vdd)
-    except measure.MeasureError as error:
-        print(f"cal_g4_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("cal_g4_post", lambda: figures(path, vdd))
 
 
 if __name__ == "__main__":

@@ -159,6 +159,31 @@ def input_offset_mv(output_difference, noise_gain):
     return abs(output_difference / noise_gain) * 1000
 
 
+def signed_code(bits, threshold):
+    """Trim code from the levels of t6 (sign, high for negative) and t5..t0 (magnitude)."""
+    if len(bits) != 7:
+        raise MeasureError(f"a trim code has 7 bits, got {len(bits)}")
+    high = [level > threshold for level in bits]
+    magnitude = sum(1 << (5 - index) for index, bit in enumerate(high[1:]) if bit)
+    return -magnitude if high[0] else magnitude
+
+
+def code_at(time, bits, when, threshold):
+    return signed_code([level_at(time, bit, when) for bit in bits], threshold)
+
+
+def post_main(name, compute):
+    """Print a post script's figures one a line, or its error and a failing exit code."""
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.4g}")
+    return 0
+
+
 def read_value(path):
     """The number of a file holding one 'name = number' line, as ngspice's print writes it."""
     try:

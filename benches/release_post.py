@@ -31,24 +31,14 @@ def figures(path, vdd):
         result["offset_mv"] = measure.input_offset_mv(out, measure.NOISE_GAIN_G2)
 
         # trim code held at the end, trim[6] the sign
-        end = time[-1] - OFFSET_BEFORE_END
-        high = [measure.level_at(time, bit, end) > threshold for bit in bits]
-        magnitude = sum(1 << (5 - index) for index, bit in enumerate(high[1:]) if bit)
-        result["code"] = -magnitude if high[0] else magnitude
+        result["code"] = measure.code_at(time, bits, time[-1] - OFFSET_BEFORE_END, threshold)
     return result
 
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "release.dat")
     vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
-    try:
-        result = figures(path, vdd)
-    except measure.MeasureError as error:
-        print(f"release_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("release_post", lambda: figures(path, vdd))
 
 
 if __name__ == "__main__":

@@ -85,14 +85,8 @@ def figures(path, vdd, g4_path):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
-    try:
-        result = figures(os.path.join(folder, "system.dat"), vdd, os.path.join(folder, "system_g4.dat"))
-    except measure.MeasureError as error:
-        print(f"system_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("system_post", lambda: figures(os.path.join(folder, "system.dat"), vdd,
+                                                             os.path.join(folder, "system_g4.dat")))
 
 
 if __name__ == "__main__":

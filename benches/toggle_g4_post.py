@@ -59,14 +59,7 @@ def figures(path):
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "toggle_g4.dat")
-    try:
-        result = figures(path)
-    except measure.MeasureError as error:
-        print(f"toggle_g4_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return measure.post_main("toggle_g4_post", lambda: figures(path))
 
 
 if __name__ == "__main__":

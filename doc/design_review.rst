@@ -13,11 +13,14 @@ blocks was reviewed last (cases 19 to 32). This page lists the cases of the
 second gain setting; the cases of the column bank and of the drawn blocks
 (20 to 24, 27 and 29 to 31) are covered by work that is not built yet.
 
-Each row names the test or run that covers the case. The result column gives
-the figures of the latest sign-off run (see the README), with ftr_amp
-simulated from its extracted layout (capacitance only) and every other cell
-from its schematic, unless the row says otherwise. Row 13 also names
-the datasheet runs of ``make datasheet``, which CI does not run.
+Each row names the test or run that covers the case. The result column of
+cases 1 to 18 gives the figures of the sign-off run of commit e6a7eeb, the
+last before the second gain setting, and that of cases 19 to 32 the figures
+of the run of commit 4278073 (see the README, which also gives the current
+figures of every row). In both runs ftr_amp is simulated from its extracted
+layout (capacitance only) and every other cell from its schematic, unless the
+row says otherwise. Row 13 also names the datasheet runs of
+``make datasheet``, which CI does not run.
 
 Review of the plan
 ------------------
@@ -355,9 +358,9 @@ Review of the next work
 Review of the second gain setting
 ---------------------------------
 
-The figures of this section come from transistor runs with ftr_amp extracted
-and the other cells from their schematics, at the corners that each row
-names.
+The figures of this section come from the sign-off run of commit 4278073,
+transistors with ftr_amp extracted and the other cells from their
+schematics, at the corners that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -383,7 +386,7 @@ names.
        gains.
      - Bandwidth 13.3 MHz at ss_hot (13.3 to 18.4 MHz). Dynamic range
        64.1 dB at ff_hot (64.1 to 65.8 dB). Input-referred noise at ff_hot
-       91 uVrms in gain 4 against 147 uVrms in gain 2.
+       91 uVrms in gain 4 against 149 uVrms in gain 2.
 
    * - 25
      - A Cc switch at the s1 end leaves the removed plate following vop, which
@@ -424,7 +427,8 @@ names.
      - Gain 2's ``stb`` at ff_hot, run first on the schematic; rows ``pm_dm``
        and ``pm_dm_drawn`` at every corner.
      - pm_dm at ff_hot 62.6 degrees on the schematic (62.8 before the split)
-       and 61.6 degrees extracted (61.7 before).
+       and 61.5 degrees extracted (61.7 before); ``pm_dm_drawn`` 61.5 to
+       64.9 degrees.
 
    * - 32
      - The g4-high calibration check at code zero with no offset cannot see a

@@ -78,11 +78,12 @@ def power_up():
     upper.grid(True, alpha=0.3)
     lower.plot(time * 1e6, reset_n, label="rst_n")
     lower.plot(time * 1e6, done, label="done")
+    g4_time, (g4,) = measure.read_wrdata(run_file("system", "tt", "system_g4.dat"), 1)
+    lower.plot(g4_time * 1e6, g4, label="g4", linestyle="--")
     lower.set_xlabel("time (us)")
     lower.set_ylabel("V")
-    lower.legend(loc="center right")
-    upper.set_title(f"Power-up, calibration, steps in gain 2, then g4 and steps in gain 4, tt ({EXTRACTED})",
-                    fontsize=9)
+    lower.legend(loc="center left")
+    upper.set_title(f"Power-up, calibration, steps in gain 2 then gain 4, tt ({EXTRACTED})", fontsize=10)
     finish(figure, lower, "", "doc/power_up.png")
 
 

@@ -340,12 +340,12 @@ def cal_g4_record(path, code_g2=15, code_g4=15, offset_out=2.5e-3, done_g2=9.65e
 
 @pytest.mark.parametrize("code", [0, 1, 15, -15, 32, -63, 63, -1])
 def test_signed_code_of_the_sign_and_magnitude_bits(code):
-    assert cal_g4_post.signed_code(code_levels(code), 0.9) == code
+    assert measure.signed_code(code_levels(code), 0.9) == code
 
 
 def test_signed_code_needs_seven_bits():
     with pytest.raises(measure.MeasureError):
-        cal_g4_post.signed_code([0.0] * 6, 0.9)
+        measure.signed_code([0.0] * 6, 0.9)
 
 
 def test_cal_g4_figures_read_back(tmp_path):

@@ -48,16 +48,16 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e6a7eeb of
-this repository (8 cores, 766 s), which ran `signoff run
+The figures below come from `.ci/run` on a clean clone of commit 4278073 of
+this repository (8 cores, 1338 s), which ran `signoff run
 signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
-Both ended in SIGNOFF PASS. In that run ftr_amp is simulated from the
-extraction of its drawn layout (`layout/ftr_amp.py`, capacitance only), and
-the bias, switches, DAC, latch and logic buffers from their schematics. The
-column "schematic" repeats the last full run before ftr_amp was drawn and
-before the signal switches became transmission gates, with estimated wire
-loads and four corners; the column "extracted" is this run at the five
-sign-off corners:
+freshtrim ended in SIGNOFF OPEN, with only the rows of the column bank failing
+(they are on `signoff/pending`, because the bank is not built yet), and
+ftr_amp in SIGNOFF PASS. In that run ftr_amp is simulated from the extraction
+of its drawn layout (`layout/ftr_amp.py`, capacitance only), and the bias,
+switches, DAC, latch and logic buffers from their schematics. Each cell gives
+the worst figure, the corner (and sample or input common mode) where it
+occurred, and the range over the corners where the row runs at more than one:
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -67,72 +67,79 @@ sign-off corners:
 | ff_hot | ff | 1.98 V | 85 C | low |
 | sf_cold | sf | 1.62 V | -20 C | high |
 
-| Row | Limit | Schematic, worst | Extracted, worst | Where | Extracted, range over the corners | Extracted column run on |
-|---|---|---|---|---|---|---|
-| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.8 MHz | 18.2 MHz | ss_hot | 18.2 to 25.1 | ftr_amp extracted, other cells schematic |
-| Differential phase margin | >= 55 deg | 62.7 deg | 61.7 deg | ff_hot | 61.7 to 64.7 | ftr_amp extracted, other cells schematic |
-| Common-mode phase margin | >= 45 deg | 64.0 deg | 62.8 deg | ff_hot | 62.8 to 69.3 | ftr_amp extracted, other cells schematic |
-| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.6 dBc | -85.4 dBc | ss_hot | -95.2 to -85.4 | ftr_amp extracted, other cells schematic |
-| THD, 8 mismatch samples at tt | <= -70 dBc | -90.0 dBc | -94.8 dBc | tt | -95.2 to -94.8 | ftr_amp extracted, other cells schematic |
-| THD, 8 mismatch samples at sf_cold | <= -70 dBc | | -82.3 dBc | sf_cold | -92.8 to -82.3 | ftr_amp extracted, other cells schematic |
-| THD at trim code +63 and -63 | <= -70 dBc | -79.5 dBc | -79.8 dBc | sf_cold | -84.5 (ss_cold), -79.8 (sf_cold) | ftr_amp extracted, other cells schematic |
-| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | | -88.4 dBc | ss_cold, 1.0 V | -93.2 to -88.4 | ftr_amp extracted, other cells schematic |
-| Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02 | | 1.997 | ss_cold, 0.8 V | 1.997 to 2.001 | ftr_amp extracted, other cells schematic |
-| Output fundamental of every THD run, peak differential | >= 0.8 V | 0.790 V | 0.811 V | tt, a mismatch sample | 0.811 to 0.820 | ftr_amp extracted, other cells schematic |
-| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.5 dB | 65.7 dB | ff_hot | 65.7 to 67.4 | ftr_amp extracted, other cells schematic |
-| Offset after calibration (nominal and the 2 worst of 40 seeds) | <= 0.6 mV | 0.11 mV | 0.13 mV | ss_hot | 0 to 0.13 | ftr_amp extracted, other cells schematic |
-| Offset before calibration, same runs | (printed) | 6.18 mV | 3.76 mV | sf_cold | 0 to 3.76 | ftr_amp extracted, other cells schematic |
-| Calibration time from reset release | <= 10 us | 6.45 us | 6.65 us | ss_cold | 6.65 (two more cycles for the release synchroniser) | ftr_amp extracted, other cells schematic |
-| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA | 0.64 mA | tt | | ftr_amp extracted, other cells schematic |
-| Trim range, smaller sign | >= 10 mV | 12.9 mV | 13.0 mV | ss_cold | 13.0 to 16.5 | ftr_amp extracted, other cells schematic |
-| Largest trim step | <= 0.4 mV | 0.27 mV | 0.27 mV | ff_hot | 0.21 to 0.27 | ftr_amp extracted, other cells schematic |
-| Trim range, 8 mismatch samples at tt | >= 10 mV | | 14.4 mV | tt | 14.4 to 14.7 | ftr_amp extracted, other cells schematic |
-| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | | 0.26 mV | tt | 0.24 to 0.26 | ftr_amp extracted, other cells schematic |
-| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | | 5.1 mV | tt | 0.01 to 5.1 | ftr_amp extracted, other cells schematic |
-| Gain at the pins, whole circuit | 1.98 to 2.02 | 1.999 | 1.999 | ss_cold | 1.999 to 2.000 | ftr_amp extracted, other cells schematic |
-| Start-up, output common mode within 25 mV | <= 2 us | 1.16 us | 1.17 us | ss_hot | 1.09 to 1.17 | ftr_amp extracted, other cells schematic |
-| Signal switch Ron at 0.9 V | <= 600 Ohm | 466 Ohm | 461 Ohm | ss_cold | 255 to 461 | ftr_sw schematic alone |
-| Ron_f / Ron_i | 1.98 to 2.02 | 2.009 | 2.005 | ss_cold | 1.996 to 2.005 | ftr_sw schematic alone |
-| Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip | flip | every corner | | ftr_amp extracted, other cells schematic |
-| Reset residue with that mismatch | <= 20 mV | 9.5 mV | 9.8 mV | ss_cold | 1.1 to 9.8 | ftr_amp extracted, other cells schematic |
-| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | | 0.24 % | drawn | | ftr_amp extraction alone |
-| Unknown logic outputs after reset | 0 | 0 | 0 | Icarus | | the logic in Icarus |
-| Logic bench around the model, failures (124 cases) | 0 | | 0 | Icarus | | the logic's RTL with the real-number model |
-| Logic bench on the routed netlist, failures (124 cases) | 0 | | 0 | Icarus | | the flow's netlist with the kit's cell models |
-| Routing and design-rule violations after the OpenROAD flow | 0 | | 0 | sky130_fd_sc_hd | | the flow |
-| Worst setup slack, slow and fast, 5% derate | >= 0 ns | | 66.8 ns | ss_n40C_1v60 | | the flow |
-| Worst hold slack, slow and fast, 5% derate | >= 0 ns | | 0.142 ns | ff_n40C_1v95 | | the flow |
-| Model bandwidth against the transistors | <= 10 % | | 2.7 % | ff_hot | 0.02 to 2.7 | model, parameters from the same corner's transistors |
-| Model's largest trim step from its bit weights | <= 0.4 mV | | 0.277 mV | ff_hot | 0.211 to 0.277 | model, parameters from the same corner's transistors |
-| Long-record SNDR on the model (stretch, an estimate) | (printed) | | 66.5 dB | ff_hot | 66.5 to 68.1 | model |
-| avdd to output common mode at 1 MHz (printed) | | | -14.0 dB | sf_cold | -18.7 to -14.0 | ftr_amp extracted, other cells schematic |
-| avdd to differential output at 1 MHz (printed) | | | -69.7 dB | ff_hot | -74.0 to -69.7 | ftr_amp extracted, other cells schematic |
-| THD stretch, tt | <= -80 dBc | -93.3 dBc | -95.2 dBc | tt | | ftr_amp extracted, other cells schematic |
+| Row | Limit | Gain 2 | Gain 4 |
+|---|---|---|---|
+| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.1 MHz (ss_hot), 18.1 to 25.1 | 13.3 MHz (ss_hot), 13.3 to 18.4 |
+| Differential phase margin | >= 55 deg | 61.5 deg (ff_hot), 61.5 to 64.9 | 70.0 deg (ff_hot), 70.0 to 71.9 |
+| Common-mode phase margin | >= 45 deg | 61.2 deg (ff_hot), 61.2 to 67.6 | 58.7 deg (ff_hot), 58.7 to 67.5 |
+| THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.5 dBc (ss_hot), -95.2 to -85.5 | -82.3 dBc (ss_hot), -91.8 to -82.3 |
+| THD stretch, tt | <= -80 dBc | -95.2 dBc (tt) |  |
+| THD, 8 mismatch samples at tt | <= -70 dBc | -94.9 dBc (tt sample 7), -95.3 to -94.9 |  |
+| THD, 8 mismatch samples at sf_cold | <= -70 dBc | -81.6 dBc (sf_cold sample 7), -91.2 to -81.6 | -80.6 dBc (sf_cold sample 3), -83.2 to -80.6 |
+| THD at trim code +63 and -63 | <= -70 dBc | -79.7 dBc (sf_cold), -84.5 to -79.7 |  |
+| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | -88.4 dBc (ss_cold vicm=1.0), -93.1 to -88.4 | -81.3 dBc (ss_cold vicm=0.8), -87.7 to -81.3 |
+| Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02, 3.96 to 4.04 | 1.997 V/V (ss_cold vicm=0.8), 1.997 to 2.001 | 3.991 V/V (ss_cold vicm=0.8), 3.991 to 4.000 |
+| THD at input common mode 1.0 V, ff_hot, Sg open | <= -70 dBc | -93.3 dBc (ff_hot vicm=1.0) |  |
+| Offset at input common mode 1.0 V, ff_hot, Sg open, code zero | <= 0.6 mV | 0.000 mV (ff_hot vicm=1.0) |  |
+| Output fundamental of every THD run of a row, peak differential | >= 0.8 V | 0.812 V (ff_hot, and tt sample 1), 0.812 to 0.820 | 0.818 V (sf_cold sample 1), 0.818 to 0.825 |
+| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.7 dB (ff_hot), 65.7 to 67.4 | 64.1 dB (ff_hot), 64.0 to 65.8 |
+| Offset after calibration | <= 0.6 mV | 0.17 mV (ff_hot), 0.00 to 0.17 | 0.09 mV (tt) |
+| Calibration time from reset release | <= 10 us | 6.65 us (ss_cold), 6.65 to 6.65 | 6.65 us (tt) |
+| Code with g4 high from reset less the code with g4 low | -1 to 1 |  | 0 (tt) |
+| Supply current, amplify mode | <= 2 mA at tt | 0.64 mA (tt) |  |
+| Gain at the pins, whole circuit | 1.98 to 2.02, 3.96 to 4.04 | 1.999 V/V (ss_hot), 1.999 to 2.000 | 3.997 V/V (ss_hot), 3.997 to 3.998 |
+| Start-up, output common mode within 25 mV | <= 2 us | 1.24 us (sf_cold), 1.11 to 1.24 |  |
+| Output settled to 0.1% after g4 rises, whole circuit | <= 2 us |  | 0.061 us (ss_hot), 0.044 to 0.061 |
+| Output settled to 0.1% after g4 toggles at +-0.2 V input | <= 2 us |  | 0.089 us (ss_hot), 0.074 to 0.089 |
+| Removable Cc's open plate above avss, lowest | >= -0.1 V |  | 0.52 V (ss_cold), 0.52 to 0.53 |
+| Removable Cc's open plate against avdd, highest | <= 0.1 V |  | -0.33 V (ss_hot), -0.59 to -0.33 |
+| Trim range, smaller sign | >= 10 mV | 13.0 mV (ss_cold), 13.0 to 16.5 |  |
+| Largest trim step | <= 0.4 mV | 0.272 mV (ff_hot), 0.212 to 0.272 |  |
+| Trim range, 8 mismatch samples at tt | >= 10 mV | 14.4 mV (tt sample 8), 14.4 to 14.7 |  |
+| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | 0.253 mV (tt sample 5), 0.242 to 0.253 |  |
+| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | 1.9 mV (tt sample 6), 0.6 to 1.9 |  |
+| Signal switch Ron at 0.9 V | <= 600 Ohm | 461 Ohm (ss_cold), 255 to 461 |  |
+| Ron_f / Ron_i | 1.98 to 2.02 | 2.005 V/V (ss_cold), 1.996 to 2.005 |  |
+| Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip at every corner |  |
+| Reset residue with that mismatch | <= 20 mV | 9.8 mV (ss_cold), 1.1 to 9.8 |  |
+| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | 0.19 % (extracted) |  |
+| Mirrored pairs' capacitance to avss, worst mismatch | <= 2 % | 0.77 % (vop/von, extracted) |  |
+| Logic bench around the model, failures (124 cases) | 0 | 0 (Icarus) |  |
+| Unknown logic outputs after reset | 0 | 0 (Icarus) |  |
+| Logic bench on the routed netlist, failures | 0 | 0 of 124 (Icarus) |  |
+| Routing and design-rule violations after the OpenROAD flow | 0 | 0 (sky130_fd_sc_hd) |  |
+| Worst setup slack, slow and fast, 5% derate | >= 0 ns | 66.8 ns (ss_n40C_1v60) |  |
+| Worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.142 ns (ff_n40C_1v95) |  |
+| Model bandwidth against the transistors | <= 10 % | 8.11 % (ff_hot), 3.13 to 8.11 | 1.69 % (sf_cold), 0.15 to 1.69 |
+| Model's largest trim step from its bit weights | <= 0.4 mV | 0.277 mV (ff_hot), 0.211 to 0.277 |  |
+| Long-record SNDR on the model (stretch, an estimate) | (printed) | 66.8 to 68.3 dB | 64.9 to 66.5 dB |
+| avdd to output common mode at 1 MHz (printed) |  | -18.1 to -13.7 dB |  |
+| avdd to differential output at 1 MHz (printed) |  | -73.8 to -70.1 dB |  |
 
-The switch, decision and output-amplitude rows, the THD rows at the full
-trim codes, over the input common mode and over mismatch at sf_cold, and the
-trim and common-mode rows over mismatch, the model's trim step, the logic
-bench on the routed netlist and the two printed supply rows are the project's
-own; the rest are the specification's. The worst untrimmed offset fell from 6.2 to 3.8 mV with
-the extraction, because the extracted netlist has a device for each finger
-and each seed draws another circuit. At tt the rms of the 40 screening
-offsets is 1.85 mV on the schematic and 1.56 mV extracted
-(`signoff sim signoff/freshtrim.toml cal --corner tt`, with and without
-`--schematic`), a difference within the spread of 40 samples.
+The rows of gain 4 at the five corners and the whole circuit in gain 4 are
+locked rows of the specification, like the rows of gain 2 beside them. The
+rows of the calibration with `g4` high, the `g4` toggle, gain 4 over the input
+common mode and over mismatch, gain 2 with Sg open at ff_hot, the switch,
+decision and output-amplitude rows, the trim and common-mode rows over
+mismatch, the mirrored-pair capacitance, the model's trim step and gain-4
+bandwidth, the logic bench on the routed netlist and the printed supply rows
+are the project's own. The calibration, trim and switch rows serve both
+gains, because the circuit in calibration is the same in both.
 
 `signoff run signoff/ftr_amp.toml` passed on its own: DRC with the kit's
 KLayout deck and Magic's full rules, LVS, capacitance extraction, the planted
-layout fault, and the row pm_dm_drawn at the five corners. The drawn cell is
-100.0 x 182.0 um (18,199 um2); its notes and figures are in
+layout fault, and the row pm_dm_drawn at the five corners (61.5 deg at ff_hot, 61.5 to 64.9). The drawn cell is
+100.0 x 208.5 um (20,852 um2); its notes and figures are in
 [doc/layout.md](doc/layout.md).
 
 ![ftr_amp layout](doc/ftr_amp_layout.png)
 
-The four planted faults were caught in the same run: `no_s1_reset` by
-`decision_flip`, `dac_msb_units` by the model's trim step (3.07 to 3.89 mV)
-and by `trim_step` on the transistors (3.07 to 3.90 mV), `sar_sign_ignored`
-by the logic bench (117 failures), and `pair_gate_swap` by LVS of the drawn
-ftr_amp. `signoff/pending` is empty.
+The five planted faults were caught in the same run: `no_s1_reset` by
+`decision_flip`, `dac_msb_units` by the model's trim step and by `trim_step`
+on the transistors, `sar_sign_ignored` by the logic bench,
+`sg_from_g4_alone` (Sg driven from `g4` alone) by `cal_code_g4`, and
+`pair_gate_swap` by LVS of the drawn ftr_amp. `signoff/pending` holds only
+the seven rows of the column bank.
 
 ## Sign-off
 
@@ -174,38 +181,41 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone of e6a7eeb on this machine (8 cores) it
-took 766 s of wall time (earlier clean-clone runs of this work took 787, 801
-and 916 s). The packages, the tests and the logic benches took under 20 s,
-and the two configurations ran side by side: freshtrim on 8 cores, its
-benches 629 s and its four faults 125 s, and ftr_amp on 2 cores, about 55 s
-in all. Each freshtrim bench took, per
-run, from that run's deck to its last output:
+`signoff/pending`. On a clean clone of 4278073 on this machine (8 cores) it
+took 1338 s of wall time. The packages, the tests and the logic benches took
+under 30 s, and the two configurations ran side by side: freshtrim on 8
+cores, its benches 955 s and its five faults 364 s, and ftr_amp on 2 cores,
+about 50 s in all. The benches of freshtrim took about 7,200 core-seconds.
+Each took, per run, from that run's deck to its last output:
 
 | bench | runs | seconds per run |
 |---|---|---|
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 320 to 347 |
-| system (power-up, calibration, steps) | 5 | 120 to 237 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 46 to 119 |
-| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 81 |
-| thd_trim | 2 | 68 to 69 |
-| model (five transistor runs, two at a time, then the model in Icarus) | 5 | 45 to 58 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 30 to 55 |
-| thd_cm | 4 | 31 to 36 |
-| decision | 5 | 15 to 17 |
-| stb | 5 | 7 to 8 |
-| noise | 5 | 8 to 10 |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 374 to 391 |
+| system (power-up, calibration, steps in both gains) | 5 | 190 to 302 |
+| cal_g4 (two searches, with g4 low and high) | 1 | 188 |
+| model (transistor runs in both gains, two at a time, then the model in Icarus) | 5 | 92 to 115 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 53 to 108 |
+| thd_trim | 2 | 75 to 77 |
+| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 74 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 37 to 52 |
+| thd_g4 (5 corners, and 8 samples at sf_cold) | 13 | 35 to 54 |
+| thd_cm, thd_cm_g4 | 9 | 34 to 46 |
+| toggle_g4 | 5 | 27 to 38 |
+| decision | 5 | 16 to 20 |
+| noise, noise_g4 | 10 | 10 to 14 |
+| stb, stb_g4 | 10 | 5 to 8 |
 | logic (reset test and the bench around the model) | 1 | 5 |
-| ac, psrr | 5 | 3 to 4 |
-| sw, sumcap | 5 | 1 or less |
+| ac, ac_g4, psrr | 15 | 2 to 3 |
+| sw, sumcap | 4 | 1 or less |
 
-The four faults rerun only the rows that they must fail: decision at five
-corners, the model and the trim bench at five corners, and the logic bench.
-`make plots` draws the datasheet's plots from the last sign-off run and from
-`make datasheet`, and needs matplotlib. `make datasheet` runs the
+The five faults rerun only the rows that they must fail: decision at five
+corners, the model and the trim bench at five corners, the logic bench, and
+cal_g4 at tt. `make plots` draws the datasheet's plots from the last sign-off
+run and from `make datasheet`, and needs matplotlib. `make datasheet` runs the
 datasheet's transistor benches outside CI (THD against frequency and
-amplitude, the full-scale step, and the phase margins over the load, ibias
-and the vcm source); it took about 5 minutes with `DATASHEET_JOBS=6`.
+amplitude, the full-scale step, the phase margins over the load, ibias and
+the vcm source, and the release of reset during and after a slow supply
+ramp); it took {{DSTIME}} with `DATASHEET_JOBS=6`.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127

@@ -18,7 +18,7 @@ then on the amplifier works closed loop with the code held, until the next
 reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
-clone of commit e6a7eeb (see the README), unless a section names another run.
+clone of commit 4278073 (see the README), unless a section names another run.
 The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
 from one of three sources, which every section names:
 
@@ -59,7 +59,8 @@ from one of three sources, which every section names:
 | vcm | 0.9 V, from a source of 1 kOhm or less (5 kOhm keeps both loops stable) |
 | ibias | 10 uA into the pin (8 to 12 uA keeps both loops stable) |
 | clk | 10 MHz |
-| rst_n | released at any time; a release within about 1 ns of a rising edge of clk may count that edge or the next |
+| rst_n | released once avdd and dvdd are at their level and vcm and ibias have followed them (see Calibration); a release within about 1 ns of a rising edge of clk may count that edge or the next |
+| g4 | static; may change at any time after `done`, and is ignored during calibration |
 
 The characteristics below are taken at 2 pF, 10 uA and a 1 kOhm vcm source.
 The load, bias and vcm ranges come from `make datasheet` (bench `stb_range`,
@@ -68,13 +69,13 @@ the smallest differential margin and the lowest crossover:
 
 | condition | ff_hot: PM dm / cm (deg) | ss_hot: PM dm / cm (deg) | ss_hot: dm crossover (MHz) |
 |---|---|---|---|
-| 0.5 pF per output | 65.7 / 64.9 | 68.6 / 70.4 | 10.7 |
-| 1 pF | 64.4 / 64.2 | 67.2 / 69.7 | 10.7 |
-| 2 pF (sign-off run, bench `stb`) | 61.7 / 62.8 | 64.4 / 68.4 | 10.7 |
-| 4 pF | 56.8 / 60.1 | 59.3 / 65.9 | 10.5 |
-| ibias 8 uA | 63.7 / 62.1 | 66.2 / 68.4 | 9.1 |
-| ibias 12 uA | 60.0 / 63.2 | 63.0 / 68.0 | 12.1 |
-| vcm source 5 kOhm | 61.7 / 61.7 | 64.4 / 67.7 | 10.7 |
+| 0.5 pF per output | 65.5 / 63.0 | 68.7 / 68.8 | 10.7 |
+| 1 pF | 64.2 / 62.4 | 67.3 / 68.2 | 10.7 |
+| 2 pF (sign-off run, bench `stb`) | 61.5 / 61.2 | 64.6 / 67.1 | 10.6 |
+| 4 pF | 56.6 / 58.7 | 59.5 / 64.8 | 10.5 |
+| ibias 8 uA | 63.4 / 60.4 | 66.2 / 67.1 | 9.1 |
+| ibias 12 uA | 59.9 / 61.6 | 63.2 / 66.6 | 12.0 |
+| vcm source 5 kOhm | 61.5 / 59.9 | 64.6 / 66.3 | 10.6 |
 
 The summing nodes sit at (2 vicm + vocm)/3, 0.83 to 0.97 V over the input
 common-mode range. Each signal switch is a transmission gate, so its
@@ -82,60 +83,121 @@ resistance stays flat over that range.
 
 ## Characteristics
 
-The table gives each sign-off corner, from transistors with ftr_amp extracted. The corners are tt (tt, 1.8 V, 27 C),
+The table gives each sign-off corner in gain 2, from transistors with ftr_amp
+extracted; the calibration, trim and switch rows serve both gains, because
+the circuit in calibration is the same in both. The corners are tt (tt, 1.8 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R
 and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
 -20 C, high R and C). An empty cell is a corner where the row does not run.
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|---|
-| Gain at the pins | whole circuit, +-0.2 V steps after done | 2.000 | 1.999 | 1.999 | 2.000 | 1.999 | 1.98 to 2.02 |
-| Gain at input CM 0.8 / 1.0 V | fundamental out over in, 200 kHz | | 1.997 / 2.001 | | | 1.999 / 2.001 | 1.98 to 2.02 |
-| -3 dB bandwidth (MHz) | 2 pF per output | 23.8 | 22.0 | 18.2 | 25.1 | 22.2 | >= 10 |
-| Differential loop crossover (MHz) | Tian probes at gp, gn | 13.7 | 13.2 | 10.7 | 14.0 | 13.4 | |
-| Differential phase margin (deg) | | 62.6 | 64.3 | 64.4 | 61.7 | 64.7 | >= 55 |
-| Common-mode loop crossover (MHz) | Tian probe at cmi | 5.9 | 5.2 | 4.7 | 6.8 | 4.9 | |
-| Common-mode phase margin (deg) | | 66.7 | 69.3 | 68.4 | 62.8 | 68.2 | >= 45 |
-| THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -95.2 | -87.7 | -85.4 | -94.4 | -92.4 | <= -70 |
+| Gain at the pins | whole circuit, +-0.2 V steps after done | 2.000 | 2.000 | 1.999 | 2.000 | 2.000 | 1.98 to 2.02 |
+| Gain at input CM 0.8 / 1.0 V | fundamental out over in, 200 kHz | | 1.997 / 2.001 | | 2.000 (1.0 V) | 1.999 / 2.001 | 1.98 to 2.02 |
+| -3 dB bandwidth (MHz) | 2 pF per output | 23.7 | 21.8 | 18.1 | 25.1 | 22.0 | >= 10 |
+| Differential loop crossover (MHz) | Tian probes at gp, gn | 13.6 | 13.1 | 10.6 | 14.0 | 13.3 | |
+| Differential phase margin (deg) | | 62.6 | 64.7 | 64.6 | 61.5 | 64.9 | >= 55 |
+| Common-mode loop crossover (MHz) | Tian probe at cmi | 5.2 | 4.5 | 4.2 | 6.1 | 4.2 | |
+| Common-mode phase margin (deg) | | 65.2 | 67.6 | 67.1 | 61.2 | 65.7 | >= 45 |
+| THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -95.2 | -87.6 | -85.5 | -94.3 | -92.6 | <= -70 |
 | Output fundamental of that run (V) | peak differential | 0.813 | 0.815 | 0.815 | 0.812 | 0.815 | >= 0.8 |
-| THD, 8 mismatch samples (dBc) | worst sample | -94.8 | | | | -82.3 | <= -70 |
-| Output fundamental, same runs (V) | smallest sample | 0.811 | | | | 0.812 | >= 0.8 |
-| THD at trim code +63 / -63 (dBc) | | | -84.5 / -84.5 | | | -79.8 / -79.8 | <= -70 |
-| THD at input CM 0.8 / 1.0 V (dBc) | | | -93.2 / -88.4 | | | -92.6 / -89.9 | <= -70 |
-| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 266 | 241 | 280 | 294 | 242 | |
-| Dynamic range (dB) | an estimate from .noise | 66.6 | 67.4 | 66.1 | 65.7 | 67.4 | >= 62 |
+| THD, 8 mismatch samples (dBc) | worst sample | -94.9 | | | | -81.6 | <= -70 |
+| Output fundamental, same runs (V) | smallest sample | 0.812 | | | | 0.813 | >= 0.8 |
+| THD at trim code +63 / -63 (dBc) | | | -84.5 / -84.5 | | | -79.7 / -79.7 | <= -70 |
+| THD at input CM 0.8 / 1.0 V (dBc) | | | -93.1 / -88.4 | | -93.3 (1.0 V) | -92.8 / -89.9 | <= -70 |
+| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 266 | 242 | 280 | 294 | 243 | |
+| Input-referred noise (uVrms) | same band, output over the gain | 135 | 122 | 142 | 149 | 123 | |
+| Dynamic range (dB) | an estimate from .noise | 66.5 | 67.4 | 66.1 | 65.7 | 67.4 | >= 62 |
 | Supply current (mA) | both supplies, amplify mode | 0.64 | | | | | <= 2 |
-| Start-up (us) | output CM within 25 mV of vcm | 1.13 | 1.10 | 1.17 | 1.15 | 1.09 | <= 2 |
-| Output CM error (mV) | code zero, worst of 8 mismatch samples | 5.1 | | | | | <= 10 |
+| Start-up (us) | output CM within 25 mV of vcm | 1.14 | 1.11 | 1.19 | 1.15 | 1.24 | <= 2 |
+| Output CM error (mV) | code zero, worst of 8 mismatch samples | 1.9 | | | | | <= 10 |
 | Trim range (mV) | input-referred, smaller sign | 14.6 | 13.0 | 15.6 | 16.5 | 13.8 | >= 10 |
 | Trim range, 8 mismatch samples (mV) | smallest sample | 14.4 | | | | | >= 10 |
 | Largest trim step (mV) | input-referred | 0.24 | 0.21 | 0.26 | 0.27 | 0.23 | <= 0.4 |
-| Largest trim step, 8 mismatch samples (mV) | largest sample | 0.26 | | | | | <= 0.4 |
-| Offset before trim (mV) | worst of 40 seeds | 3.48 | 3.66 | 3.61 | 3.38 | 3.76 | |
-| Offset after trim (mV) | nominal and the 2 worst seeds | 0.04 | 0.12 | 0.13 | 0.03 | 0.02 | <= 0.6 |
+| Largest trim step, 8 mismatch samples (mV) | largest sample | 0.25 | | | | | <= 0.4 |
+| Offset before trim (mV) | worst of 40 seeds | 3.43 | 3.55 | 3.53 | 3.37 | 3.62 | |
+| Offset after trim (mV) | nominal and the 2 worst seeds | 0.05 | 0.14 | 0.10 | 0.17 | 0.13 | <= 0.6 |
 | Calibration time (us) | from release of rst_n, half a cycle before an edge | 6.65 | 6.65 | 6.65 | 6.65 | 6.65 | <= 10 |
 | Signal switch Ron (Ohm) | 0.9 V, +-30 uA | 255 | 461 | | | 460 | <= 600 |
 | Ron_f / Ron_i | | 2.000 | 2.005 | | | 1.996 | 1.98 to 2.02 |
-| Reset gate Ron, vop-von and s1p-s1n (Ohm) | 0.9 V, 30 uA, orst high | 304 | 1590 | | | 890 | |
-| Summing-node capacitance mismatch (%) | extracted, gp and gn to avss | 0.24 | | | | | <= 2 |
-| avdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -32 / -16 / -14 | -31 / -14 / -14 | -30 / -15 / -15 | -33 / -19 / -13 | -32 / -14 / -14 | |
-| avdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -90 / -71 / -47 | -91 / -74 / -48 | -89 / -72 / -47 | -89 / -70 / -46 | -91 / -74 / -48 | |
-| dvdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -87 / -67 / -52 | -87 / -67 / -54 | -89 / -70 / -57 | -88 / -68 / -51 | -86 / -66 / -53 | |
-| dvdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -125 / -105 / -84 | -126 / -106 / -84 | -124 / -104 / -83 | -123 / -104 / -83 | -125 / -106 / -84 | |
+| Reset gate Ron, vop-von and s1p-s1n (Ohm) | 0.9 V, 30 uA, orst high | 304 | 1588 | | | 890 | |
+| Summing-node capacitance mismatch (%) | extracted, gp and gn to avss | 0.19 | | | | | <= 2 |
+| Mirrored-pair capacitance mismatch (%) | extracted, worst pair to avss | 0.77 | | | | | <= 2 |
+| avdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -34 / -16 / -14 | -32 / -14 / -14 | -31 / -14 / -15 | -34 / -18 / -13 | -33 / -14 / -14 | |
+| avdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -90 / -72 / -48 | -91 / -74 / -49 | -89 / -73 / -48 | -89 / -70 / -47 | -91 / -74 / -49 | |
+| dvdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -79 / -59 / -44 | -79 / -58 / -45 | -81 / -61 / -49 | -80 / -60 / -43 | -78 / -57 / -45 | |
+| dvdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -125 / -105 / -79 | -126 / -106 / -79 | -124 / -104 / -79 | -123 / -104 / -79 | -125 / -106 / -79 | |
 
-The worst untrimmed offset is 3.5 mV at tt on the extracted ftr_amp and
-6.1 mV on its schematic, for the same 40 seeds: the extracted netlist has a
-device for each finger, so a seed draws another circuit. The rms of the 40
-offsets, 1.56 and 1.85 mV, differs by less than the spread of 40 samples.
+The worst untrimmed offset over the 40 seeds is 3.6 mV, and the trim
+leaves at most 0.17 mV. The extracted netlist has a device for each finger, so
+each seed draws another circuit than on the schematic.
 
-Input-referred means at the OTA's input: the closed-loop differential output
-divided by the noise gain of 3. The noise figures are small-signal estimates.
-ngspice has no periodic noise analysis, so the clocked parts are not included.
+The offset, the trim range and the trim step are input-referred at the OTA's
+input: the closed-loop differential output divided by the noise gain, 3 in
+gain 2 and 5 in gain 4. The input-referred noise is referred to the input
+pins instead: the output noise divided by the low-frequency gain from the
+source. The noise figures are small-signal estimates. ngspice has no periodic
+noise analysis, so the clocked parts are not included.
 
 The supply rows come from the `psrr` bench, 1 V of AC on one supply at a
 time. The differential output rejects supply ripple only by the symmetry of
 the two halves, so on a mismatched part it reads lower than these nominal
 figures.
+
+## Gain 4
+
+With `g4` high the second input branch, Rin2 and Sg, joins each summing node
+beside Rin and Si, and the differential gain is 2 (Rf + 2 Ron_i)/(Rin + Ron_i)
+= 4. The input resistance falls to 3.75 kOhm on each side. Because the noise
+gain rises from 3 to 5, a quarter of each Miller capacitor is switched out,
+which keeps the loop's crossover at about 0.8 of gain 2's. The output noise
+rises by about 1.2 times, but referred to the input it falls by about 0.6, so
+gain 4 is the setting for small signals.
+
+`g4` is static. Sg and the switch of the removable capacitor follow the NAND
+of `run` and `g4`, so during calibration the circuit is the same in both
+settings, and the code found with `g4` low serves gain 4 too. You may change
+`g4` at any time after `done`; the output settles to 0.1% within 0.09 us,
+with no new calibration. The switch of the removable capacitor sits at its zp
+end, so the open plate follows s1 through the capacitor and stays well inside
+the rails when `g4` changes at a full-scale output.
+
+The table gives each sign-off corner in gain 4, from transistors with ftr_amp
+extracted. The input drive is half that of gain 2, 0.105 V peak on each side,
+for 1.6 Vpp at the output.
+
+| parameter | condition | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|---|
+| Gain at the pins | whole circuit, +-0.1 V steps after g4 rises | 3.998 | 3.998 | 3.997 | 3.998 | 3.998 | 3.96 to 4.04 |
+| Gain at input CM 0.8 / 1.0 V | fundamental out over in, 200 kHz | | 3.991 / 4.000 | | | 3.997 / 4.000 | 3.96 to 4.04 |
+| -3 dB bandwidth (MHz) | 2 pF per output | 17.7 | 16.4 | 13.3 | 18.4 | 16.5 | >= 10 |
+| Differential loop crossover (MHz) | Tian probes at gp, gn | 11.3 | 10.9 | 8.8 | 11.5 | 11.1 | |
+| Differential phase margin (deg) | | 70.5 | 71.6 | 71.9 | 70.0 | 71.9 | >= 55 |
+| Common-mode loop crossover (MHz) | Tian probe at cmi | 6.6 | 5.8 | 5.4 | 7.6 | 5.5 | |
+| Common-mode phase margin (deg) | | 64.0 | 67.5 | 66.1 | 58.7 | 66.7 | >= 45 |
+| THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -91.7 | -87.5 | -82.3 | -91.8 | -83.2 | <= -70 |
+| Output fundamental of that run (V) | peak differential | 0.819 | 0.821 | 0.821 | 0.816 | 0.821 | |
+| THD, 8 mismatch samples (dBc) | worst sample | | | | | -80.6 | <= -70 |
+| Output fundamental, same runs (V) | smallest sample | | | | | 0.818 | >= 0.8 |
+| THD at input CM 0.8 / 1.0 V (dBc) | | | -81.3 / -87.3 | | | -81.4 / -87.7 | <= -70 |
+| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 320 | 290 | 337 | 355 | 291 | |
+| Input-referred noise (uVrms) | same band, output over the gain | 82 | 74 | 86 | 91 | 74 | |
+| Dynamic range (dB) | an estimate from .noise | 64.9 | 65.8 | 64.5 | 64.1 | 65.8 | >= 62 |
+| Output settled after g4 rises (us) | to 0.1%, whole circuit | 0.06 | 0.04 | 0.06 | 0.05 | 0.04 | <= 2 |
+| Output settled after g4 toggles (us) | to 0.1%, worst of four edges at +-0.2 V input | 0.08 | 0.08 | 0.09 | 0.07 | 0.08 | <= 2 |
+| Open plate of the removable Cc, lowest above avss (V) | same runs | 0.52 | 0.52 | 0.52 | 0.53 | 0.52 | >= -0.1 |
+| Open plate, highest against avdd (V) | same runs | -0.50 | -0.34 | -0.33 | -0.59 | -0.34 | <= 0.1 |
+| Calibration with g4 high: time (us) / code against g4 low / offset (mV) | 3.6 mV injected, 0.1 V held at the input | 6.65 / +0 / 0.09 | | | | | <= 10 / +-1 / <= 0.6 |
+
+| figure, worst over the five corners | gain 2 | gain 4 | limit |
+|---|---|---|---|
+| -3 dB bandwidth (MHz) | 18.1 | 13.3 | >= 10 |
+| Differential / common-mode phase margin (deg) | 61.5 / 61.2 | 70.0 / 58.7 | >= 55 / >= 45 |
+| THD at 1.6 Vpp, 200 kHz (dBc) | -85.5 | -82.3 | <= -70 |
+| Output noise, 1 kHz to 100 MHz (uVrms) | 294 | 355 | |
+| Input-referred noise, same band (uVrms) | 149 | 91 | |
+| Dynamic range (dB, an estimate) | 65.7 | 64.1 | >= 62 |
+| Gain at the pins, whole circuit | 1.999 to 2.000 | 3.997 to 3.998 | 2 or 4, within 1% |
 
 ## Dynamic performance
 
@@ -143,20 +205,22 @@ The -70 dBc limit is met at full scale up to about 1.2 MHz. Above it the
 slew rate of the first stage (the fold cascodes carry 22 uA into 3.3 pF of
 Miller capacitance) limits the output, and THD at 1.6 Vpp falls to -53 dBc
 at 2 MHz at tt and -46 dBc at ss_hot. At 200 kHz THD stays below -73 dBc up
-to 2 Vpp. A full-scale step settles to 0.025% in 226 ns at tt and 270 ns at
-ss_hot. It moves the output common mode by -81/+55 mV at tt, which is back
-within 1 mV of its final level after 0.70 us (0.83 us at ss_hot).
+to 2 Vpp. A full-scale step settles to 0.025% in 227 ns at tt and 273 ns at
+ss_hot. It moves the output common mode by -84/+61 mV at tt, which is back
+within 1 mV of its final level after 0.54 us (0.66 us at ss_hot). These
+figures are for gain 2.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| THD at 1.6 Vpp, 500 kHz / 1 MHz / 1.5 MHz / 2 MHz (dBc) | -93.5 / -77.3 / -63.1 / -53.1 | -80.4 / -76.0 / -58.9 / -46.4 |
-| THD at 200 kHz, 0.4 / 0.8 / 1.2 / 1.6 / 1.8 / 2.0 Vpp (dBc) | -122.5 / -109.4 / -101.6 / -95.5 / -92.7 / -89.9 | -116.6 / -103.0 / -94.3 / -85.9 / -80.3 / -73.4 |
-| Step of 1.58 V, settling to 1% / 0.1% / 0.025% (ns) | 163 / 200 / 226 | 192 / 236 / 270 |
-| Output common mode during the step, low / high (mV) | -80.9 / +54.6 | -74.8 / +45.8 |
-| Output common mode back within 1 mV (us) | 0.70 | 0.83 |
+| THD at 1.6 Vpp, 500 kHz / 1 MHz / 1.5 MHz / 2 MHz (dBc) | -93.3 / -76.9 / -62.9 / -52.9 | -80.6 / -75.3 / -58.6 / -46.1 |
+| THD at 200 kHz, 0.4 / 0.8 / 1.2 / 1.6 / 1.8 / 2.0 Vpp (dBc) | -122.0 / -109.2 / -101.5 / -95.5 / -92.7 / -89.9 | -116.0 / -102.9 / -94.4 / -86.0 / -80.4 / -73.5 |
+| Step of 1.58 V, settling to 1% / 0.1% / 0.025% (ns) | 164 / 201 / 227 | 194 / 238 / 273 |
+| Output common mode during the step, low / high (mV) | -83.9 / +61.0 | -77.4 / +51.0 |
+| Output common mode back within 1 mV (us) | 0.54 | 0.66 |
 
-These figures come from `make datasheet` (benches `thd_freq`, `thd_amp` and
-`step` of `benches/datasheet.toml`), transistors with ftr_amp extracted.
+These figures come from `make datasheet` on the circuit of commit 4278073 (benches
+`thd_freq`, `thd_amp` and `step` of `benches/datasheet.toml`), transistors
+with ftr_amp extracted.
 
 ## Curves
 
@@ -166,8 +230,8 @@ extracted, except the long record, which is the real-number model.
 
 ![Closed-loop response at the five corners](ac.png)
 
-Closed-loop differential response at the five corners (sign-off run, bench
-`ac`).
+Closed-loop differential response at the five corners in gain 2 (solid) and
+gain 4 (dashed) (sign-off run, benches `ac` and `ac_g4`).
 
 ![Output spectrum at tt](spectrum.png)
 
@@ -180,8 +244,9 @@ and ss_hot (`make datasheet`).
 
 ![Output noise density](noise.png)
 
-Differential output noise density at the five corners (sign-off run, bench
-`noise`, .noise, an estimate).
+Differential output noise density at the five corners in gain 2 (solid) and
+gain 4 (dashed) (sign-off run, benches `noise` and `noise_g4`, .noise, an
+estimate).
 
 ![Trim transfer](trim.png)
 
@@ -200,7 +265,7 @@ and ss_hot (`make datasheet`, bench `step`).
 
 ![ftr_amp layout](ftr_amp_layout.png)
 
-The drawn ftr_amp, 100.0 x 182.0 um (`make layout-plot`, from the GDS that
+The drawn ftr_amp, 100.0 x 208.5 um (`make layout-plot`, from the GDS that
 `layout/ftr_amp.py` writes; see [layout.md](layout.md)).
 
 ![Long record on the model](model_spectrum.png)
@@ -234,10 +299,35 @@ so the search rounds to the nearest code. The DAC splits the current of every
 off bit equally between fp and fn, so its total load on the folded nodes does
 not depend on the code. A unit is 0.21 to 0.27 mV input-referred.
 
+### When to release rst_n
+
+Release `rst_n` once avdd and dvdd have reached their level (at least
+1.62 V) and vcm and ibias have settled with them. No further wait is needed:
+released at the end of a 10 us supply ramp, or 0.5, 1 or 2 us after it, the
+search ends 6.65 us later with the same code as from a release long after
+power-up. The logic starts to count as soon as dvdd reads high, so a release
+during the ramp delays `done` while avdd, vcm and ibias are still rising, and
+a release below about 1 V can take `done` past 10 us.
+
+| release, from the start of a 10 us ramp (us) | avdd at the release (V) | vcm at the release (V) | done after the release (us) | code, sample 1 / 2 | offset left, sample 1 / 2 (mV) |
+|---|---|---|---|---|---|
+| 3 | 0.49 | 0.27 | 10.55 | +3 / +2 | 0.02 / 0.07 |
+| 6 | 0.97 | 0.54 | 7.55 | +3 / +2 | 0.02 / 0.07 |
+| 7 | 1.13 | 0.63 to 0.66 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 8 | 1.30 | 0.72 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 9 / 9.5 | 1.46 / 1.54 | 0.81 / 0.85 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 10 (end of the ramp) | 1.62 | 0.90 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 10.5 / 11 / 12 | 1.62 | 0.90 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+
+These figures come from `make datasheet` (bench `release` of
+`benches/datasheet.toml`) on the circuit of commit 4278073, at ss_cold in two
+fixed-seed mismatch samples, transistors with ftr_amp extracted. The
+sign-off benches release `rst_n` 3 us after the end of a 1 us ramp.
+
 ![Power-up, calibration and input steps at tt](power_up.png)
 
-Power-up, calibration and +-0.2 V input steps at tt (sign-off run, bench
-`system`).
+Power-up, calibration and +-0.2 V input steps in gain 2, then `g4` rising at
+16.3 us and +-0.1 V steps in gain 4, at tt (sign-off run, bench `system`).
 
 ![Calibration at tt](calibration.png)
 
@@ -248,11 +338,12 @@ strobe (sign-off run, bench `system`).
 
 `model/ftr_model.sv` is a SystemVerilog model of the analog core for Icarus,
 for long records and for the logic's bench. Its ports are `vid` (vip - vin,
-a real), `run`, `orst`, `lclk`, `half` and `trim[6:0]` in, and `vod` (vop -
-von, a real) and `cmp` out. It steps its equations every 1 ns:
+a real), `run`, `g4`, `orst`, `lclk`, `half` and `trim[6:0]` in, and `vod`
+(vop - von, a real) and `cmp` out. It steps its equations every 1 ns:
 
 - amplify mode (`run` high): a two-pole OTA of DC gain A0 in a loop of
-  feedback factor beta, scaled to the closed-loop gain at the pins, with the
+  feedback factor beta, with the poles, beta, A0, a3 and the noise of gain 4
+  while `g4` is high, scaled to the closed-loop gain at the pins, with the
   input offset and the trim correction at the OTA input, a third-order term
   a3 vod^3 at the output, and white input noise from a seeded generator;
 - calibration (`run` low): the same OTA open loop on the offset plus the
@@ -268,30 +359,44 @@ the model bench at tt. A testbench may set `offset_v` and `noise_on` before
 releasing reset, and read `correction_v(code, half)`.
 
 The model bench (`benches/model.py`) runs its own transistor simulations at
-each corner, through the sign-off netlist: the loop gain with Tian probes, the
-closed-loop response at the pins, a 200 kHz transient for HD3, closed-loop
-operating points for the bit weights, and .noise. It matches the two poles to
-the loop gain at 1.6 times its crossover, takes beta from the closed-loop and
-loop DC gains, a3 from HD3, and the noise density at the OTA input from the
-output density a decade below the bandwidth. It then runs the model, and the
-figures below are the model's, except the transistors' bandwidth.
+each corner, through the sign-off netlist, once with `g4` low and once with it
+high: the loop gain with Tian probes, the closed-loop response at the pins, a
+200 kHz transient for HD3, and .noise, and in gain 2 also closed-loop
+operating points for the bit weights. It takes the DC loop gain T0 at the
+lowest point of the loop sweep, and the crossover fc and the phase margin PM
+where the loop gain crosses one. Two poles f1 and f2 with
+atan(fc/f1) + atan(fc/f2) = 180 - PM and cos(atan(fc/f1)) cos(atan(fc/f2)) =
+1/T0 start a least-squares fit of the closed loop T/(1 + T) of a two-pole T
+to that of the measured loop gain over the whole sweep (10 Hz to 1 GHz). The
+transistors' closed-loop response is never fitted; it is the reference that
+the model is judged against, and it gives beta with the loop's DC gain. a3
+comes from HD3, and the noise density at the OTA input from the output
+density a decade below the bandwidth. Each gain has its own set, and
+calibration runs on gain 2's, because the circuit in calibration is the same
+in both settings. The figures below are the model's, except the transistors'
+bandwidth.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
-| A0 (V/V) | 17872 | 15164 | 8384 | 17330 | 16576 | |
-| Poles (kHz / MHz) | 2.84 / 24.1 | 3.08 / 25.6 | 4.60 / 20.6 | 3.10 / 23.3 | 2.84 / 26.6 | |
-| Input noise density (nV/rtHz) | 15.7 | 14.9 | 18.8 | 16.8 | 14.9 | |
-| Bandwidth, model / transistors (MHz) | 23.23 / 23.55 | 21.78 / 21.82 | 17.92 / 18.08 | 24.20 / 24.87 | 22.01 / 22.00 | |
-| Bandwidth error (%) | 1.38 | 0.16 | 0.85 | 2.70 | 0.02 | <= 10 |
+| A0, gain 2 / gain 4 (V/V) | 17886 / 16313 | 15174 / 13893 | 8391 / 7677 | 17358 / 15793 | 16583 / 15217 | |
+| Poles, gain 2 (kHz / MHz) | 2.66 / 25.3 | 2.93 / 27.0 | 4.34 / 21.6 | 2.85 / 24.6 | 2.72 / 27.7 | |
+| Poles, gain 4 (kHz / MHz) | 3.79 / 30.8 | 4.23 / 31.8 | 6.18 / 25.9 | 4.02 / 30.4 | 3.91 / 32.9 | |
+| Input noise density, gain 2 / gain 4 (nV/rtHz) | 15.7 / 13.3 | 14.9 / 12.5 | 18.8 / 16.0 | 16.8 / 14.5 | 14.9 / 12.5 | |
+| Bandwidth in gain 2, model / transistors (MHz) | 22.09 / 23.48 | 20.90 / 21.65 | 17.06 / 17.96 | 22.82 / 24.83 | 21.18 / 21.86 | |
+| Bandwidth error in gain 2 (%) | 5.92 | 3.47 | 4.99 | 8.11 | 3.13 | <= 10 |
+| Bandwidth in gain 4, model / transistors (MHz) | 17.25 / 17.14 | 16.23 / 16.00 | 13.11 / 12.93 | 17.79 / 17.77 | 16.39 / 16.11 | |
+| Bandwidth error in gain 4 (%) | 0.63 | 1.44 | 1.38 | 0.15 | 1.69 | <= 10 |
 | Largest trim step from the model's weights (mV) | 0.242 | 0.211 | 0.258 | 0.277 | 0.224 | <= 0.4 |
-| SNDR of a 16384-sample record (dB, an estimate) | 67.3 | 68.1 | 66.9 | 66.5 | 68.1 | |
+| SNDR of a 16384-sample record, gain 2 / gain 4 (dB, an estimate) | 67.6 / 65.7 | 68.3 / 66.5 | 67.2 / 65.2 | 66.8 / 64.9 | 68.3 / 66.4 | |
 
-The SNDR is an estimate. The model's noise is white and sized from .noise, so
-flicker noise and the noise of the clocked parts are left out, and a3 holds
-only the size of the third harmonic, most of which the transistors put in
-quadrature. In calibration the model's open-loop gain-bandwidth is about 20%
-above the loop's measured crossover, so its preamplifier gain after five
-cycles reads high. The latch threshold of the model is zero.
+The two poles fit gain 4's loop closely. Gain 2's loop falls more slowly than
+two poles above its crossover, because of the Miller zero and the
+higher-order poles, so the fitted poles leave the model's gain-2 bandwidth
+3 to 8% narrower than the transistors'. The SNDR is an estimate. The
+model's noise is white and sized from .noise, so flicker noise and the noise
+of the clocked parts are left out, and a3 holds only the size of the third
+harmonic, most of which the transistors put in quadrature. The latch
+threshold of the model is zero.
 
 ## Calibration logic
 
@@ -325,10 +430,14 @@ the hold margin of 0.15 ns also covers 1.98 V. Port delays take 30% of the
 |---|---|---|
 | `decision` | in calibration, code +32 then -1 flip the latch, so nothing carries over between decisions | flips at every corner, also with 7 mV of second-stage mismatch, applied as its port-level equivalent (13.1 uA driven into vop, as a vop driver 7 mV weaker would leave) |
 | `decision` | output difference left at the end of a reset with that mismatch | 1.1 to 9.8 mV (ss_cold worst), about 0.08 mV at the input after a preamplifier gain of about 130 |
-| `sw` | Ron and the ratio of the feedback to the input switch at 0.9 V, and Ron of the reset gates | 255 Ohm and 2.000 at tt, 461 Ohm and 2.005 at ss_cold, 460 Ohm and 1.996 at sf_cold; reset gates 1.59 kOhm at most (ss_cold), the first-stage gate taken over its 0.4 to 1.0 V range |
-| `thd_trim` | THD with the trim code at +63 and -63, where the output common mode would move if the DAC's load did depend on the code | -84.5 dBc at ss_cold and -79.8 dBc at sf_cold at both codes, output fundamental 0.815 V |
-| `thd_cm` | THD and gain at an input common mode of 0.8 and 1.0 V, where the summing nodes move by -67 and +67 mV from 0.9 V | -88.4 dBc and 1.997 at worst (ss_cold), output fundamental at least 0.814 V |
-| `sumcap` | extracted capacitance of gp and gn to avss | 0.24% apart |
+| `sw` | Ron and the ratio of the feedback to the input switch at 0.9 V, and Ron of the reset gates | 255 Ohm and 2.000 at tt, 461 Ohm and 2.005 at ss_cold, 460 Ohm and 1.996 at sf_cold; reset gates 1588 Ohm at most (ss_cold), the first-stage gate taken over its 0.4 to 1.0 V range |
+| `thd_trim` | THD with the trim code at +63 and -63, where the output common mode would move if the DAC's load did depend on the code | -84.5 dBc at ss_cold and -79.7 dBc at sf_cold at both codes, output fundamental 0.815 V |
+| `thd_cm` | THD and gain at an input common mode of 0.8 and 1.0 V, where the summing nodes move by -67 and +67 mV from 0.9 V | -88.4 dBc and 1.997 at worst (ss_cold), output fundamental at least 0.812 V |
+| `thd_cm` at ff_hot | gain 2 at an input common mode of 1.0 V with Sg open, its diffusion facing rip2 forward biased by about 0.3 V | -93.3 dBc, offset at code zero 0.000 mV |
+| `thd_cm_g4` | gain 4's THD and gain at an input common mode of 0.8 and 1.0 V | -81.3 dBc and 3.991 at worst (0.8 V), output fundamental at least 0.820 V |
+| `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.09 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
+| `cal_g4` | a search from reset with `g4` high against one with `g4` low, 3.6 mV injected into fp and 0.1 V differential held at the input | codes +15 and +15, done 6.65 us after the release, 0.09 mV left in gain 4 |
+| `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair, to avss | gp and gn 0.19% apart, the worst pair 0.77% |
 
 The sign-off run applies each planted fault to a copy of the project, and
 each fails its row there, as it must:
@@ -339,6 +448,7 @@ each fails its row there, as it must:
 | `dac_msb_units` | the DAC generator gives the MSB 16 units instead of 32 | `model_trim_step`: 3.07 to 3.89 mV from the model's weights |
 | `dac_msb_units_transistors` | the same slip | `trim_step`: 3.07 to 3.90 mV on the transistors |
 | `sar_sign_ignored` | each magnitude bit kept while cmp is high, whatever the sign decision | `logic_bench`: 117 failures |
+| `sg_from_g4_alone` | Sg's gates driven from `g4` alone, not from the NAND of `run` and `g4`, so Sg closes during calibration | `cal_code_g4`: the search with `g4` high ends at code -63 against +15 with `g4` low, a difference of -78 |
 | `pair_gate_swap` (ftr_amp configuration) | the gates of the input pair swapped in the drawn layout | `lvs` |
 
 ## Corner crossings
@@ -386,8 +496,11 @@ over the samples, is at fs_cold.
   from a source of at most about 1 kOhm, and a 2 pF capacitor inside ftr_sw
   holds the kick of the switch gates when `run` changes.
 - Only ftr_amp is drawn, and its extraction holds capacitance only; the wire
-  resistance of ftr_amp and the layout of every other cell are not in these
-  figures.
+  resistance of ftr_amp and the layout of every other cell (the switches Si,
+  Sg and Sf among them) are not in these figures.
+- The offset row at an input common mode of 1.0 V at ff_hot reads 0.000 mV on
+  the nominal circuit, because both open Sg leak alike. It bounds only a
+  difference between the two sides.
 - Some of the drawn ftr_amp's symmetry is not complete: fp and fn swap track
   order between the pair rows but have no drawn crossover; in the vop/von
   crossover vop runs 1.2 um on met1 and von 1.4 um on met3; M14 and the PMOS
@@ -403,5 +516,5 @@ over the samples, is at fs_cold.
   models with unit delays.
 - The real-number model has white noise only, a third-order term that holds
   the size of HD3 but not its phase, no slew limit, and a zero latch
-  threshold. Its bandwidth agrees with the transistors' within 2.7%; its
-  long records are estimates.
+  threshold. Its bandwidth agrees with the transistors' within
+  8.1% in gain 2 and 1.7% in gain 4; its long records are estimates.

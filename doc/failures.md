@@ -259,3 +259,12 @@ Each entry is a failure met while designing, with its cause and the fix.
   at 16 x 2 um and M16 at 4 x 8 um the sigma is 1.7 mV on the schematic.
   M14 at 16 x 4 um gave 1.3 mV, but its gate capacitance on cmi cost 4 degrees
   of common-mode margin at ff_hot.
+
+## Release of reset
+
+- **The datasheet allowed rst_n to be released at any time,** but a release
+  3 us into a 10 us supply ramp at ss_cold (avdd 0.49 V) raised done 10.55 us
+  later, and a release below about 1.13 V left one mismatch sample two steps
+  from its code. The logic starts as soon as dvdd reads high, while avdd, vcm
+  and ibias are still rising. The datasheet now states the condition, from
+  the `release` bench of `make datasheet`.
