@@ -55,7 +55,10 @@ freshtrim ended in SIGNOFF OPEN, with only the rows of the column bank failing
 (they are on `signoff/pending`, because the bank is not built yet), and
 ftr_amp in SIGNOFF PASS. In that run ftr_amp is simulated from the extraction
 of its drawn layout (`layout/ftr_amp.py`, capacitance only), and the bias,
-switches, DAC, latch and logic buffers from their schematics. Each cell gives
+switches, DAC, latch and logic buffers from their schematics. A second
+clean-clone run of `.ci/run` on commit 6f3f321, which changed only the post
+scripts' shared code and the documents, passed with every figure the same
+(1829 s, with datasheet and crossing runs sharing the machine). Each cell gives
 the worst figure, the corner (and sample or input common mode) where it
 occurred, and the range over the corners where the row runs at more than one:
 
@@ -215,7 +218,7 @@ run and from `make datasheet`, and needs matplotlib. `make datasheet` runs the
 datasheet's transistor benches outside CI (THD against frequency and
 amplitude, the full-scale step, the phase margins over the load, ibias and
 the vcm source, and the release of reset during and after a slow supply
-ramp); it took {{DSTIME}} with `DATASHEET_JOBS=6`.
+ramp); it took about 16 minutes with `DATASHEET_JOBS=6`, while other runs shared the machine.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127

@@ -456,8 +456,10 @@ each fails its row there, as it must:
 `make crossings` runs the shortest bench of each block, and the whole circuit,
 at nine crossings of the ranges that the five sign-off corners leave out
 (benches/crossings.toml). It is not part of CI. The figures below are from
-`make crossings CROSSING_JOBS=6` on this design, with ftr_amp extracted from
-its drawn layout and the other cells on their schematics. Every row was met at
+`make crossings CROSSING_JOBS=6` on the circuit of commit e6a7eeb, before the
+second gain setting, with ftr_amp extracted from its drawn layout and the
+other cells on their schematics. They were not run again for gain 4, and they
+cover gain 2 only. Every row was met at
 every crossing; the mismatch rows ran their 8 fixed-seed samples at each
 crossing.
 
@@ -484,6 +486,24 @@ resistance and capacitance: a mismatch sample at -81.0 dBc, the smallest phase
 margin, 60.7 deg, and the largest residue. The smallest trim range, 12.4 mV
 over the samples, is at fs_cold.
 
+The gain-4 benches ran at the same crossings with
+`make crossings CROSSING_BENCHES="ac_g4 stb_g4 thd_g4 noise_g4" CROSSING_JOBS=3`
+on the circuit of commit 6f3f321 (30 minutes, beside other runs), with
+ftr_amp extracted. Every gain-4 row was met at every crossing, and the output
+fundamental of every gain-4 THD run was at least 0.812 V peak differential:
+
+| crossing | BW (MHz) | PM dm / cm (deg) | THD (dBc), nominal / worst of 8 samples | DR (dB) |
+|---|---|---|---|---|
+| ff_low_hot | 17.6 | 70.1 / 58.4 | -83.5 / -83.0 | 64.1 |
+| ss_cold_rclow | 22.0 | 69.1 / 60.7 | -87.0 / -81.7 | 65.5 |
+| ff_hot_rchigh | 13.8 | 72.2 / 66.6 | -91.7 / -91.3 | 64.4 |
+| ff_cold_high | 23.0 | 69.4 / 61.0 | -96.4 / -96.1 | 65.5 |
+| ss_hot_high | 13.8 | 71.9 / 66.6 | -91.3 / -91.0 | 64.4 |
+| ss_hot_rclow | 17.6 | 69.7 / 58.2 | -82.6 / -81.8 | 64.1 |
+| tt_high_cold | 19.7 | 70.5 / 65.1 | -96.5 / -96.3 | 65.6 |
+| fs_cold | 16.4 | 71.5 / 67.1 | -88.8 / -88.2 | 65.9 |
+| fs_hot | 18.3 | 69.7 / 56.7 | -91.4 / -91.2 | 64.1 |
+
 ## Limitations
 
 - The common-mode loop opened at cmi contains a positive loop of its own,
@@ -503,10 +523,11 @@ over the samples, is at fs_cold.
   difference between the two sides.
 - Some of the drawn ftr_amp's symmetry is not complete: fp and fn swap track
   order between the pair rows but have no drawn crossover; in the vop/von
-  crossover vop runs 1.2 um on met1 and von 1.4 um on met3; M14 and the PMOS
-  CMFB pairs have no dummies; and the gate drops, the Miller capacitors and
-  the resistor bodies lie outside the ground shield. See
-  [layout.md](layout.md).
+  crossover vop runs 1.2 um on met1 and von 1.4 um on met3; the PMOS CMFB
+  pairs M12 and M13 have no dummies; gp couples to cmi and gn to vcm where
+  those gate tracks cross the corridors (4.9 fF each, balanced in sum); and
+  the gate drops, the Miller capacitors and the resistor bodies lie outside
+  the ground shield. See [layout.md](layout.md).
 - The slew rate of the first stage limits full-scale THD above about
   1.2 MHz (see Dynamic performance).
 - The logic is placed and routed alone by the stock flow, and the analog core
