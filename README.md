@@ -41,6 +41,18 @@ gain 2's loop gain. Sg and that gate follow the NAND of run and `g4`, so
 during calibration both settings are the same circuit and the search finds
 the same code. `g4` is static and may change at any time after `done`.
 
+| pin | direction | description |
+|---|---|---|
+| vip, vin | in | Differential input, common mode 0.8 to 1.0 V |
+| vop, von | out | Differential output, 1.6 Vpp full scale around 0.9 V, 2 pF load each |
+| vcm | in | 0.9 V common-mode reference, also the n-well of the PMOS signal switches |
+| ibias | in | 10 uA bias current flowing into the pin |
+| clk | in | 10 MHz clock |
+| rst_n | in | Active-low reset; calibration starts when it is released |
+| g4 | in | Gain select, static: gain 2 when low, gain 4 when high |
+| done | out | High once the trim code is held |
+| avdd, avss, dvdd, dvss | supply | 1.62 to 1.98 V, analog and digital at the same level |
+
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's
 findings and their covering tests are in
 [doc/design_review.rst](doc/design_review.rst), and the failures met while
