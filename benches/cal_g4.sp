@@ -1,19 +1,7 @@
 freshtrim calibration with g4 low, then again from reset with g4 high
 .include $ROOT/spice/ftr_analog.spice
 .include $ROOT/spice/freshtrim.spice
-
-* supplies ramp from 0 to 1 us
-Vavdd avdd 0 pwl(0 0 1u {vdd})
-Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-Vavss avss 0 0
-Vdvss dvss 0 0
-
-* references follow the supply up, each with its source impedance
-Vref vref 0 pwl(0 0 1u 0.9)
-Rvcm vref vcm 1k
-Ibias avdd ibias pwl(0 0 1u 10u)
-Rib avdd ibias 1meg
-Cib avdd ibias 0.5p
+.include $ROOT/benches/power_up.spice
 
 * 10 MHz clock from 1.05 us, releases at 3 us and 10 us half a cycle from an
 * edge, 0.5 ns edges through 200 Ohm
@@ -37,13 +25,6 @@ Rsn sn vin 100
 * I/gm1 (gm1 about 1.1 mS) in calibration and in amplify mode alike, as the
 * trim DAC does. fp is a port of ftr_amp, so it keeps its name once drawn.
 Ioffset avss xchip.xanalog.fp dc 4u
-
-* sampling capacitors and the done pin's load
-XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-Cdone done dvss 20f
-
-Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss freshtrim
 
 .control
 save vop von rst_n done g4 vip vin xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0

@@ -68,7 +68,7 @@ def figures(path, vdd):
 
 def main():
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal_g4.dat")
-    vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
+    vdd = measure.logic_supply()
     return measure.post_main("cal_g4_post", lambda: figures(path, vdd))
 
 

@@ -2,6 +2,7 @@
 """freshtrim waveform measurements"""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -170,6 +171,11 @@ def signed_code(bits, threshold):
 
 def code_at(time, bits, when, threshold):
     return signed_code([level_at(time, bit, when) for bit in bits], threshold)
+
+
+def logic_supply():
+    """dvdd of the corner that signoff runs, which sets the logic threshold of a record."""
+    return float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
 
 
 def post_main(name, compute):

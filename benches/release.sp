@@ -2,21 +2,11 @@ freshtrim whole circuit: calibration after a slow supply ramp
 .include $ROOT/spice/ftr_analog.spice
 .include $ROOT/spice/freshtrim.spice
 
-* supplies, vcm and ibias ramp together from 0 to ramp, and reset is
-* released at release_at
+* supplies, vcm and ibias ramp together over 10 us, and reset is released
+* at release_at
+.include $ROOT/benches/power_up.spice
 .param ramp=10u release_at=10u
 .csparam stop={release_at + 12u}
-Vavdd avdd 0 pwl(0 0 {ramp} {vdd})
-Vdvdd dvdd 0 pwl(0 0 {ramp} {dvdd})
-Vavss avss 0 0
-Vdvss dvss 0 0
-
-* references follow the supply up, each with its source impedance
-Vref vref 0 pwl(0 0 {ramp} 0.9)
-Rvcm vref vcm 1k
-Ibias avdd ibias pwl(0 0 {ramp} 10u)
-Rib avdd ibias 1meg
-Cib avdd ibias 0.5p
 
 * 10 MHz clock from 50 ns, so a release on a whole 0.5 us lies half a cycle
 * from a rising edge
@@ -32,13 +22,6 @@ Vsp sp 0 pwl(0 0 {ramp} 0.9)
 Vsn sn 0 pwl(0 0 {ramp} 0.9)
 Rsp sp vip 100
 Rsn sn vin 100
-
-* sampling capacitors and the done pin's load
-XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-Cdone done dvss 20f
-
-Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss freshtrim
 
 .control
 save vop von vcm avdd rst_n done xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0

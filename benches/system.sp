@@ -1,19 +1,7 @@
 freshtrim whole circuit: power-up, calibration, amplification
 .include $ROOT/spice/ftr_analog.spice
 .include $ROOT/spice/freshtrim.spice
-
-* supplies ramp from 0 to 1 us
-Vavdd avdd 0 pwl(0 0 1u {vdd})
-Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-Vavss avss 0 0
-Vdvss dvss 0 0
-
-* references follow the supply up, each with its source impedance
-Vref vref 0 pwl(0 0 1u 0.9)
-Rvcm vref vcm 1k
-Ibias avdd ibias pwl(0 0 1u 10u)
-Rib avdd ibias 1meg
-Cib avdd ibias 0.5p
+.include $ROOT/benches/power_up.spice
 
 * 10 MHz clock from 1.05 us, so reset is released at 4 us half a cycle from an
 * edge, 0.5 ns edges through 200 Ohm
@@ -21,6 +9,7 @@ Vclk clks 0 pulse(0 {dvdd} 1.05u 0.5n 0.5n 49.5n 100n)
 Rclk clks clk 200
 Vrst rsts 0 pwl(0 0 4u 0 4.0005u {dvdd})
 Rrst rsts rst_n 200
+
 * gain 4 from 16.3 us
 Vg4 g4s 0 pwl(0 0 16.3u 0 16.3005u {dvdd})
 Rg4 g4s g4 200
@@ -31,13 +20,6 @@ Vsp sp 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 1.0 14u 1.0 14.005u 0.8 16u 0.8 16.005u 
 Vsn sn 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 0.8 14u 0.8 14.005u 1.0 16u 1.0 16.005u 0.95 17.3u 0.95 17.305u 0.85)
 Rsp sp vip 100
 Rsn sn vin 100
-
-* sampling capacitors and the done pin's load
-XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-Cdone done dvss 20f
-
-Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss freshtrim
 
 .control
 save vop von vcm rst_n done vip vin g4 vavdd#branch vdvdd#branch

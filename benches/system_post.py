@@ -84,7 +84,7 @@ def figures(path, vdd, g4_path):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_DVDD") or os.environ.get("SIGNOFF_VDD") or 1.8)
+    vdd = measure.logic_supply()
     return measure.post_main("system_post", lambda: figures(os.path.join(folder, "system.dat"), vdd,
                                                              os.path.join(folder, "system_g4.dat")))
 

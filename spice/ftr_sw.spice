@@ -41,16 +41,21 @@ Xsi_n_nfet gn run_c rin avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58
 * gain 4 select
 * gsel_b is the NAND of run and g4, so Sg opens and the removable Miller part
 * stays in during calibration whatever g4 is, and one trim code serves both
-* gains. gsel_b drives the Sg PMOS and the Cc switches' NMOS gates, gsel the
-* Sg NMOS and the Cc switches' PMOS gates, each about 0.4 pF.
+* gains. gsel_b drives the Sg PMOS and the Cc switches' NMOS gates, about
+* 0.3 pF; gsel the Sg NMOS and the Cc switches' PMOS gates, about 0.45 pF.
+* g4 is static, so these edges matter only when run rises after calibration,
+* and then Si closes through three stages of run drivers as well.
+* NAND, both NMOS twice the run_n2 width for the series stack, edges near 10 ns
 Xgsel_na gsel_b run gsel_m dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgsel_nb gsel_m g4 dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgsel_pa gsel_b run dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgsel_pb gsel_b g4 dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* inverter to gsel, PMOS twice the NMOS for equal edges into the larger load
 Xgsel_n gsel gsel_b dvss dvss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xgsel_p gsel gsel_b dvdd dvdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* gain 4 input switches Sg, copies of Si
+* gain 4 input switches Sg, copies of Si so that Ron_f = 2 Ron_i keeps
+* gain 4 exact as well
 * Open in gain 2, rip2 follows vip up to 1.2 V, 0.3 V above the vcm well.
 * The few nA through that diffusion are bounded by gain 2's THD and offset
 * at an input common mode of 1.0 V at ff_hot.

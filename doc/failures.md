@@ -259,6 +259,20 @@ Each entry is a failure met while designing, with its cause and the fix.
   at 16 x 2 um and M16 at 4 x 8 um the sigma is 1.7 mV on the schematic.
   M14 at 16 x 4 um gave 1.3 mV, but its gate capacitance on cmi cost 4 degrees
   of common-mode margin at ff_hot.
+- **Two poles from the loop's crossover and margin alone left the gain-2
+  model 7.3% (tt) to 9.9% (ff_hot) narrower than the transistors,** on the
+  schematic, because gain 2's loop falls more slowly than two poles above
+  its crossover. A least-squares fit over a band around the crossover moved
+  with the band chosen (-8.5% over an octave, +0.1% over two decades at
+  ff_hot, but +11.2% in gain 4), which is a tuned factor again. The poles
+  from crossover and margin now only start a least-squares fit of the closed
+  loop T/(1 + T) over the whole loop sweep (3.1 to 8.1% in gain 2, 0.2 to
+  1.7% in gain 4, extracted).
+- **The first g4-high calibration check required the input pins within 1 uV
+  of zero where the offset is read.** They read 2.3 uV, and 0.46 mV with the
+  planted fault, from the circuit's own input current through the 100 Ohm
+  source. The check now allows 1 mV, which still shows that the 0.1 V hold
+  has ended.
 
 ## Release of reset
 
