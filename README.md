@@ -153,8 +153,10 @@ The five planted faults were caught in the same run: `no_s1_reset` by
 `decision_flip`, `dac_msb_units` by the model's trim step and by `trim_step`
 on the transistors, `sar_sign_ignored` by the logic bench,
 `sg_from_g4_alone` (Sg driven from `g4` alone) by `cal_code_g4`, and
-`pair_gate_swap` by LVS of the drawn ftr_amp. `signoff/pending` holds only
-the seven rows of the column bank.
+`pair_gate_swap` by LVS of the drawn ftr_amp. `signoff/pending` holds the
+seven locked rows of the column bank, which is not built yet, and the parts
+still to come: the tile, its bias, power-down and logic, its fault, and the
+layouts of ftr_sw, ftr_dac, ftr_latch and the bias with their layout fault.
 
 ## Sign-off
 
