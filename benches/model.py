@@ -347,6 +347,17 @@ def model_runs(settings, parameters):
     return (model_bw, model_bw_g4), step, code, (sndr, sndr_g4)
 
 
+def read_part(root, name):
+    """A bench file's text with its $ROOT includes typed in, since these decks are not run through signoff."""
+    with open(os.path.join(root, name)) as handle:
+        text = handle.read()
+
+    def inline(match):
+        return read_part(root, match.group(1))
+
+    return re.sub(r"^\.include \$ROOT/(\S+)$", inline, text, flags=re.M)
+
+
 def main():
     root = os.getcwd()
     settings = {
@@ -358,8 +369,7 @@ def main():
     for key, name in (("analog", "spice/ftr_analog.spice"), ("fixture", "benches/fixture.spice"),
                       ("controls", "benches/controls_amplify.spice"), ("drive", "benches/thd_drive.spice"),
                       ("stb_body", "benches/stb_body.spice"), ("thd_g4", "benches/thd_g4.sp")):
-        with open(os.path.join(root, name)) as handle:
-            settings[key] = handle.read()
+        settings[key] = read_part(root, name)
 
     # gain 4's drive, as the thd_g4 bench sets it
     match = re.search(r"^\.param g4_level=1 .*$", settings["thd_g4"], re.M)

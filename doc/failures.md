@@ -273,6 +273,10 @@ Each entry is a failure met while designing, with its cause and the fix.
   planted fault, from the circuit's own input current through the 100 Ohm
   source. The check now allows 1 mV, which still shows that the 0.1 V hold
   has ended.
+- **The model bench stopped at every corner once the amplify controls
+  included a shared file,** because the bench writes its own decks outside
+  signoff, and ngspice cannot read $ROOT. The bench now types each included
+  file into its decks, with a test.
 
 ## Release of reset
 
