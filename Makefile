@@ -24,8 +24,9 @@ include rtl/Makefile.inc
 # drawn ftr_amp, simulated from its extraction
 layout: build/gds/ftr_amp.gds
 
-build/gds/ftr_amp.gds: layout/ftr_amp.py
+build/gds/ftr_amp.gds: layout/ftr_amp.py layout/centroids.py
 	$(KLAYOUT_PYTHON) layout/ftr_amp.py $@
+	$(KLAYOUT_PYTHON) layout/centroids.py $@
 
 # layout picture for the docs
 layout-plot: doc/ftr_amp_layout.png

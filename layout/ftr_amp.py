@@ -271,23 +271,7 @@ def alternate(a, b, nf):
 CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -6.5, "vcm": 6.5}
 
 # Draw the rows
-# Rin, Rin2 and Rf units interleaved between dummies, Rf = RFP1 + RFP2. Rin
-# sits at the centroid of its Rf units, so gain 2 keeps its ratio in a gradient.
 res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss"]})
-R_UNIT = 31.5
-for xc, bottom, top_net in ((-9.9, "avss", "avss"), (-7.7, "von", "rfpm"),
-                            (-5.5, "vip", "rip"), (-3.3, "rfp", "rfpm"),
-                            (-1.1, "vip", "rip2"), (1.1, "vin", "rin2"),
-                            (3.3, "rfn", "rfnm"), (5.5, "vin", "rin"),
-                            (7.7, "vop", "rfnm"), (9.9, "avss", "avss")):
-    heads = resistor(res, xc, 0.0, 1.41, R_UNIT, bottom, top_net, stub=top_net != "avss")
-    if top_net == "avss":
-        # Short the dummy to avss along its outer side
-        side = -1 if xc < 0 else 1
-        edge = xc + side * 0.655
-        box("m1", edge, heads[0] - 1.0, edge + side * 0.6, heads[1] + 1.0)
-        res.stub("below", "avss", edge + side * 0.3, heads[0] - 1.0)
-resistor_marks(-10.605, 10.605, 0.0, R_UNIT)
 
 # Split the CM sense into six l=30 segments a side, linked head to head
 RCM_UNIT = 30.0
@@ -325,6 +309,50 @@ for side in (-1, 1):
         else:
             res.stub(tracks, bottom_net, bottom_x, plate[3] - 0.3, layer="m3")
             res.stub(tracks, top_net, top_x, y0 + size - 0.5, layer="m4")
+
+# Keep the upper tracks' vias 1.34 um from the capacitor plates (capm.11)
+res.body_top = max(res.body_top, max(plate[3] for plate, _ in caps) + 0.86)
+
+# Rin, Rin2 and Rf in a row of their own, every resistor made of 3.75 kOhm
+# units of three strips. Each side reads Rf Rin Rin2 Rf Rf Rin2 Rin Rf from the
+# axis outward, so Rin and Rin with Rin2 both have Rf's centroid, and the
+# halves meet at the axis with one dummy at each outer end.
+feedback = Row("feedback", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss"]})
+R_STRIP = 47.8
+R_PITCH = 1.89
+R_UNITS = (("von", "rfp1"), ("rip", "ripm"), ("rip2", "rip2m"), ("rfp2", "rfp1"),
+           ("rfp2", "rfp3"), ("vip", "rip2m"), ("vip", "ripm"), ("rfp", "rfp3"))
+R_TWIN = {"von": "vop", "vip": "vin"}
+
+
+def right_net(net):
+    """Twin on the right half of a left-half resistor net."""
+    return R_TWIN.get(net) or net.replace("rip", "rin").replace("rfp", "rfn")
+
+
+strip_count = 3 * len(R_UNITS)
+for side in (-1, 1):
+    for u, (bottom, top_net) in enumerate(R_UNITS):
+        if side > 0:
+            bottom, top_net = right_net(bottom), right_net(top_net)
+        xs = [side * (R_PITCH / 2 + R_PITCH * (3 * u + k)) for k in range(3)]
+        for x in xs:
+            heads = resistor(feedback, x, 0.0, 1.41, R_STRIP, None, None, stub=False)
+
+        # Join the three strips at both heads, one stub each from the middle strip
+        for y in heads:
+            box("m1", min(xs) - 0.655, y - 1.0, max(xs) + 0.655, y + 1.0)
+        feedback.stub("below", bottom, xs[1], heads[0])
+        feedback.stub("above", top_net, xs[1], heads[1])
+
+    # Short the dummy to avss along its outer side
+    x = side * (R_PITCH / 2 + R_PITCH * strip_count)
+    heads = resistor(feedback, x, 0.0, 1.41, R_STRIP, None, None, stub=False)
+    edge = x + side * 0.655
+    box("m1", edge, heads[0] - 1.0, edge + side * 0.6, heads[1] + 1.0)
+    feedback.stub("below", "avss", edge + side * 0.3, heads[0] - 1.0)
+R_EDGE = R_PITCH / 2 + R_PITCH * strip_count + 0.705
+resistor_marks(-R_EDGE, R_EDGE, 0.0, R_STRIP)
 
 # Fast CMFB pair as A B B A on the axis, dummy poly at the ends
 cm1 = Row("cm1", "avss", order={"above": ["cmi", "vcm"]})
@@ -397,14 +425,18 @@ p3 = Row("p3", "avdd")
 edge = centred(p3, "pfet_lvt", 2.0, 8.0, ["avdd", "cmx", "avdd", "qd", "avdd"], ["qd"] * 4)
 dummy_poly([(-edge, edge)], 2.0, 8.0, "psdm")
 target[0] = top
-rows = [cm1, cm2, n1, n2, res, n3, n4, p1, p2, p3]
+rows = [cm1, cm2, n1, n2, res, feedback, n3, n4, p1, p2, p3]
+
+# vop and von cross at the axis below the feedback units, each on a track of its own
+SWAPPED = {(feedback, "below"): ("vop", "von")}
 
 
 # Give each row its bands of tracks, one track a net, the tap net outermost. Twin
 # nets that stay on their own sides of the axis share one track height.
 TWINS = [("zp", "zn"), ("s1p", "s1n"), ("gp", "gn"), ("fp", "fn"), ("vop", "von"),
          ("cmi", "vcm"), ("ksp", "ksn"), ("cmc", "cmd"), ("cta", "ctb"), ("cpa", "cpb"),
-         ("vip", "vin"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("rfpm", "rfnm")]
+         ("vip", "vin"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("ripm", "rinm"),
+         ("rip2m", "rin2m"), ("rfp1", "rfn1"), ("rfp2", "rfn2"), ("rfp3", "rfn3")]
 BOTH_SIDES = ["cmx", "qd"]
 twin_of = {}
 for a, b in TWINS:
@@ -430,7 +462,8 @@ for row in rows:
         level = {}
         for net in row.tracks[side]:
             twin = twin_of.get(net)
-            if twin in level and len(sides(row, side, net) | sides(row, side, twin)) == 2 \
+            crossing = net in SWAPPED.get((row, side), ())
+            if twin in level and not crossing and len(sides(row, side, net) | sides(row, side, twin)) == 2 \
                     and len(sides(row, side, net)) == 1 == len(sides(row, side, twin)):
                 level[net] = level[twin]
             else:
@@ -552,7 +585,6 @@ for side, z, zr in ((-1, "zp", "zrp"), (1, "zn", "zrn")):
 box("nwell", -49.9, p1.y + p1.track_y[("below", "avdd")] - 0.4, 49.9, p3.y + p3.body_top + 0.2)
 
 # vop and von change tracks at the axis in a crossover of their own
-SWAPPED = {(res, "below"): ("vop", "von")}
 CROSS_HALF = 0.75
 CROSS_M1 = 0.55
 
@@ -1012,6 +1044,12 @@ for net in PORTS:
 # Label the Miller nodes, which the benches probe
 for net, x in switch_tabs.items():
     label("m2label", net, x, switch_band["zr" if net.startswith("zr") else "z"])
+
+# Label the resistor mid nodes on their tracks, so the extraction keeps their names
+for net in ("ripm rinm rip2m rin2m rfp1 rfn1 rfp2 rfn2 rfp3 rfn3").split():
+    side = "below" if net in feedback.tracks["below"] else "above"
+    xs = [x for n, x, _, _ in feedback.stubs[side] if n == net]
+    label("m2label", net, xs[0], feedback.y + feedback.track_y[(side, net)])
 
 # Flatten, merge and write
 top.flatten(True)

@@ -71,19 +71,62 @@ XMCN_p zrn gsel zn avdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=8 ad=10.44 as
 XRZP zp vop avss sky130_fd_pr__res_high_po_1p41 l=2
 XRZN zn von avss sky130_fd_pr__res_high_po_1p41 l=2
 
-* input resistors, one 7.5 kOhm unit
-XRIP vip rip avss sky130_fd_pr__res_high_po_1p41 l=31.5
-XRIN vin rin avss sky130_fd_pr__res_high_po_1p41 l=31.5
+* input resistors, 7.5 kOhm as two 3.75 kOhm units in series
+* A unit is three 11.25 kOhm strips in parallel, nine times the area of one
+* 7.5 kOhm strip. Calibration leaves the Rf/Rin mismatch of the halves, which
+* moves the offset with the input common mode, and the area cuts it threefold.
+XRIPA1 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIPA2 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIPA3 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIPB1 ripm rip avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIPB2 ripm rip avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIPB3 ripm rip avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINA1 vin rinm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINA2 vin rinm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINA3 vin rinm avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINB1 rinm rin avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINB2 rinm rin avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRINB3 rinm rin avss sky130_fd_pr__res_high_po_1p41 l=47.8
 
-* second input resistors of gain 4, the same unit
-XRIP2 vip rip2 avss sky130_fd_pr__res_high_po_1p41 l=31.5
-XRIN2 vin rin2 avss sky130_fd_pr__res_high_po_1p41 l=31.5
+* second input resistors of gain 4, the same two units
+XRIP2A1 vip rip2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIP2A2 vip rip2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIP2A3 vip rip2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIP2B1 rip2m rip2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIP2B2 rip2m rip2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIP2B3 rip2m rip2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2A1 vin rin2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2A2 vin rin2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2A3 vin rin2m avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2B1 rin2m rin2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2B2 rin2m rin2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRIN2B3 rin2m rin2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
 
-* feedback resistors, two units in series
-XRFP1 von rfpm avss sky130_fd_pr__res_high_po_1p41 l=31.5
-XRFP2 rfpm rfp avss sky130_fd_pr__res_high_po_1p41 l=31.5
-XRFN1 vop rfnm avss sky130_fd_pr__res_high_po_1p41 l=31.5
-XRFN2 rfnm rfn avss sky130_fd_pr__res_high_po_1p41 l=31.5
+* feedback resistors, four of the same units in series, so both gains hold
+XRFPA1 von rfp1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPA2 von rfp1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPA3 von rfp1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPB1 rfp1 rfp2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPB2 rfp1 rfp2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPB3 rfp1 rfp2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPC1 rfp2 rfp3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPC2 rfp2 rfp3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPC3 rfp2 rfp3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPD1 rfp3 rfp avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPD2 rfp3 rfp avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFPD3 rfp3 rfp avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNA1 vop rfn1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNA2 vop rfn1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNA3 vop rfn1 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNB1 rfn1 rfn2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNB2 rfn1 rfn2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNB3 rfn1 rfn2 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNC1 rfn2 rfn3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNC2 rfn2 rfn3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFNC3 rfn2 rfn3 avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFND1 rfn3 rfn avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFND2 rfn3 rfn avss sky130_fd_pr__res_high_po_1p41 l=47.8
+XRFND3 rfn3 rfn avss sky130_fd_pr__res_high_po_1p41 l=47.8
 
 * output CM sense, 200 kOhm each
 XRCP vop cms avss sky130_fd_pr__res_high_po_0p35 l=180
