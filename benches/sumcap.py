@@ -8,8 +8,9 @@ import sys
 CELL = "ftr_amp"
 GROUND = "avss"
 NODES = ("gp", "gn")
-PAIRS = (("gp", "gn"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("fp", "fn"),
-         ("s1p", "s1n"), ("vop", "von"))
+PAIRS = (("gp", "gn"), ("rip", "rin"), ("rip2", "rin2"), ("rfp", "rfn"), ("ripm", "rinm"),
+         ("rip2m", "rin2m"), ("rfp1", "rfn1"), ("rfp2", "rfn2"), ("rfp3", "rfn3"), ("fp", "fn"),
+         ("s1p", "s1n"), ("zp", "zn"), ("zrp", "zrn"), ("vop", "von"))
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}

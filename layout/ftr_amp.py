@@ -72,11 +72,12 @@ def via3(x, y):
 
 # Every terminal lands on a track of its net in the band above or below its row.
 class Row:
-    def __init__(self, name, tap_net, below_gap=0.7, tap_side="below", order=None):
+    def __init__(self, name, tap_net, below_gap=0.7, tap_side="below", order=None, guard=None):
         self.name = name
         self.tap_net = tap_net
         self.tap_side = tap_side
         self.order = order or {}
+        self.guard = guard or {}
         self.below_gap = below_gap
         self.cell = layout.create_cell(name)
         self.stubs = {"below": [], "above": []}
@@ -271,7 +272,10 @@ def alternate(a, b, nf):
 CORRIDORS = {"gp": -8.5, "gn": 8.5, "cmi": -6.5, "vcm": 6.5}
 
 # Draw the rows
-res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss"]})
+# An avss track lowest in the band screens the gate track of gn, the highest
+# of the pair row below, from cms.
+res = Row("res", "avss", below_gap=1.2, tap_side="above", order={"below": ["avss"]},
+          guard={"below": ["avss"]})
 
 # Split the CM sense into six l=30 segments a side, linked head to head
 RCM_UNIT = 30.0
@@ -449,7 +453,7 @@ def sides(row, side, net):
 
 for row in rows:
     for side in ("below", "above"):
-        present = {stub[0] for stub in row.stubs[side]}
+        present = {stub[0] for stub in row.stubs[side]} | set(row.guard.get(side, []))
         fixed = [net for net in row.order.get(side, []) if net in present]
         nets = fixed + sorted(present - set(fixed))
         if side == row.tap_side:

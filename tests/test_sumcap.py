@@ -76,12 +76,17 @@ def test_mirrored_pairs_known_netlist():
     result, worst = sumcap.mirror_figures(case("mirror_known"))
     expected = {"gp": 10.0, "gn": 10.1, "rip": 0.7, "rin": 0.7, "rip2": 0.75, "rin2": 0.74,
                 "rfp": 0.85, "rfn": 0.85, "fp": 4.5, "fn": 4.6, "s1p": 9.0, "s1n": 9.0,
-                "vop": 15.0, "von": 15.6}
+                "vop": 15.0, "von": 15.6, "ripm": 5.6, "rinm": 5.6, "rip2m": 5.5, "rin2m": 5.5,
+                "rfp1": 6.0, "rfn1": 6.1, "rfp2": 5.8, "rfn2": 5.8, "rfp3": 5.7, "rfn3": 5.7,
+                "zp": 22.3, "zn": 22.3, "zrp": 8.2, "zrn": 8.21}
     for net, value in expected.items():
         assert result[f"c_{net}_avss_ff"] == pytest.approx(value, abs=1e-9), net
     assert result["mismatch_fp_fn_pct"] == pytest.approx(0.1 / 4.55 * 100, abs=1e-9)
     assert result["mismatch_rip2_rin2_pct"] == pytest.approx(0.01 / 0.745 * 100, abs=1e-9)
     assert result["mismatch_rfp_rfn_pct"] == 0.0
+    assert result["mismatch_rfp1_rfn1_pct"] == pytest.approx(0.1 / 6.05 * 100, abs=1e-9)
+    assert result["mismatch_zp_zn_pct"] == 0.0
+    assert result["mismatch_zrp_zrn_pct"] == pytest.approx(0.01 / 8.205 * 100, abs=1e-9)
     assert result["mirror_mismatch_pct"] == pytest.approx(0.6 / 15.3 * 100, abs=1e-9)
     assert worst == "vop/von"
 
@@ -105,6 +110,12 @@ def test_worst_pair_first_in_the_list():
 def test_mirrored_pair_missing_net_fails():
     with pytest.raises(sumcap.SumcapError, match="net rin2"):
         sumcap.mirror_figures(case("mirror_missing_net"))
+
+
+def test_mirrored_pair_missing_miller_node_fails():
+    text = case("mirror_known").replace("Cw33 avss zrn 8.21f\n", "")
+    with pytest.raises(sumcap.SumcapError, match="net zrn"):
+        sumcap.mirror_figures(text)
 
 
 def test_mirrored_pair_garbled_value_fails():

@@ -25,4 +25,18 @@ Cw16 s1p zp 0.8p
 Cw17 vop avss 15.5f
 Cw18 von avss 15.6f
 Cw19 vop avdd 8f
+Cw20 ripm avss 5.6f
+Cw21 rinm avss 5.6f
+Cw22 rip2m avss 5.5f
+Cw23 rin2m avss 5.5f
+Cw24 rfp1 avss 6f
+Cw25 rfn1 avss 6.1f
+Cw26 rfp2 avss 5.8f
+Cw27 rfn2 avss 5.8f
+Cw28 rfp3 avss 5.7f
+Cw29 rfn3 avss 5.7f
+Cw30 zp avss 22.3f
+Cw31 zn avss 22.3f
+Cw32 zrp avss 8.2f
+Cw33 avss zrn 8.21f
 .ends ftr_amp
