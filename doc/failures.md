@@ -286,3 +286,18 @@ Each entry is a failure met while designing, with its cause and the fix.
   from its code. The logic starts as soon as dvdd reads high, while avdd, vcm
   and ibias are still rising. The datasheet now states the condition, from
   the `release` bench of `make datasheet`.
+
+## Offset over the input common mode
+
+- **The offset moved with the input common mode by 0.485 mV at four sigma in
+  gain 2** (0.303 mV in gain 4) against the 0.3 mV of row `offset_cm_shift`,
+  in the first run of the `offset_cm` bench on 1.41 um wide resistor units
+  (one 7.5 kOhm unit for Rin and Rin2, two for Rf), at tt with ftr_amp
+  extracted (commit b4ace38). ff_hot gave 0.483 and 0.304 mV. The one-sigma
+  shift per 100 mV was 0.121 mV, and the largest of the 40 samples 0.327 mV,
+  which a limit on the worst sample would have passed. Calibration ties the
+  summing nodes to vcm with the feedback open, so a ratio mismatch of Rf/Rin
+  between the halves stays after the trim, and the kit's res_high_po mismatch
+  of 0.0388/sqrt(w l) left about 1% of ratio mismatch between the halves.
+  The nominal circuit shifts by less than 0.1 uV, so the earlier row at
+  ff_hot on the nominal circuit could not fail.
