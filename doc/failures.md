@@ -151,6 +151,17 @@ Each entry is a failure met while designing, with its cause and the fix.
   the gp and gn spines ran to different heights. Twin nets now share track
   heights, gp and gn swap places between the pair rows, and the spines end at
   the same height: 10.640 and 10.665 fF, 0.24%.
+- **DRC capm.11 when the resistor array left the row of Rcm.** The row's
+  upper tracks had cleared the integrator capacitor only because the 31.5 um
+  resistor units made the row taller than the capacitor. Without them the cmx
+  via stood 0.7 um from the plate. The row's body now reaches 0.86 um above
+  the highest capacitor plate, whatever the resistors are.
+- **gp and gn differed by 5.2% of their capacitance to avss** (10.53 and
+  9.99 fF) when the feedback resistors moved to a row of their own. gn's gate
+  track, the highest of the second pair row, then faced cms 1.4 um above it
+  (0.57 fF), because the avss track of the resistor dummies, which had lain
+  between them, left with the array. The row keeps an avss track lowest in
+  its band, and gp and gn now differ by 0.16%.
 - **The layout fault's check built from a stale GDS.** The fault's patch was
   applied to the script, but the GDS of the earlier build was used. The
   fault's build step now rebuilds the GDS from the patched copy.

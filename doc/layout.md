@@ -8,7 +8,7 @@ never committed. `make layout-plot` draws the picture below from it.
 
 ## Floorplan
 
-The cell is 100.0 um wide and 208.5 um tall (20,852 um2). Every device of
+The cell is 100.0 um wide and 267.4 um tall (26,738 um2). Every device of
 the positive half sits left of the vertical axis and its twin is the mirror
 image on the right. The CMFB pairs and the integrator mirror are the
 exception: each stands on the axis, either side by side or in a common
@@ -21,7 +21,8 @@ centroid. The rows, from the bottom, are:
 | cm2 | Integrator pair as A A B B, its tail M15 on the axis, B B A A, outside the corridors, dummy poly at both ends of each half |
 | n1 | Input pair, first row in ABBA order with a dummy at each end |
 | n2 | Input pair, second row in BAAB order |
-| resistors | Rin, Rin2 and Rf units interleaved between two dummies, Rcm and the CMFB degeneration, each sense bypass Ccm with its integrator capacitor stacked above it |
+| resistors | Rcm and the CMFB degeneration, each sense bypass Ccm with its integrator capacitor stacked above it |
+| feedback | Rin, Rin2 and Rf units in a common centroid, one dummy at each end |
 | n3 | M11A and M11B side by side on the axis between the two halves of the tail, then the sinks |
 | n4 | NMOS cascodes, second-stage drivers and Rz |
 | p1 | M12A and M12B side by side on the axis, M13A and M13B either side, fold cascodes, CMFB fold shares, integrator fold shares |
@@ -31,13 +32,49 @@ centroid. The rows, from the bottom, are:
 | switch band | Tracks of gsel_b, gsel, avss, avdd, zp and zrp (zn and zrn on the right) |
 | removable Cc | The removable 20 x 20 um Cc on the inner side, its transmission gate beside it on the outer side, mirrored |
 
-The resistor array holds ten units of l = 31.5 um at a 2.2 um pitch. From
-the left edge they are a dummy, RFP1, RIP, RFP2 and RIP2, and the right half
-is the mirror image (RIN2, RFN2, RIN, RFN1 and a dummy). Rin sits at the
-centroid of its two Rf units, so the gain-2 ratio holds in a linear gradient.
-RIP2 and RIN2 stand next to the axis, where their bottom ends on vip and vin
-face each other and the ends on rfp and rfn stay clear of the vop and von
-crossover.
+Rin, Rin2 and Rf are built of one unit of 3.75 kOhm, three res_high_po_1p41
+strips of l = 47.8 um in parallel. Rin and Rin2 are two units in series and
+Rf four, on each side. The feedback row holds the 48 strips at a 1.89 um
+pitch. Each side reads Rf, Rin, Rin2, Rf, Rf, Rin2, Rin, Rf from the axis
+outward, and the right side is the mirror image of the left. The two halves
+meet at the axis without a gap in the pitch, and one dummy strip stands at
+each outer end. The three strips of a unit are joined at both heads on met1.
+vip and vin land on the outer Rin and Rin2 units, and vop and von on the Rf
+units next to the axis, where they cross.
+
+`make layout` reads the strips back from the GDS, traces the net at each
+head through the metal to its label and prints each resistor's centroid.
+The build stops if one is more than 2 nm off Rf's. The run of the committed
+script gave these centroids:
+
+| side | Rf | Rin | Rin2 | Rin with Rin2 |
+|---|---|---|---|---|
+| left | x = -22.680 um | +0.000 um from Rf | +0.000 um from Rf | +0.000 um from Rf |
+| right | x = 22.680 um | +0.000 um from Rf | +0.000 um from Rf | +0.000 um from Rf |
+
+Every strip has the same height, so the y centroids agree too. A linear
+gradient in either direction then leaves both gain ratios as drawn.
+
+A unit has nine times the area of the earlier 7.5 kOhm strip of the same
+width, because calibration cannot trim the Rf/Rin mismatch between the
+halves, and that mismatch moves the offset with the input common mode. The
+`offset_cm` bench on this layout (runs `signoff sim signoff/freshtrim.toml
+offset_cm --corner tt -j 2 --out build/signoff/ocm_tt`, and the same at
+ff_hot) gave these shifts from 0.9 V to 0.8 V and 1.0 V over 40 samples:
+
+| corner | gain | 4 x RMS | largest of 40 | one sigma per 100 mV |
+|---|---|---|---|---|
+| tt | 2 | 0.208 mV | 0.136 mV | 0.052 mV |
+| tt | 4 | 0.120 mV | 0.088 mV | 0.030 mV |
+| ff_hot | 2 | 0.201 mV | -0.118 mV | 0.050 mV |
+| ff_hot | 4 | 0.114 mV | 0.077 mV | 0.029 mV |
+
+The wiring of the longer units costs loop margin, which the table under
+Checks gives.
+
+The internal nodes of the chains are labelled on their tracks (ripm, rip2m,
+rfp1, rfp2 and rfp3 on the left, rinm, rin2m, rfn1, rfn2 and rfn3 on the
+right), so the extracted netlist keeps their names.
 
 The transmission gate of each side is XMCP_n (six fingers of 6 x 0.15 um)
 on the outer side and XMCP_p (eight fingers of 9 x 0.35 um) in an n-well of
@@ -58,7 +95,9 @@ placed in mirrored pairs. Twins whose terminals stay on their own sides of the
 axis share one track height. vbn, cmx and qd rise in one spine on each side of
 the axis, so that fp and fn see the same CMFB wiring. Each row taps the
 substrate or its n-well under one track: the lowest one in the transistor rows
-and the highest one in the resistor row.
+and the highest one in the two resistor rows. The
+resistor row also keeps an avss track lowest in its lower band, which
+screens the gate track of gn in the second pair row below from cms.
 
 The supplies run on met3 at both cell edges: avss at x = -49.0 and 49.0 um,
 avdd at x = -48.2 and 48.2 um. Every avss and avdd track, including those of
@@ -110,21 +149,29 @@ The sumcap bench reads the extracted ftr_amp and prints the capacitance to
 avss of every mirrored pair. The project's own row mirror_cap_mismatch in
 `signoff/freshtrim.toml` holds the worst pair's mismatch to at most 2%. The
 figures below are from the extracted layout, run `signoff sim
-signoff/freshtrim.toml sumcap -j 1 --out build/signoff/lay2_sumcap`:
+signoff/freshtrim.toml sumcap -j 1 --out build/signoff/ext_sumcap`:
 
 | pair | positive | negative | mismatch |
 |---|---|---|---|
-| gp / gn | 10.554 fF | 10.534 fF | 0.19% |
-| rip / rin | 0.702 fF | 0.702 fF | 0.00% |
-| rip2 / rin2 | 0.747 fF | 0.747 fF | 0.00% |
-| rfp / rfn | 0.870 fF | 0.870 fF | 0.00% |
-| fp / fn | 4.449 fF | 4.471 fF | 0.49% |
+| gp / gn | 10.571 fF | 10.555 fF | 0.16% |
+| rip / rin | 1.676 fF | 1.677 fF | 0.09% |
+| rip2 / rin2 | 1.606 fF | 1.606 fF | 0.00% |
+| rfp / rfn | 2.127 fF | 2.128 fF | 0.06% |
+| ripm / rinm | 6.320 fF | 6.320 fF | 0.00% |
+| rip2m / rin2m | 3.377 fF | 3.377 fF | 0.02% |
+| rfp1 / rfn1 | 3.546 fF | 3.546 fF | 0.01% |
+| rfp2 / rfn2 | 3.858 fF | 3.858 fF | 0.00% |
+| rfp3 / rfn3 | 3.988 fF | 3.988 fF | 0.00% |
+| fp / fn | 6.111 fF | 6.136 fF | 0.41% |
 | s1p / s1n | 8.977 fF | 8.977 fF | 0.00% |
-| vop / von | 15.546 fF | 15.665 fF | 0.77% |
+| zp / zn | 22.276 fF | 22.276 fF | 0.00% |
+| zrp / zrn | 8.209 fF | 8.209 fF | 0.00% |
+| vop / von | 20.779 fF | 20.914 fF | 0.65% |
 
 The worst pair is vop and von, whose spines still see the avdd and avss
 plates of the integrator capacitors. In the same extraction fp and fn couple
-0.90 fF each to cmx and 5.36 and 5.39 fF to qd, and s1p and s1n couple 1.37 fF
+0.90 fF each to cmx and 8.08 and 8.11 fF to qd (the qd spines now cross
+the feedback row as well), and s1p and s1n couple 1.37 fF
 each to avdd. The CMFB outputs cmc and cmd keep one spine each, in a mirrored
 pair, so fp couples 1.89 fF to cmc and 0.19 fF to cmd against 1.69 and 0.38 fF
 on fn. A trial layout with a spine of each on both sides made these equal,
@@ -155,40 +202,44 @@ n1, fp below fn in n2).
 
 ## Checks
 
-`signoff run -j 2 signoff/ftr_amp.toml` (out folder build/signoff/lay2_ftr_amp)
-passed DRC (the kit's KLayout deck and Magic's full rules), LVS (57 devices
-and 28 ports), extraction with 1538 fF of wiring, the planted fault and the
-row pm_dm_drawn, in about 25 s on 2 cores. The loop figures of the drawn cell
+`signoff run signoff/ftr_amp.toml -j 2 --out build/signoff/ftr_amp` passed
+DRC (the kit's KLayout deck and Magic's full rules), LVS (97 devices and 28
+ports), extraction with 1686 fF of wiring, the planted fault and the row
+pm_dm_drawn, in under a minute on 2 cores. The loop figures of the drawn cell
 below are from `signoff sim signoff/freshtrim.toml ac stb ac_g4 stb_g4
---corner tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2 --out build/signoff/lay2_loops`,
-with ftr_amp extracted and the other cells as schematics:
+--corner tt,ss_cold,ss_hot,ff_hot,sf_cold --samples 0 -j 2 --out
+build/signoff/res_loops`, with ftr_amp extracted and the other cells as
+schematics:
 
 | corner | pm_dm_drawn | bandwidth | differential PM, crossover | common-mode PM, crossover |
 |---|---|---|---|---|
-| tt | 62.6 deg | 23.7 MHz | 62.6 deg, 13.6 MHz | 65.2 deg, 5.2 MHz |
-| ss_cold | 64.7 deg | 21.8 MHz | 64.7 deg, 13.1 MHz | 67.6 deg, 4.5 MHz |
-| ss_hot | 64.6 deg | 18.1 MHz | 64.6 deg, 10.6 MHz | 67.1 deg, 4.2 MHz |
-| ff_hot | 61.5 deg | 25.1 MHz | 61.5 deg, 14.0 MHz | 61.2 deg, 6.1 MHz |
-| sf_cold | 64.9 deg | 22.0 MHz | 64.9 deg, 13.3 MHz | 65.7 deg, 4.2 MHz |
+| tt | 60.3 deg | 24.2 MHz | 60.3 deg, 13.5 MHz | 65.1 deg, 5.2 MHz |
+| ss_cold | 61.8 deg | 22.5 MHz | 61.8 deg, 13.0 MHz | 67.6 deg, 4.5 MHz |
+| ss_hot | 62.1 deg | 18.6 MHz | 62.1 deg, 10.6 MHz | 67.0 deg, 4.2 MHz |
+| ff_hot | 59.7 deg | 25.4 MHz | 59.7 deg, 13.9 MHz | 61.0 deg, 6.1 MHz |
+| sf_cold | 62.0 deg | 22.7 MHz | 62.0 deg, 13.2 MHz | 65.8 deg, 4.2 MHz |
 
 In gain 4 (g4 high, the removable Cc switched out), the same run gave:
 
 | corner | bandwidth | differential PM, crossover | common-mode PM, crossover |
 |---|---|---|---|
-| tt | 17.7 MHz | 70.5 deg, 11.3 MHz | 64.0 deg, 6.6 MHz |
-| ss_cold | 16.4 MHz | 71.6 deg, 10.9 MHz | 67.5 deg, 5.8 MHz |
-| ss_hot | 13.3 MHz | 71.9 deg, 8.8 MHz | 66.1 deg, 5.4 MHz |
-| ff_hot | 18.4 MHz | 70.0 deg, 11.5 MHz | 58.7 deg, 7.6 MHz |
-| sf_cold | 16.5 MHz | 71.9 deg, 11.1 MHz | 66.7 deg, 5.5 MHz |
+| tt | 18.4 MHz | 68.6 deg, 11.3 MHz | 63.9 deg, 6.6 MHz |
+| ss_cold | 17.3 MHz | 69.4 deg, 10.8 MHz | 67.5 deg, 5.8 MHz |
+| ss_hot | 13.9 MHz | 69.9 deg, 8.7 MHz | 66.1 deg, 5.4 MHz |
+| ff_hot | 19.0 MHz | 68.5 deg, 11.5 MHz | 58.6 deg, 7.6 MHz |
+| sf_cold | 17.4 MHz | 69.6 deg, 11.0 MHz | 66.7 deg, 5.5 MHz |
 
 pm_dm_drawn and freshtrim's pm_dm read the same stb body on the same
-extraction, so they agree. Against the schematic, which carries no wire loads
-(run `signoff sim signoff/freshtrim.toml stb stb_g4 ac_g4 --corner
-ff_hot,ss_hot --schematic -j 2 --out build/signoff/lay2_sch`), the extracted
-cell lost 1.1 deg of differential and 2.0 deg of common-mode margin at ff_hot
-in gain 2 (62.6 and 63.1 deg on the schematic), 0.7 and 1.6 deg in gain 4
-(70.7 and 60.3 deg), and 0.4 MHz of gain-4 bandwidth at ss_hot (13.7 MHz on
-the schematic).
+extraction, so they agree. The larger resistor units cost 1.8 to 2.9 deg of
+differential margin in gain 2 and 1.5 to 2.3 deg in gain 4 against the
+1.41 um units of one strip, and the lower margin raised the bandwidth by
+0.3 to 0.9 MHz. Against the schematic, which carries no wire loads (runs
+`signoff sim signoff/freshtrim.toml stb stb_g4 --corner ff_hot --schematic
+-j 2 --out build/signoff/sch_stb` and the same with ac and ac_g4 at ss_hot,
+out folder build/signoff/sch_ac), the extracted cell lost 1.5 deg of
+differential and 2.1 deg of common-mode margin at ff_hot in gain 2 (61.2 and
+63.1 deg on the schematic), 1.0 and 1.6 deg in gain 4 (69.5 and 60.2 deg),
+and 0.4 MHz of gain-4 bandwidth at ss_hot (14.3 MHz on the schematic).
 
 Magic counts the met4 to met3 overlap inside each Cc as wiring as well, which
 adds about 104 fF across each fixed Cc and 35 fF across each removable Cc,
