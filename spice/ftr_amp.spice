@@ -72,9 +72,10 @@ XRZP zp vop avss sky130_fd_pr__res_high_po_1p41 l=2
 XRZN zn von avss sky130_fd_pr__res_high_po_1p41 l=2
 
 * input resistors, 7.5 kOhm as two 3.75 kOhm units in series
-* A unit is three 11.25 kOhm strips in parallel, nine times the area of one
-* 7.5 kOhm strip. Calibration leaves the Rf/Rin mismatch of the halves, which
-* moves the offset with the input common mode, and the area cuts it threefold.
+* A unit is three 11.25 kOhm strips in parallel, so each resistor has nine
+* times the area of one 7.5 kOhm strip per 7.5 kOhm. Calibration leaves the
+* Rf/Rin mismatch of the halves, which moves the offset with the input common
+* mode, and the area cuts it threefold.
 XRIPA1 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
 XRIPA2 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
 XRIPA3 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8

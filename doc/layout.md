@@ -55,8 +55,8 @@ script gave these centroids:
 Every strip has the same height, so the y centroids agree too. A linear
 gradient in either direction then leaves both gain ratios as drawn.
 
-A unit has nine times the area of the earlier 7.5 kOhm strip of the same
-width, because calibration cannot trim the Rf/Rin mismatch between the
+Each resistor has nine times the area of its earlier form (one 7.5 kOhm
+strip of the same width per 7.5 kOhm), because calibration cannot trim the Rf/Rin mismatch between the
 halves, and that mismatch moves the offset with the input common mode. The
 `offset_cm` bench on this layout (runs `signoff sim signoff/freshtrim.toml
 offset_cm --corner tt -j 2 --out build/signoff/ocm_tt`, and the same at
