@@ -311,4 +311,8 @@ Each entry is a failure met while designing, with its cause and the fix.
   between the halves stays after the trim, and the kit's res_high_po mismatch
   of 0.0388/sqrt(w l) left about 1% of ratio mismatch between the halves.
   The nominal circuit shifts by less than 0.1 uV, so the earlier row at
-  ff_hot on the nominal circuit could not fail.
+  ff_hot on the nominal circuit could not fail. Every resistor is now made of
+  identical 3.75 kOhm units of three 1.41 um strips in parallel (Rin and
+  Rin2 two units a side, Rf four), nine times the old area per resistor, and
+  the shift fell to 0.208 mV in gain 2 and 0.120 mV in gain 4 at tt
+  (0.201 and 0.114 mV at ff_hot), with ftr_amp extracted.
