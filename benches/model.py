@@ -208,17 +208,21 @@ def extract_gain(settings, suffix):
     transistor_bw = ftr_params.bandwidth(freq, response)
     gain = abs(response[0])
     beta = ftr_params.feedback_factor(gain, loop_dc)
+    loop_bw = ftr_params.bandwidth(freq_loop, loop / (1 + loop))
     # Start from the two poles that give the measured crossover and margin,
     # then fit T / (1 + T) over the whole loop sweep. The closed-loop response
     # of the transistors is never fitted.
     start = ftr_params.poles_from_crossover(loop_dc, crossover, margin)
-    f1, f2 = ftr_params.fit_two_poles(freq_loop, loop, loop_dc, start)
+    f1, f0, quality, fz = ftr_params.fit_loop_twice(freq_loop, loop, loop_dc, *start)
     a0 = loop_dc / beta
+    fitted = ftr_params.loop_gain(freq_loop, loop_dc, (f1, f0, quality, fz))
     print(f"{setting} transistors: DC loop gain {loop_dc:.1f}, crossover {crossover / 1e6:.2f} MHz at "
-          f"{margin:.1f} deg, closed loop -3 dB at {transistor_bw / 1e6:.2f} MHz")
+          f"{margin:.1f} deg, closed loop -3 dB at {transistor_bw / 1e6:.2f} MHz, "
+          f"T/(1 + T) of the loop gain -3 dB at {loop_bw / 1e6:.2f} MHz")
     print(f"{setting} two poles from the crossover and margin: {start[0]:.1f} Hz and {start[1] / 1e6:.2f} MHz")
-    print(f"{setting} two poles fitted to the closed loop: A0 {a0:.1f}, poles {f1:.1f} Hz and {f2 / 1e6:.2f} MHz "
-          f"(loop gain-bandwidth {loop_dc * f1 / 1e6:.2f} MHz)")
+    print(f"{setting} loop fitted to the closed loop: A0 {a0:.1f}, pole {f1:.1f} Hz, pair at {f0 / 1e6:.2f} MHz "
+          f"with Q {quality:.3f}, zero at {fz / 1e6:.1f} MHz, T/(1 + T) -3 dB at "
+          f"{ftr_params.bandwidth(freq_loop, fitted / (1 + fitted)) / 1e6:.2f} MHz")
 
     # white noise at the OTA input, from the output density a decade below the bandwidth
     freq, (density,) = ftr_params.read_wrdata(path("noise", "noise.dat"), 1, False, *NOISE_SWEEP)
@@ -236,19 +240,21 @@ def extract_gain(settings, suffix):
     parameters = {
         "a0": a0,
         "p1_hz": f1,
-        "p2_hz": f2,
+        "pair_hz": f0,
+        "pair_q": quality,
+        "zero_hz": fz,
         "beta": beta,
         "gain": gain,
         "a3": a3,
         "noise_density": noise_density,
     }
-    return parameters, transistor_bw, hd3
+    return parameters, transistor_bw, loop_bw, hd3
 
 
 def extract(settings, outputs):
     """Model parameters from the transistor runs, gain 4's under names ending in _g4."""
-    parameters, transistor_bw, hd3 = extract_gain(settings, "")
-    parameters_g4, transistor_bw_g4, hd3_g4 = extract_gain(settings, "_g4")
+    parameters, transistor_bw, loop_bw, hd3 = extract_gain(settings, "")
+    parameters_g4, transistor_bw_g4, loop_bw_g4, hd3_g4 = extract_gain(settings, "_g4")
 
     # bit weights, and the swing from the open-loop operating points
     shifts = ftr_params.read_codes(os.path.join(settings["dir"], "trim", "codes.txt"),
@@ -273,7 +279,7 @@ def extract(settings, outputs):
     parameters["half_neg"] = half_negative
     for name, value in parameters_g4.items():
         parameters[g4_name(name)] = value
-    return parameters, (transistor_bw, transistor_bw_g4), (hd3, hd3_g4)
+    return parameters, (transistor_bw, transistor_bw_g4), (loop_bw, loop_bw_g4), (hd3, hd3_g4)
 
 
 def g4_name(name):
@@ -384,7 +390,7 @@ def main():
     print(f"model: parameters from transistor runs at {corner} "
           f"(ftr_amp {'extracted' if extracted else 'schematic'}, other cells schematic)", flush=True)
     outputs = transistor_runs(settings)
-    parameters, transistor_bws, hd3s = extract(settings, outputs)
+    parameters, transistor_bws, loop_bws, hd3s = extract(settings, outputs)
 
     # model runs
     print("model: running the real-number model in Icarus", flush=True)
@@ -394,15 +400,18 @@ def main():
           "figures (ngspice on the transistors) and the param_ figures (extracted from those runs); "
           "the sndr_ figures are estimates, with white noise sized from .noise")
     print(f"model largest trim step from code {code} to {code + 1}")
-    for setting, model_bw, transistor_bw, sndr, hd3 in zip(("", "_g4"), model_bws, transistor_bws, sndrs, hd3s):
+    for setting, model_bw, transistor_bw, loop_bw, sndr, hd3 in zip(("", "_g4"), model_bws, transistor_bws,
+                                                                     loop_bws, sndrs, hd3s):
         error = abs(model_bw - transistor_bw) / transistor_bw * 100
         print(f"model_bw{setting}_mhz = {model_bw / 1e6:.4f}")
         print(f"transistor_bw{setting}_mhz = {transistor_bw / 1e6:.4f}")
+        print(f"transistor_loop_bw{setting}_mhz = {loop_bw / 1e6:.4f}")
         print(f"bw_err{setting}_pct = {error:.3f}")
         print(f"sndr{setting}_db = {sndr:.2f}")
         print(f"transistor_hd3{setting}_dbc = {hd3:.2f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
-    scales = {"p1_hz": ("p1_khz", 1e-3), "p2_hz": ("p2_mhz", 1e-6), "noise_density": ("noise_nv", 1e9)}
+    scales = {"p1_hz": ("p1_khz", 1e-3), "pair_hz": ("pair_mhz", 1e-6), "zero_hz": ("zero_mhz", 1e-6),
+              "noise_density": ("noise_nv", 1e9)}
     for name, value in parameters.items():
         base = name.replace("_g4", "")
         label, scale = scales.get(base, (base, 1.0))

@@ -169,49 +169,103 @@ def poles_from_crossover(loop_dc, crossover, margin):
     return crossover / math.tan((total + difference) / 2), crossover / math.tan((total - difference) / 2)
 
 
-def fit_two_poles(freq, loop, loop_dc, start, iterations=100):
-    """Poles (f1, f2) in Hz of T2 = T0 / ((1 + jf/f1)(1 + jf/f2)) by least squares on the closed loop.
+def loop_gain(freq, loop_dc, parameters):
+    """T = T0 (1 + s/wz) / ((1 + s/w1) (1 + s/(Q w0) + s^2/w0^2)) at each frequency.
 
-    They minimise the sum over the sweep of |T2 / (1 + T2) - T / (1 + T)|^2, by
-    Gauss-Newton on the logarithms of the poles from `start`, with
-    d(T2 / (1 + T2)) / d(ln fk) = T2 / (1 + T2)^2 * (jf/fk) / (1 + jf/fk).
+    parameters holds (f1, f0, Q, fz) in Hz. A negative fz is a zero in the
+    right half-plane.
     """
-    if len(freq) != len(loop) or len(freq) < 3 or not np.all(np.isfinite(loop)) or not np.all(np.isfinite(freq)):
+    f1, f0, quality, fz = parameters
+    jf = 1j * np.asarray(freq)
+    return loop_dc * (1 + jf / fz) / ((1 + jf / f1) * (1 + jf / (quality * f0) + (jf / f0) ** 2))
+
+
+def fit_loop(freq, loop, loop_dc, start, iterations=200):
+    """(f1, f0, Q, fz) of loop_gain by least squares on the closed loop.
+
+    The fit minimises the sum over the sweep of |T / (1 + T) - Tm / (1 + Tm)|^2,
+    with Tm the measured loop gain, by Gauss-Newton from `start`, a dominant
+    pole f1 and two poles fa and fb. It steps the logarithms of the time
+    constant t1 = 1/w1 and of the pair's coefficients c1 = 1/(Q w0) and
+    c2 = 1/w0^2, so that the pair may be real or complex, and the zero's time
+    constant tz = 1/wz itself, so that it may cross from one half-plane to the
+    other through infinity. The zero starts at infinity. The fit ends when the
+    step or the fall of the sum becomes negligible, since a loop of two poles
+    alone sends the third pole and the zero off together without end.
+    """
+    if len(freq) != len(loop) or len(freq) < 5 or not np.all(np.isfinite(loop)) or not np.all(np.isfinite(freq)):
         raise ParameterError("the loop gain holds too few or non-finite points")
+    start = np.asarray(start, dtype=float)
+    if start.shape != (3,) or not np.all(np.isfinite(start)) or np.any(start <= 0):
+        raise ParameterError(f"start {start} is not three positive poles")
     target = loop / (1 + loop)
+    s = 2j * math.pi * np.asarray(freq)
 
-    def closed(poles):
-        fraction = 1j * freq[:, None] / poles[None, :]
-        two_pole = loop_dc / np.prod(1 + fraction, axis=1)
-        return two_pole / (1 + two_pole), two_pole, fraction
+    # pair's coefficients from its two poles
+    t1, ta, tb = 1 / (2 * math.pi * start)
+    scale = math.sqrt(ta * tb)
+    values = np.array([math.log(t1), math.log(ta + tb), math.log(ta * tb), 0.0])
 
-    def cost(poles):
-        return float(np.sum(np.abs(closed(poles)[0] - target) ** 2))
+    def evaluate(values):
+        t1, c1, c2 = np.exp(values[:3])
+        zero = values[3] * scale
+        dominant = 1 + s * t1
+        pair = 1 + c1 * s + c2 * s**2
+        gain = loop_dc * (1 + zero * s) / (dominant * pair)
+        slopes = np.column_stack([-gain * s * t1 / dominant, -gain * c1 * s / pair,
+                                  -gain * c2 * s**2 / pair, loop_dc * s * scale / (dominant * pair)])
+        return gain / (1 + gain), slopes / ((1 + gain) ** 2)[:, None]
 
-    start = np.sort(np.asarray(start, dtype=float))
-    if start.shape != (2,) or not np.all(np.isfinite(start)) or np.any(start <= 0):
-        raise ParameterError(f"start {start} is not a pair of positive poles")
-    logs = np.log(start)
-    present = cost(np.exp(logs))
+    def cost(values):
+        with np.errstate(all="ignore"):
+            total = float(np.sum(np.abs(evaluate(values)[0] - target) ** 2))
+        return total if math.isfinite(total) else math.inf
+
+    present = cost(values)
     for _ in range(iterations):
-        response, two_pole, fraction = closed(np.exp(logs))
-        slope = (two_pole / (1 + two_pole) ** 2)[:, None] * fraction / (1 + fraction)
-        jacobian = np.vstack([slope.real, slope.imag])
-        residual = np.concatenate([(response - target).real, (response - target).imag])
+        closed, slopes = evaluate(values)
+        jacobian = np.vstack([slopes.real, slopes.imag])
+        residual = np.concatenate([(closed - target).real, (closed - target).imag])
         step = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+
+        # at most a factor e on any time constant in one step
+        step = step / max(1.0, float(np.max(np.abs(step))))
 
         # halve the step until the sum falls
         while True:
-            trial = cost(np.exp(logs + step))
+            trial = cost(values + step)
             if trial <= present or np.max(np.abs(step)) < 1e-12:
                 break
             step = step / 2
-        logs = logs + step
+        values = values + step
+        fall = present - min(present, trial)
         present = min(present, trial)
-        if np.max(np.abs(step)) < 1e-10:
-            low, high = np.sort(np.exp(logs))
-            return float(low), float(high)
-    raise ParameterError(f"the two-pole fit did not settle in {iterations} steps")
+        if np.max(np.abs(step)) < 1e-10 or fall < 1e-14 * len(freq):
+            break
+    else:
+        raise ParameterError(f"the loop fit did not settle in {iterations} steps")
+
+    # back to frequencies
+    t1, c1, c2 = np.exp(values[:3])
+    zero = values[3] * scale
+    if zero == 0:
+        raise ParameterError("the fitted zero lies exactly at infinity, which the parameter file cannot hold")
+    f0 = 1 / (2 * math.pi * math.sqrt(c2))
+    return float(1 / (2 * math.pi * t1)), float(f0), float(math.sqrt(c2) / c1), float(1 / (2 * math.pi * zero))
+
+
+def fit_loop_twice(freq, loop, loop_dc, low, high):
+    """fit_loop from a third pole 3 and 10 times above the second, whose closed loops must agree.
+
+    low and high are the two poles of the crossover and margin. A fit whose
+    T/(1 + T) moves by more than 1e-4 with the start has found a local
+    minimum, and fails.
+    """
+    fits = [fit_loop(freq, loop, loop_dc, (low, high, factor * high)) for factor in (3, 10)]
+    closed = [gain / (1 + gain) for gain in (loop_gain(freq, loop_dc, fit) for fit in fits)]
+    if np.max(np.abs(closed[0] - closed[1])) > 1e-4:
+        raise ParameterError(f"the loop fit depends on its start: {fits[0]} against {fits[1]}")
+    return fits[1]
 
 
 def feedback_factor(gain, loop_dc):

@@ -76,44 +76,78 @@ def test_crossover_refuses_a_loop_that_no_two_poles_make(loop_dc, crossover, mar
         ftr_params.poles_from_crossover(loop_dc, crossover, margin)
 
 
-@pytest.mark.parametrize("poles", [GAIN_2_LOOP, GAIN_4_LOOP])
-def test_fit_recovers_a_two_pole_loop_from_either_start(poles):
-    loop_dc, f1, f2 = poles
-    loop = two_pole_gain(loop_dc, f1, f2, LOOP_FREQ)
-    for start in ((1.3 * f1, 0.7 * f2), (0.7 * f2, 1.3 * f1)):
-        low, high = ftr_params.fit_two_poles(LOOP_FREQ, loop, loop_dc, start)
-        assert low == pytest.approx(f1, rel=1e-6)
-        assert high == pytest.approx(f2, rel=1e-6)
+# dominant pole, pole pair and zero (f1, f0, Q, fz) near the fits of gain 2 and
+# gain 4 at tt, one pair real and one complex, with zeros in either half-plane
+LOOPS = [
+    (5962.0, (2435.0, 67.9e6, 0.434, -466e6)),
+    (3263.0, (3560.0, 72.8e6, 0.486, -472e6)),
+    (5962.0, (2500.0, 60.0e6, 0.7, 90e6)),
+    (3263.0, (3700.0, 72.0e6, 0.507, -321e6)),
+]
 
 
-def test_fit_follows_the_closed_loop_of_a_loop_with_a_zero():
-    # a zero at 40 MHz lifts the loop above crossover, which the two poles of
-    # the crossover and margin miss by 3.4% in the closed-loop bandwidth
-    loop = two_pole_gain(6000.0, 2700.0, 28e6, LOOP_FREQ) * (1 + 1j * LOOP_FREQ / 40e6) / (1 + 1j * LOOP_FREQ / 120e6)
+def test_loop_equation_with_a_real_pair_is_three_poles_and_a_zero():
+    fa, fb = 40e6, 110e6
+    quality = math.sqrt(fa * fb) / (fa + fb)
+    found = ftr_params.loop_gain(LOOP_FREQ, 6000.0, (2500.0, math.sqrt(fa * fb), quality, -400e6))
+    jf = 1j * LOOP_FREQ
+    expected = 6000.0 * (1 - jf / 400e6) / ((1 + jf / 2500.0) * (1 + jf / fa) * (1 + jf / fb))
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("loop_dc, known", LOOPS)
+def test_fit_recovers_a_loop_with_a_known_zero(loop_dc, known):
+    loop = ftr_params.loop_gain(LOOP_FREQ, loop_dc, known)
     crossover, margin = ftr_params.unity_crossing(LOOP_FREQ, loop)
+    start = ftr_params.poles_from_crossover(loop_dc, crossover, margin)
+    found = ftr_params.fit_loop_twice(LOOP_FREQ, loop, loop_dc, *start)
+    assert found == pytest.approx(known, rel=1e-6)
+
+
+def test_fit_of_a_two_pole_loop_gives_back_its_closed_loop():
+    # The zero then cancels a pole of the pair or leaves with it, either of
+    # which is the two-pole loop again.
+    loop_dc, f1, f2 = GAIN_2_LOOP
+    loop = two_pole_gain(loop_dc, f1, f2, LOOP_FREQ)
+    found = ftr_params.fit_loop_twice(LOOP_FREQ, loop, loop_dc, 1.3 * f1, 0.7 * f2)
+    fitted = ftr_params.loop_gain(LOOP_FREQ, loop_dc, found)
+    assert found[0] == pytest.approx(f1, rel=1e-4)
+    assert np.max(np.abs(fitted / (1 + fitted) - loop / (1 + loop))) < 1e-5
+
+
+def test_fit_follows_the_closed_loop_of_three_poles():
+    # Two poles near 60 MHz lag the phase but keep the magnitude above
+    # crossover, which two poles in all miss by 5% in the closed-loop bandwidth.
+    jf = 1j * LOOP_FREQ
+    loop = 6000.0 / ((1 + jf / 2500.0) * (1 + jf / 45e6) * (1 + jf / 85e6))
     own = ftr_params.bandwidth(LOOP_FREQ, loop / (1 + loop))
-
-    def closed_bandwidth(poles):
-        fitted = two_pole_gain(6000.0, *poles, LOOP_FREQ)
-        return ftr_params.bandwidth(LOOP_FREQ, fitted / (1 + fitted))
-
+    crossover, margin = ftr_params.unity_crossing(LOOP_FREQ, loop)
     start = ftr_params.poles_from_crossover(6000.0, crossover, margin)
-    fitted = ftr_params.fit_two_poles(LOOP_FREQ, loop, 6000.0, start)
-    assert closed_bandwidth(start) / own == pytest.approx(1.034, abs=0.005)
-    assert closed_bandwidth(fitted) / own == pytest.approx(0.990, abs=0.005)
+    two_pole = two_pole_gain(6000.0, *start, LOOP_FREQ)
+    fitted = ftr_params.loop_gain(LOOP_FREQ, 6000.0, ftr_params.fit_loop_twice(LOOP_FREQ, loop, 6000.0, *start))
+    assert ftr_params.bandwidth(LOOP_FREQ, two_pole / (1 + two_pole)) / own < 0.95
+    assert ftr_params.bandwidth(LOOP_FREQ, fitted / (1 + fitted)) / own == pytest.approx(1.0, abs=1e-4)
 
 
 def test_fit_refuses_a_garbled_loop():
-    loop = two_pole_gain(*GAIN_2_LOOP, LOOP_FREQ)
+    loop_dc, known = LOOPS[0]
+    loop = ftr_params.loop_gain(LOOP_FREQ, loop_dc, known)
     broken = loop.copy()
     broken[100] = complex("nan")
-    start = (2500.0, 30e6)
+    start = (2500.0, 30e6, 300e6)
     with pytest.raises(ftr_params.ParameterError):
-        ftr_params.fit_two_poles(LOOP_FREQ, broken, GAIN_2_LOOP[0], start)
+        ftr_params.fit_loop(LOOP_FREQ, broken, loop_dc, start)
     with pytest.raises(ftr_params.ParameterError):
-        ftr_params.fit_two_poles(LOOP_FREQ[:-1], loop, GAIN_2_LOOP[0], start)
+        ftr_params.fit_loop(LOOP_FREQ[:-1], loop, loop_dc, start)
     with pytest.raises(ftr_params.ParameterError):
-        ftr_params.fit_two_poles(LOOP_FREQ, loop, GAIN_2_LOOP[0], (-2500.0, 30e6))
+        ftr_params.fit_loop(LOOP_FREQ, loop, loop_dc, (-2500.0, 30e6, 300e6))
+
+
+def test_fit_that_depends_on_its_start_fails(monkeypatch):
+    answers = iter([(2500.0, 60e6, 0.45, -400e6), (2500.0, 60e6, 0.45, 400e6)])
+    monkeypatch.setattr(ftr_params, "fit_loop", lambda *arguments: next(answers))
+    with pytest.raises(ftr_params.ParameterError):
+        ftr_params.fit_loop_twice(LOOP_FREQ, LOOP_FREQ, 6000.0, 2500.0, 30e6)
 
 
 def test_feedback_factor_of_a_closed_two_pole_loop():
