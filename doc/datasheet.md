@@ -337,15 +337,19 @@ strobe (sign-off run, bench `system`).
 ## Real-number model
 
 `model/ftr_model.sv` is a SystemVerilog model of the analog core for Icarus,
-for long records and for the logic's bench. Its ports are `vid` (vip - vin,
-a real), `run`, `g4`, `orst`, `lclk`, `half` and `trim[6:0]` in, and `vod`
-(vop - von, a real) and `cmp` out. It steps its equations every 1 ns:
+for long records and for the logic's bench. Its ports are `vid` (vip - vin, a
+real), `run`, `g4`, `orst`, `lclk`, `half` and `trim[6:0]` in, and `vod`
+(vop - von, a real) and `cmp` out. It steps its equations every 1 ns, each
+section discretised by the bilinear transform and the loop solved at each
+step, so that its response is that of the equations with the frequency axis
+warped by 0.2% at 25 MHz:
 
-- amplify mode (`run` high): a two-pole OTA of DC gain A0 in a loop of
-  feedback factor beta, with the poles, beta, A0, a3 and the noise of gain 4
-  while `g4` is high, scaled to the closed-loop gain at the pins, with the
-  input offset and the trim correction at the OTA input, a third-order term
-  a3 vod^3 at the output, and white input noise from a seeded generator;
+- amplify mode (`run` high): an OTA of gain
+  A(s) = A0 (1 + s/wz) / ((1 + s/w1) (1 + s/(Q w0) + s^2/w0^2)) in a loop of
+  feedback factor beta, with the poles, zero, beta, A0, a3 and the noise of
+  gain 4 while `g4` is high, scaled to the closed-loop gain at the pins, with
+  the input offset and the trim correction at the OTA input, a third-order
+  term a3 vod^3 at the output, and white input noise from a seeded generator;
 - calibration (`run` low): the same OTA open loop on the offset plus the
   trim correction, clamped at the output swing, both stages shorted while
   `orst` is high, and `cmp` taken from the sign of `vod` at each rising edge
@@ -364,39 +368,59 @@ high: the loop gain with Tian probes, the closed-loop response at the pins, a
 200 kHz transient for HD3, and .noise, and in gain 2 also closed-loop
 operating points for the bit weights. It takes the DC loop gain T0 at the
 lowest point of the loop sweep, and the crossover fc and the phase margin PM
-where the loop gain crosses one. Two poles f1 and f2 with
-atan(fc/f1) + atan(fc/f2) = 180 - PM and cos(atan(fc/f1)) cos(atan(fc/f2)) =
-1/T0 start a least-squares fit of the closed loop T/(1 + T) of a two-pole T
-to that of the measured loop gain over the whole sweep (10 Hz to 1 GHz). The
-transistors' closed-loop response is never fitted; it is the reference that
-the model is judged against, and it gives beta with the loop's DC gain. a3
-comes from HD3, and the noise density at the OTA input from the output
-density a decade below the bandwidth. Each gain has its own set, and
-calibration runs on gain 2's, because the circuit in calibration is the same
-in both settings. The figures below are the model's, except the transistors'
-bandwidth.
+where the loop gain crosses one. Two poles f1 and f2 with atan(fc/f1) +
+atan(fc/f2) = 180 - PM and cos(atan(fc/f1)) cos(atan(fc/f2)) = 1/T0, and a
+third pole above f2 with the zero at infinity, start a least-squares fit of
+the closed loop T/(1 + T) of T = beta A(s) to that of the measured loop gain
+over the whole sweep (10 Hz to 1 GHz). The fit runs from a third pole 3 and 10
+times above f2, and the bench fails unless both give the same closed loop. The
+pair may be real (Q below 0.5) or complex, and the zero may lie in either
+half-plane (a negative fz is a right-half-plane zero). The transistors'
+closed-loop response is never fitted; it is the reference that the model is
+judged against, and it gives beta with the loop's DC gain. a3 comes from HD3,
+and the noise density at the OTA input from the output density a decade below
+the bandwidth. Each gain has its own set, and calibration runs on gain 2's,
+because the circuit in calibration is the same in both settings.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
 | A0, gain 2 / gain 4 (V/V) | 17886 / 16313 | 15174 / 13893 | 8391 / 7677 | 17358 / 15793 | 16583 / 15217 | |
-| Poles, gain 2 (kHz / MHz) | 2.66 / 25.3 | 2.93 / 27.0 | 4.34 / 21.6 | 2.85 / 24.6 | 2.72 / 27.7 | |
-| Poles, gain 4 (kHz / MHz) | 3.79 / 30.8 | 4.23 / 31.8 | 6.18 / 25.9 | 4.02 / 30.4 | 3.91 / 32.9 | |
+| f1, gain 2 / gain 4 (kHz) | 2.43 / 3.56 | 2.76 / 4.02 | 4.01 / 5.84 | 2.55 / 3.73 | 2.56 / 3.73 | |
+| f0 of the pair, gain 2 / gain 4 (MHz) | 67.9 / 72.8 | 82.0 / 76.8 | 56.6 / 60.1 | 63.6 / 72.0 | 84.9 / 80.0 | |
+| Q of the pair, gain 2 / gain 4 | 0.434 / 0.486 | 0.373 / 0.460 | 0.439 / 0.491 | 0.472 / 0.507 | 0.367 / 0.455 | |
+| Zero fz, gain 2 / gain 4 (MHz) | -466 / -472 | -476 / -677 | -401 / -407 | -326 / -321 | -529 / -757 | |
 | Input noise density, gain 2 / gain 4 (nV/rtHz) | 15.7 / 13.3 | 14.9 / 12.5 | 18.8 / 16.0 | 16.8 / 14.5 | 14.9 / 12.5 | |
-| Bandwidth in gain 2, model / transistors (MHz) | 22.09 / 23.48 | 20.90 / 21.65 | 17.06 / 17.96 | 22.82 / 24.83 | 21.18 / 21.86 | |
-| Bandwidth error in gain 2 (%) | 5.92 | 3.47 | 4.99 | 8.11 | 3.13 | <= 10 |
-| Bandwidth in gain 4, model / transistors (MHz) | 17.25 / 17.14 | 16.23 / 16.00 | 13.11 / 12.93 | 17.79 / 17.77 | 16.39 / 16.11 | |
-| Bandwidth error in gain 4 (%) | 0.63 | 1.44 | 1.38 | 0.15 | 1.69 | <= 10 |
+| Bandwidth in gain 2, model / transistors (MHz) | 23.63 / 23.48 | 21.82 / 21.65 | 18.08 / 17.96 | 24.99 / 24.83 | 22.03 / 21.86 | |
+| T/(1 + T) of the measured loop gain, gain 2 (MHz) | 23.66 | 21.83 | 18.08 | 25.00 | 22.05 | |
+| Bandwidth error in gain 2 (%) | 0.65 | 0.77 | 0.65 | 0.65 | 0.77 | <= 10 |
+| Bandwidth in gain 4, model / transistors (MHz) | 17.66 / 17.14 | 16.42 / 16.00 | 13.27 / 12.93 | 18.36 / 17.77 | 16.55 / 16.11 | |
+| T/(1 + T) of the measured loop gain, gain 4 (MHz) | 17.66 | 16.43 | 13.27 | 18.36 | 16.55 | |
+| Bandwidth error in gain 4 (%) | 3.03 | 2.65 | 2.65 | 3.34 | 2.67 | <= 10 |
 | Largest trim step from the model's weights (mV) | 0.242 | 0.211 | 0.258 | 0.277 | 0.224 | <= 0.4 |
-| SNDR of a 16384-sample record, gain 2 / gain 4 (dB, an estimate) | 67.6 / 65.7 | 68.3 / 66.5 | 67.2 / 65.2 | 66.8 / 64.9 | 68.3 / 66.4 | |
+| SNDR of a 16384-sample record, gain 2 / gain 4 (dB, an estimate) | 67.4 / 65.5 | 68.2 / 66.3 | 67.0 / 65.0 | 66.6 / 64.6 | 68.2 / 66.2 | |
 
-The two poles fit gain 4's loop closely. Gain 2's loop falls more slowly than
-two poles above its crossover, because of the Miller zero and the
-higher-order poles, so the fitted poles leave the model's gain-2 bandwidth
-3 to 8% narrower than the transistors'. The SNDR is an estimate. The
-model's noise is white and sized from .noise, so flicker noise and the noise
-of the clocked parts are left out, and a3 holds only the size of the third
-harmonic, most of which the transistors put in quadrature. The latch
-threshold of the model is zero.
+The figures come from the `model` bench run one corner at a time with
+`signoff sim signoff/freshtrim.toml model --corner CORNER`, with ftr_amp
+extracted and the other cells as schematics. The transistors' bandwidth and
+the closed loop of the measured loop gain come from ngspice, every other
+figure from the model.
+
+Rz sits just above 1/gm2, so its own zero lies far out, and the fit finds a
+right-half-plane zero at 0.3 to 0.8 GHz. What slows the fall of gain 2's loop
+past its crossover is that its phase beyond the dominant pole comes from two
+poles, at 34 to 45 MHz and at 90 to 194 MHz over the corners (the pair, with
+Q below 0.5), rather than from one, so the magnitude falls less than one pole
+of the same phase would make it fall. With the pair, the model's bandwidth
+lies within 0.15% of the closed loop of the measured loop gain in both gains.
+At tt the transistors' response at the pins falls about 2% below the closed
+loop of the loop gain near 20 MHz in gain 4 (about 0.8% in gain 2). This roll-off lies in the path from the pins into the
+loop, which the loop sweep does not hold, so the model's gain-4 bandwidth
+stays 2.6 to 3.3% wide of the transistors'.
+
+The SNDR is an estimate. The model's noise is white and sized from .noise,
+so flicker noise and the noise of the clocked parts are left out, and a3
+holds only the size of the third harmonic, most of which the transistors put
+in quadrature. The latch threshold of the model is zero.
 
 ## Calibration logic
 
