@@ -268,20 +268,20 @@ Each entry is a failure met while designing, with its cause and the fix.
   from crossover and margin now only start a least-squares fit of the closed
   loop T/(1 + T) over the whole loop sweep (3.1 to 8.1% in gain 2, 0.2 to
   1.7% in gain 4, extracted).
-- **A left-half-plane zero for Rz with a third real pole beside it did not
-  improve the gain-2 model.** Fitted on the loop sweep at tt, the zero and
-  the pole ran off to infinity together, or settled at a cost no lower than
-  two poles, and gave back the two-pole loop (5.8% narrower than the
-  transistors). Rz sits just above 1/gm2, so its zero lies far out. The loop's
-  phase beyond the dominant pole behaves as two poles at 34 to 45 MHz and 90
-  to 194 MHz, and a zero in the right half-plane at 0.3 to 0.8 GHz. Three
-  real poles with a signed zero fitted well, but their two upper poles met at
-  72 MHz in gain 4 at ff_hot, where the fit wants a complex pair (Q 0.507),
-  and the fit did not settle from every start. The model now has a pole pair
-  written with w0 and Q, which may be real or complex, and a zero of either
-  sign. It follows the closed loop of the measured loop gain within 0.15%
-  (0.65 to 0.77% in gain 2, 2.65 to 3.34% in gain 4 against the transistors,
-  extracted).
+- **A left-half-plane zero for Rz with a third real pole beside it was not
+  what the loop holds.** Fitted on the loop sweep at tt from twelve starts,
+  the zero either cancelled a pole or ran off to infinity with one, which
+  gave back the two-pole loop (5.8% narrower than the transistors), or ran
+  off to infinity alone, which left three real poles. Rz sits just above
+  1/gm2, so its zero lies far out. The loop's phase beyond the dominant pole
+  behaves as two poles at 34 to 45 MHz and 90 to 194 MHz, and a zero in the
+  right half-plane at 0.3 to 0.8 GHz. Three real poles with a signed zero
+  fitted well, but their two upper poles met at 72 MHz in gain 4 at ff_hot,
+  where the fit wants a complex pair (Q 0.507), and from a third pole twice
+  the second it did not settle in gain 2 at ss_cold and sf_cold. The model now has a pole pair written with w0 and Q,
+  which may be real or complex, and a zero of either sign. It follows the
+  closed loop of the measured loop gain within 0.15% (0.65 to 0.77% in gain
+  2, 2.65 to 3.34% in gain 4 against the transistors, extracted).
 - **The first g4-high calibration check required the input pins within 1 uV
   of zero where the offset is read.** They read 2.3 uV, and 0.46 mV with the
   planted fault, from the circuit's own input current through the 100 Ohm
