@@ -143,7 +143,8 @@ module ftr_model (
     // Dominant pole with the DC gain, stage1 = a0 / (1 + s/w1) error:
     //   stage1[n] = a1 stage1[n-1] + b1 (error[n] + error[n-1])
     // Pole pair with the zero, stage2 = (1 + s/wz) / (1 + s/(Q w0) + s^2/w0^2) stage1:
-    //   stage2[n] = -d1 stage2[n-1] - d2 stage2[n-2] + n0 stage1[n] + n1 stage1[n-1] + n2 stage1[n-2]
+    //   stage2[n] = -pair_out1 stage2[n-1] - pair_out2 stage2[n-2]
+    //               + pair_in0 stage1[n] + pair_in1 stage1[n-1] + pair_in2 stage1[n-2]
     task automatic setup_loop(int index, real dc_gain, real pole_hz, real natural_hz, real quality,
                               real zero_freq_hz, real feedback, real closed_gain, real third, real density);
         real rate, omega1, tau_zero, coef1, coef2, leading, denominator;
