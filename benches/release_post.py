@@ -11,7 +11,7 @@ OFFSET_BEFORE_END = 0.1e-6
 
 
 def figures(path, vdd):
-    time, (vop, von, reset_n, done, avdd, vcm, *bits) = measure.read_wrdata(path, 13)
+    time, (vop, von, reset_n, done, avdd, vcm, dvdd, *bits) = measure.read_wrdata(path, 14)
     threshold = vdd / 2
     result = {}
 
@@ -21,6 +21,7 @@ def figures(path, vdd):
         raise measure.MeasureError("reset is never released")
     result["release_us"] = release * 1e6
     result["avdd_at_release_v"] = measure.level_at(time, avdd, release)
+    result["dvdd_at_release_v"] = measure.level_at(time, dvdd, release)
     result["vcm_at_release_v"] = measure.level_at(time, vcm, release)
 
     # calibration time and the offset left at the end of the record

@@ -9,8 +9,10 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import cal_g4_post  # noqa: E402
+import g4_glitch_post  # noqa: E402
 import measure  # noqa: E402
 import noise_shares  # noqa: E402
+import release_end_post  # noqa: E402
 import release_post  # noqa: E402
 import system_post  # noqa: E402
 import toggle_g4_post  # noqa: E402
@@ -398,7 +400,7 @@ def release_record(path, release=10e-6, done_at=16.65e-6, offset_out=-0.0036, le
     done = np.where((time > done_at) | (time < done_start), 1.8, 0.0)
     # trim[6:0] from done on, -37 by default
     bits = [np.where(time > done_at, 1.8 * bit, 0.0) for bit in code_bits]
-    columns = [vop, von, reset_n, done, 1.8 * ramp, 0.9 * ramp, *bits]
+    columns = [vop, von, reset_n, done, 1.8 * ramp, 0.9 * ramp, 1.75 * ramp, *bits]
     with open(path, "w") as handle:
         for index, t in enumerate(time):
             handle.write("".join(f" {t:.9e} {column[index]:.9e}" for column in columns) + "\n")
@@ -422,6 +424,7 @@ def test_release_inside_the_ramp_reads_the_supply_there(tmp_path):
     assert result["code"] == 11
     assert result["done_us"] == pytest.approx(10.55, abs=0.002)
     assert result["avdd_at_release_v"] == pytest.approx(0.54, abs=0.002)
+    assert result["dvdd_at_release_v"] == pytest.approx(0.525, abs=0.002)
     assert result["vcm_at_release_v"] == pytest.approx(0.27, abs=0.002)
 
 
@@ -441,3 +444,121 @@ def test_release_bad_record_fails(tmp_path, case):
         release_record(path, done_start=11e-6)
     with pytest.raises(measure.MeasureError):
         release_post.figures(str(path), 1.8)
+
+
+# release at the end of the ramp, then a second release long after power-up
+
+def release_end_record(path, first=10e-6, code_first=16, code_late=16, done_first=16.65e-6, done_late=25.15e-6,
+                       offset_out=0.6e-3, again=17.5e-6, second=18.5e-6, length=25.5e-6):
+    time = np.linspace(0, length, round(length / 2e-9) + 1)
+    ramp = np.minimum(time / 10e-6, 1.0)
+    reset_n = np.where((time > first) & ((time < again) | (time > second)), 1.62, 0.0)
+    done = np.where(((time > done_first) & (time < again)) | (time > done_late), 1.62, 0.0)
+    out = np.where((time > done_first) & (time < again), offset_out, 0.05)
+    vop, von = 0.9 * ramp + out / 2, 0.9 * ramp - out / 2
+    bits = [np.select([time > done_late, (time > done_first) & (time < again)], [b, a], 0.0)
+            for a, b in zip(code_levels(code_first), code_levels(code_late))]
+    columns = [vop, von, reset_n, done, 1.62 * ramp, 0.9 * ramp, 1.62 * ramp, *bits]
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write("".join(f" {t:.9e} {column[index]:.9e}" for column in columns) + "\n")
+
+
+def test_release_end_figures_read_back(tmp_path):
+    path = tmp_path / "release_end.dat"
+    release_end_record(path, code_first=17, code_late=16)
+    result = release_end_post.figures(str(path), 1.62)
+    assert result["cal_us"] == pytest.approx(6.65, abs=0.005)
+    assert result["cal_late_us"] == pytest.approx(6.65, abs=0.005)
+    assert (result["code_first"], result["code_late"], result["code_diff"]) == (17, 16, 1)
+    assert result["offset_mv"] == pytest.approx(0.2, abs=1e-4)
+    assert result["avdd_at_release_v"] == pytest.approx(1.62, abs=1e-3)
+    assert result["vcm_at_release_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("codes, difference", [((15, 16), -1), ((32, 16), 16), ((-20, 20), -40)])
+def test_release_end_code_difference_is_signed(tmp_path, codes, difference):
+    path = tmp_path / "release_end.dat"
+    release_end_record(path, code_first=codes[0], code_late=codes[1])
+    assert release_end_post.figures(str(path), 1.62)["code_diff"] == difference
+
+
+def test_release_end_offset_is_absolute(tmp_path):
+    path = tmp_path / "release_end.dat"
+    release_end_record(path, offset_out=-1.5e-3)
+    assert release_end_post.figures(str(path), 1.62)["offset_mv"] == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("change", [{"first": 3e-6}, {"done_first": 17.6e-6}, {"done_late": 25.45e-6},
+                                    {"second": 26e-6}, {"again": 17.2e-6}, {"length": 25e-6}])
+def test_release_end_wrong_runs_fail(tmp_path, change):
+    path = tmp_path / "release_end.dat"
+    release_end_record(path, **change)
+    with pytest.raises(measure.MeasureError):
+        release_end_post.figures(str(path), 1.62)
+
+
+def test_release_end_missing_or_garbled_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        release_end_post.figures(str(tmp_path / "none.dat"), 1.62)
+    path = tmp_path / "release_end.dat"
+    release_end_record(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:10] + [lines[10] + " 0.0"] + lines[11:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        release_end_post.figures(str(path), 1.62)
+
+
+# g4 raised at an output peak and lowered at the next zero crossing
+
+def glitch_record(path, kick=0.05, tau=20e-9, rise=6.25e-6, fall=7.5e-6, drift=0.0, length=9e-6):
+    time = np.linspace(0, length, round(length / 1e-9) + 1)
+    wave = np.sin(2 * np.pi * 200e3 * time)
+    gain4 = (time > rise) & (time < fall)
+    since = np.clip(time - fall, 0, None) / tau
+    out = np.where(gain4, 0.8, 0.4) * wave + kick * since * np.exp(1 - since) + drift * time / length
+    vop, von = 0.9 + out / 2, 0.9 - out / 2
+    g4 = np.where(gain4, 1.8, 0.0)
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write(f" {t:.9e} {g4[index]:.9e} {t:.9e} {vop[index]:.9e} {t:.9e} {von[index]:.9e}\n")
+
+
+def test_glitch_figures_read_back(tmp_path):
+    path = tmp_path / "g4_glitch.dat"
+    glitch_record(path)
+    result = g4_glitch_post.figures(str(path))
+    assert result["glitch_mv"] == pytest.approx(50, abs=0.5)
+    # the output falls at 0.5 V/us through the kick, which peaks 20 ns after the edge
+    assert 38 < result["wrong_way_mv"] < 50
+    # 50 mV * x * exp(1 - x) falls below 0.8 mV near x = 7.1
+    assert result["glitch_settle_ns"] == pytest.approx(20 * 7.1, abs=2)
+    assert result["reference_residual_mv"] < 0.01
+
+
+def test_glitch_in_the_direction_of_travel_is_not_the_wrong_way(tmp_path):
+    path = tmp_path / "g4_glitch.dat"
+    glitch_record(path, kick=-0.05)
+    result = g4_glitch_post.figures(str(path))
+    assert result["glitch_mv"] == pytest.approx(50, abs=0.5)
+    assert result["wrong_way_mv"] <= 0.01
+
+
+def test_glitch_never_settled_prints_no_settling(tmp_path):
+    path = tmp_path / "g4_glitch.dat"
+    glitch_record(path, tau=400e-9)
+    assert "glitch_settle_ns" not in g4_glitch_post.figures(str(path))
+
+
+@pytest.mark.parametrize("change", [{"rise": 6.0e-6}, {"fall": 7.7e-6}, {"rise": 99e-6, "fall": 99e-6},
+                                    {"drift": 0.01}, {"length": 8.4e-6}])
+def test_glitch_wrong_runs_fail(tmp_path, change):
+    path = tmp_path / "g4_glitch.dat"
+    glitch_record(path, **change)
+    with pytest.raises(measure.MeasureError):
+        g4_glitch_post.figures(str(path))
+
+
+def test_glitch_missing_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        g4_glitch_post.figures(str(tmp_path / "none.dat"))

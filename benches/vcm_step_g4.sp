@@ -1,0 +1,8 @@
+freshtrim output common mode after a vcm step, gain 4
+.include $ROOT/spice/ftr_analog.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/controls_amplify.spice
+.param g4_level=1
+
+.include $ROOT/benches/vcm_step_body.spice
+.end
