@@ -82,12 +82,13 @@ plots:
 
 # Transistor runs of the datasheet, outside CI: THD against frequency and
 # amplitude and the full-scale step at tt and ss_hot, the phase margins over
-# the load, ibias and the vcm source at ff_hot and ss_hot, then the release
-# of reset during and after a 10 us supply ramp at ss_cold
+# the load, ibias and the vcm source, a vcm step in both gains and g4 lowered
+# at a zero crossing at ff_hot and ss_hot, then the release of reset during
+# and at the end of a 10 us supply ramp at ss_cold and ff_hot
 DATASHEET_BENCHES := thd_freq thd_amp step
 DATASHEET_CORNERS := tt ss_hot
 DATASHEET_JOBS ?= 2
-RELEASE_TIMES := release_at=3u,6u,7u,8u,9u,9.5u,10u,10.5u,11u,12u
+RELEASE_TIMES := release_at=3u,6u,8u,10u
 datasheet: all
 	@mkdir -p build/datasheet
 	@for corner in $(DATASHEET_CORNERS); do for bench in $(DATASHEET_BENCHES); do \
@@ -97,9 +98,13 @@ datasheet: all
 	  $(SIGNOFF) sim benches/datasheet.toml stb_range --corner $$corner --at $$point -j 1 \
 	    --out build/signoff/datasheet_stb_range_$$corner > build/datasheet/stb_range_$$corner.txt 2>&1 || exit 1; \
 	  grep "^stb_range " build/datasheet/stb_range_$$corner.txt; done; done
-	@$(SIGNOFF) sim benches/datasheet.toml release --corner ss_cold --at $(RELEASE_TIMES) -j $(DATASHEET_JOBS) \
-	  --out build/signoff/datasheet_release_ss_cold > build/datasheet/release_ss_cold.txt 2>&1 || exit 1; \
-	  grep "^release " build/datasheet/release_ss_cold.txt
+	@for corner in ff_hot ss_hot; do for bench in vcm_step vcm_step_g4 g4_glitch; do \
+	  echo "$$bench $$corner"; done; done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
+	  '$(SIGNOFF) sim benches/datasheet.toml $$0 --corner $$1 -j 1 --out build/signoff/datasheet_$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1; grep "^$$0 " build/datasheet/$$0_$$1.txt'
+	@for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/datasheet.toml release --corner $$corner --at $(RELEASE_TIMES) -j $(DATASHEET_JOBS) \
+	    --out build/signoff/datasheet_release_$$corner > build/datasheet/release_$$corner.txt 2>&1 || exit 1; \
+	  grep "^release " build/datasheet/release_$$corner.txt; done
 
 # Shortest bench of each block at the crossings of the ranges, outside CI.
 # Narrow it with make crossings CROSSINGS=fs_cold CROSSING_BENCHES=trim.

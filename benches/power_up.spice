@@ -19,7 +19,8 @@ XCload1 vop avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 XCload2 von avss sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 Cdone done dvss 20f
 
-* logic input thresholds, at fractions of the final dvdd unless a deck sets them
-.param logic_low={0.3*dvdd} logic_high={0.7*dvdd}
+* logic input thresholds, at fractions of the final dvdd, and input delay,
+* unless a deck sets them
+.param logic_low={0.3*dvdd} logic_high={0.7*dvdd} logic_delay=10p
 Xchip vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss freshtrim
-+ logic_low={logic_low} logic_high={logic_high}
++ logic_low={logic_low} logic_high={logic_high} logic_delay={logic_delay}

@@ -10,6 +10,11 @@
 * starts to count once the kit's input buffers swing past 0.8 V.
 .param logic_low=0.3 logic_high=0.8
 
+* Keep the input delay at 1 ps. With 10 ps, ngspice backed up past an input
+* event that Icarus had already taken at a clock edge low in the ramp, and
+* the run stopped on a time reversal.
+.param logic_delay=1p
+
 * 10 MHz clock from 50 ns, so a release on a whole 0.5 us lies half a cycle
 * from a rising edge
 Vclk clks 0 pulse(0 {dvdd} 50n 0.5n 0.5n 49.5n 100n)

@@ -1,6 +1,6 @@
 * freshtrim top level
 .subckt freshtrim vip vin vop von vcm ibias clk rst_n g4 done avdd avss dvdd dvss
-+ logic_low={0.3*dvdd} logic_high={0.7*dvdd}
++ logic_low={0.3*dvdd} logic_high={0.7*dvdd} logic_delay=10p
 
 * analog core
 Xanalog vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4_b avdd
@@ -37,7 +37,8 @@ Cw_cmp cmp dvss 5f
 * The input thresholds default to fractions of the final dvdd. A deck that
 * releases rst_n during the supply ramp must fix them below the ramping dvdd,
 * because the kit's cells switch from well under 1 V.
-.model sar_in adc_bridge in_low={logic_low} in_high={logic_high} rise_delay=10p fall_delay=10p
+.model sar_in adc_bridge in_low={logic_low} in_high={logic_high} rise_delay={logic_delay}
++ fall_delay={logic_delay}
 .model sar_out dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ftr_sar_cosim.vvp"] delay=0.1n
 Ain [cmp rst_b clk_b] [cmp_l rst_l clk_l] sar_in
