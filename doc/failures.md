@@ -286,3 +286,15 @@ Each entry is a failure met while designing, with its cause and the fix.
   from its code. The logic starts as soon as dvdd reads high, while avdd, vcm
   and ibias are still rising. The datasheet now states the condition, from
   the `release` bench of `make datasheet`.
+- **The release table then showed the right code for every release, even 3 us
+  into the ramp.** The d_cosim input bridges switched at 0.3 and 0.7 of the
+  final dvdd, so the logic saw no clock and no release until dvdd passed
+  1.13 V at ss_cold, while the kit's cells switch from well under 1 V. The
+  release benches now fix the thresholds at 0.3 and 0.8 V, as parameters of
+  the freshtrim cell that every other deck leaves at their old values.
+- **The release 3 us into the ramp at ss_cold stopped in one mismatch sample
+  with a time reversal in Icarus.** ngspice backed up past a clock edge that
+  the logic had already taken 10 ps after the bridge switched. A maximum
+  step of 1 ns, a clock moved by 0.2 ns and a bridge delay of 0.5 ns all
+  failed again at the same edge. An input delay of 1 ps ran clean, and the
+  release benches use it.
