@@ -82,8 +82,8 @@ plots:
 
 # Transistor runs of the datasheet, outside CI: THD against frequency and
 # amplitude and the full-scale step at tt and ss_hot, the phase margins over
-# the load, ibias and the vcm source, a vcm step in both gains and g4 lowered
-# at a zero crossing at ff_hot and ss_hot, then the release of reset during
+# the load, ibias and the vcm source, a vcm step in both gains at ff_hot and
+# ss_hot, g4 lowered at a zero crossing there and at tt, then the release of reset during
 # and at the end of a 10 us supply ramp at ss_cold and ff_hot
 DATASHEET_BENCHES := thd_freq thd_amp step
 DATASHEET_CORNERS := tt ss_hot
@@ -98,8 +98,8 @@ datasheet: all
 	  $(SIGNOFF) sim benches/datasheet.toml stb_range --corner $$corner --at $$point -j 1 \
 	    --out build/signoff/datasheet_stb_range_$$corner > build/datasheet/stb_range_$$corner.txt 2>&1 || exit 1; \
 	  grep "^stb_range " build/datasheet/stb_range_$$corner.txt; done; done
-	@for corner in ff_hot ss_hot; do for bench in vcm_step vcm_step_g4 g4_glitch; do \
-	  echo "$$bench $$corner"; done; done | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
+	@(echo "g4_glitch tt"; for corner in ff_hot ss_hot; do for bench in vcm_step vcm_step_g4 g4_glitch; do \
+	  echo "$$bench $$corner"; done; done) | xargs -P $(DATASHEET_JOBS) -L 1 sh -c \
 	  '$(SIGNOFF) sim benches/datasheet.toml $$0 --corner $$1 -j 1 --out build/signoff/datasheet_$$0_$$1 > build/datasheet/$$0_$$1.txt 2>&1; grep "^$$0 " build/datasheet/$$0_$$1.txt'
 	@for corner in ss_cold ff_hot; do \
 	  $(SIGNOFF) sim benches/datasheet.toml release --corner $$corner --at $(RELEASE_TIMES) -j $(DATASHEET_JOBS) \

@@ -60,7 +60,7 @@ from one of three sources, which every section names:
 | ibias | 10 uA into the pin (8 to 12 uA keeps both loops stable) |
 | clk | 10 MHz |
 | rst_n | released once avdd and dvdd are at their level and vcm and ibias have followed them (see Calibration); a release within about 1 ns of a rising edge of clk may count that edge or the next |
-| g4 | static; may change at any time after `done`, and is ignored during calibration |
+| g4 | static; may change at any time after `done`, best between samples (see Gain 4), and is ignored during calibration |
 
 The characteristics below are taken at 2 pF, 10 uA and a 1 kOhm vcm source.
 The load, bias and vcm ranges come from `make datasheet` (bench `stb_range`,
@@ -162,6 +162,27 @@ with no new calibration. The switch of the removable capacitor sits at its zp
 end, so the open plate follows s1 through the capacitor and stays well inside
 the rails when `g4` changes at a full-scale output.
 
+Change `g4` between samples, while the output is not being sampled. The
+removable quarter of each Miller capacitor keeps its charge while it is
+switched out, so when `g4` falls the output takes a kick that depends on the
+output when `g4` rose. The worst case is `g4` raised at a peak of the output
+and lowered at its next zero crossing. The kick then runs against the
+output's travel, and the output is back on its gain-2 course, within 0.1%
+of full scale (0.8 mV), about 50 to 65 ns after the edge:
+
+| figure | tt | ss_hot | ff_hot |
+|---|---|---|---|
+| Largest difference from the output without the change of gain (mV) | 103.8 | 102.9 | 104.9 |
+| Move against the output's travel (mV) | 93.4 | 89.5 | 94.8 |
+| Back within 0.8 mV of the output without the change (ns) | 51 | 64 | 49 |
+
+These figures come from `make datasheet` on the circuit of commit 115a81e
+(bench `g4_glitch` of `benches/datasheet.toml`), transistors with ftr_amp
+extracted. A 200 kHz sine of 0.2 V differential peak drives the inputs,
+`g4` rises at the output's peak of 0.39 V in gain 2 and falls 1.25 us later
+at its zero crossing, and the output one period earlier, in gain 2
+throughout, is taken as the output without the change.
+
 The table gives each sign-off corner in gain 4, from transistors with ftr_amp
 extracted. The input drive is half that of gain 2, 0.105 V peak on each side,
 for 1.6 Vpp at the output.
@@ -221,6 +242,21 @@ figures are for gain 2.
 These figures come from `make datasheet` on the circuit of commit 4278073 (benches
 `thd_freq`, `thd_amp` and `step` of `benches/datasheet.toml`), transistors
 with ftr_amp extracted.
+
+A 10 mV step of vcm moves the output common mode by the same amount. The
+common-mode loop overshoots the step, most in gain 4 at ff_hot, and settles
+to 1% of it within 0.54 us:
+
+| figure | ff_hot, gain 2 | ff_hot, gain 4 | ss_hot, gain 2 | ss_hot, gain 4 |
+|---|---|---|---|---|
+| Output common-mode step (mV) | 9.99 | 9.99 | 9.98 | 9.98 |
+| Overshoot (%) | 15.9 | 19.0 | 11.4 | 10.9 |
+| Settled to 1% of the step (ns) | 465 | 340 | 535 | 382 |
+
+These figures come from `make datasheet` on the circuit of commit 115a81e
+(benches `vcm_step` and `vcm_step_g4` of `benches/datasheet.toml`),
+transistors with ftr_amp extracted. The step reaches vcm through its 1 kOhm
+source with a 1 ns edge, and the input pins stay at 0.9 V.
 
 ## Curves
 
