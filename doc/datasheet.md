@@ -165,10 +165,10 @@ the rails when `g4` changes at a full-scale output.
 Change `g4` between samples, while the output is not being sampled. The
 removable quarter of each Miller capacitor keeps its charge while it is
 switched out, so when `g4` falls the output takes a kick that depends on the
-output when `g4` rose. The worst case is `g4` raised at a peak of the output
-and lowered at its next zero crossing. The kick then runs against the
-output's travel, and the output is back on its gain-2 course, within 0.1%
-of full scale (0.8 mV), about 50 to 65 ns after the edge:
+output when `g4` rose. With `g4` raised at a peak of the output and lowered
+at its next zero crossing, the kick runs against the output's travel, and
+the output is back on its gain-2 course, within 0.1% of full scale
+(0.8 mV), 49 to 64 ns after the edge:
 
 | figure | tt | ss_hot | ff_hot |
 |---|---|---|---|
