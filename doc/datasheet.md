@@ -59,7 +59,7 @@ from one of three sources, which every section names:
 | vcm | 0.9 V, from a source of 1 kOhm or less (5 kOhm keeps both loops stable) |
 | ibias | 10 uA into the pin (8 to 12 uA keeps both loops stable) |
 | clk | 10 MHz |
-| rst_n | released once avdd and dvdd are at their level and vcm and ibias have followed them (see Calibration); a release within about 1 ns of a rising edge of clk may count that edge or the next |
+| rst_n | released once avdd and dvdd are at their level and vcm and ibias have settled (see Calibration), because an earlier release can end on a wrong code; a release within about 1 ns of a rising edge of clk may count that edge or the next |
 | g4 | static; may change at any time after `done`, best between samples (see Gain 4), and is ignored during calibration |
 
 The characteristics below are taken at 2 pF, 10 uA and a 1 kOhm vcm source.
@@ -338,26 +338,45 @@ not depend on the code. A unit is 0.21 to 0.27 mV input-referred.
 ### When to release rst_n
 
 Release `rst_n` once avdd and dvdd have reached their level (at least
-1.62 V) and vcm and ibias have settled with them. No further wait is needed:
-released at the end of a 10 us supply ramp, or 0.5, 1 or 2 us after it, the
-search ends 6.65 us later with the same code as from a release long after
-power-up. The logic starts to count as soon as dvdd reads high, so a release
-during the ramp delays `done` while avdd, vcm and ibias are still rising, and
-a release below about 1 V can take `done` past 10 us.
+1.62 V) and vcm and ibias have settled with them. Released at the end of a
+10 us supply ramp, the search ends 6.65 us later on the code that a release
+long after power-up finds (row `release_end_code` of the sign-off run, see
+below).
 
-| release, from the start of a 10 us ramp (us) | avdd at the release (V) | vcm at the release (V) | done after the release (us) | code, sample 1 / 2 | offset left, sample 1 / 2 (mV) |
-|---|---|---|---|---|---|
-| 3 | 0.49 | 0.27 | 10.55 | +3 / +2 | 0.02 / 0.07 |
-| 6 | 0.97 | 0.54 | 7.55 | +3 / +2 | 0.02 / 0.07 |
-| 7 | 1.13 | 0.63 to 0.66 | 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 8 | 1.30 | 0.72 | 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 9 / 9.5 | 1.46 / 1.54 | 0.81 / 0.85 | 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 10 (end of the ramp) | 1.62 | 0.90 | 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 10.5 / 11 / 12 | 1.62 | 0.90 | 6.65 | +3 / +2 | 0.02 / 0.07 |
+The logic runs from well under 1 V of dvdd, so a release during the ramp
+starts the search while the OTA, vcm and the DAC are still coming up. The
+search then keeps wrong decisions, and `done` rises as usual on a code that
+can be many steps off, which stays until the next calibration. To trim
+again, assert `rst_n` once the supplies have settled and release it. A
+release below about 0.8 V of dvdd also delays `done`, because the logic
+starts to count only when dvdd reaches that level.
+
+| release, from the start of a 10 us ramp (us) | corner | avdd and dvdd at the release (V) | vcm at the release (V) | done after the release, sample 1 / 2 (us) | code, sample 1 / 2 | offset left, sample 1 / 2 (mV) |
+|---|---|---|---|---|---|---|
+| 3 | ss_cold | 0.49 | 0.27 | 8.85 / 9.05 | -32 / +0 | 7.23 / 0.48 |
+| 6 | ss_cold | 0.97 | 0.54 | 6.65 / 6.65 | +0 / +2 | 0.60 / 0.07 |
+| 8 | ss_cold | 1.30 | 0.72 | 6.65 / 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 10 (end of the ramp) | ss_cold | 1.62 | 0.90 | 6.65 / 6.65 | +3 / +2 | 0.02 / 0.07 |
+| 3 | ff_hot | 0.59 | 0.27 | 7.65 / 7.65 | +2 / +0 | 0.08 / 0.59 |
+| 6 | ff_hot | 1.19 | 0.54 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
+| 8 | ff_hot | 1.58 | 0.72 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
+| 10 (end of the ramp) | ff_hot | 1.98 | 0.90 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
 
 These figures come from `make datasheet` (bench `release` of
-`benches/datasheet.toml`) on the circuit of commit 4278073, at ss_cold in two
-fixed-seed mismatch samples, transistors with ftr_amp extracted. The
+`benches/datasheet.toml`) on the circuit of commit 2716fd9, in two fixed-seed
+mismatch samples, transistors with ftr_amp extracted. In these runs the
+logic reads its inputs at fixed thresholds of 0.3 and 0.8 V, so it starts
+once its input buffers swing past 0.8 V. The samples' own offsets are small
+(codes +3 and +2 at ss_cold, +2 and +2 at ff_hot), so a wrong code shows in
+one of them at 3 and 6 us at ss_cold and at 3 us at ff_hot. At 3 us at
+ss_cold, sample 1 ends at -32 against +3 and leaves 7.23 mV.
+
+The row `release_end_code` holds the release at the end of the ramp in CI at
+ss_cold. In one transient, with about 3.6 mV injected into fp from the end of
+the ramp, it releases `rst_n` at 10 us, asserts it again after `done`,
+releases it again at 18.5 us and compares the two codes. Run alone with
+`signoff sim` at ss_cold on commit 2716fd9, it found +16 from both releases,
+left 0.01 mV and raised `done` 6.65 us after the first release. The other
 sign-off benches release `rst_n` 3 us after the end of a 1 us ramp.
 
 ![Power-up, calibration and input steps at tt](power_up.png)
@@ -564,6 +583,10 @@ fundamental of every gain-4 THD run was at least 0.812 V peak differential:
   those gate tracks cross the corridors (4.9 fF each, balanced in sum); and
   the gate drops, the Miller capacitors and the resistor bodies lie outside
   the ground shield. See [layout.md](layout.md).
+- A release of `rst_n` during the supply ramp can end the search on a wrong
+  code with `done` high as usual (see When to release rst_n).
+- Lowering `g4` kicks the output by up to about 0.1 V for about 60 ns,
+  depending on the output when it rose (see Gain 4).
 - The slew rate of the first stage limits full-scale THD above about
   1.2 MHz (see Dynamic performance).
 - The logic is placed and routed alone by the stock flow, and the analog core
