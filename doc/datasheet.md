@@ -493,6 +493,7 @@ the hold margin of 0.15 ns also covers 1.98 V. Port delays take 30% of the
 | `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.09 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
 | `cal_g4` | a search from reset with `g4` high against one with `g4` low, 3.6 mV injected into fp and 0.1 V differential held at the input | codes +15 and +15, done 6.65 us after the release, 0.09 mV left in gain 4 |
 | `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair, to avss | gp and gn 0.19% apart, the worst pair 0.77% |
+| `release_end` | at ss_cold, `rst_n` released at the end of a 10 us supply ramp and again 8.5 us later, 3.6 mV injected into fp from the end of the ramp | codes +16 and +16, 0.01 mV left, `done` 6.65 us after the release |
 
 The sign-off run applies each planted fault to a copy of the project, and
 each fails its row there, as it must:
