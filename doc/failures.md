@@ -295,6 +295,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The release 3 us into the ramp at ss_cold stopped in one mismatch sample
   with a time reversal in Icarus.** ngspice backed up past a clock edge that
   the logic had already taken 10 ps after the bridge switched. A maximum
-  step of 1 ns, a clock moved by 0.2 ns and a bridge delay of 0.5 ns all
-  failed again at the same edge. An input delay of 1 ps ran clean, and the
-  release benches use it.
+  step of 1 ns and a clock moved by 0.2 ns failed again at the same edge,
+  and a bridge delay of 0.5 ns at three other edges. An input delay of 1 ps
+  ran clean, and the release benches use it. The other whole-circuit decks
+  keep 10 ps and have not met it.
