@@ -9,15 +9,17 @@ added cases S1 to S3. The first whole circuit was then reviewed from
 simulations outside the sign-off run (cases 8 to 14), and the plan for the
 layout, the model, the logic bench and the flow was reviewed next (cases 15
 to 18). The plan for the second gain setting, the column bank and the drawn
-blocks was reviewed last (cases 19 to 32). This page lists the cases of the
-second gain setting; the cases of the column bank and of the drawn blocks
+blocks was reviewed next (cases 19 to 32), and gain 4 as built was reviewed
+last (cases 33 to 42). This page lists the cases of the second gain setting
+and of its review; the cases of the column bank and of the drawn blocks
 (20 to 24, 27 and 29 to 31) are covered by work that is not built yet.
 
 Each row names the test or run that covers the case. The result column of
 cases 1 to 18 gives the figures of the sign-off run of commit e6a7eeb, the
-last before the second gain setting, and that of cases 19 to 32 the figures
-of the run of commit 4278073 (see the README, which also gives the current
-figures of every row). In both runs ftr_amp is simulated from its extracted
+last before the second gain setting, that of cases 19 to 32 the figures
+of the run of commit 4278073, and that of cases 33 to 42 the figures of the
+run of commit a4e8f0d (see the README, which also gives the current figures
+of every row). In both runs ftr_amp is simulated from its extracted
 layout (capacitance only) and every other cell from its schematic, unless the
 row says otherwise. Row 13 also names the datasheet runs of
 ``make datasheet``, which CI does not run.
@@ -411,11 +413,16 @@ schematics, at the corners that each row names.
        input of 1.2 V and leaks 3 to 4.5 nA at 85 C.
      - low
      - Its effect is bounded at the output, not its current.
-     - Rows ``thd_input_cm_ff_hot``, ``thd_swing_input_cm_ff_hot`` and
-       ``offset_input_cm_ff_hot`` (gain 2, input common mode 1.0 V, ff_hot).
-     - THD -93.3 dBc at 0.812 V peak. The offset of the nominal circuit reads
-       0.000 mV, because both sides leak alike; the row bounds only a
-       difference between the sides.
+     - Rows ``thd_input_cm_ff_hot`` and ``thd_swing_input_cm_ff_hot``
+       (gain 2, input common mode 1.0 V, ff_hot), and since case 34 the
+       offset-shift rows ``offset_cm_shift`` and ``offset_cm_shift_g4`` over
+       40 mismatch samples at ff_hot. The earlier row
+       ``offset_input_cm_ff_hot`` ran on the nominal circuit, where both
+       sides leak alike and the offset is zero by symmetry, so it could not
+       fail, and it was replaced.
+     - THD -93.3 dBc at 0.812 V peak. The offset at 1.0 V of the nominal
+       circuit read 0.000 mV. Over the mismatch samples at ff_hot the shift
+       from 0.9 V is 0.201 mV at four sigma in gain 2 (run of a4e8f0d).
 
    * - 28
      - A Cc switch closed only when run and g4 are high leaves gain 2 and
@@ -445,3 +452,160 @@ schematics, at the corners that each row names.
        fail ``cal_code_g4``.
      - Both searches end at code +15. With the fault the g4-high search ends
        at -63, a difference of -78, and the row fails.
+
+Review of gain 4 as built
+-------------------------
+
+After gain 4 landed, its circuit, benches and documents were read again and
+cases that CI did not run were simulated on scratch copies (cases 33 to 37).
+The repairs were then read before they were made (cases 38 to 42). The
+figures of this section come from the sign-off run of commit a4e8f0d,
+transistors with ftr_amp extracted from its redrawn layout and the other
+cells from their schematics, and from ``make datasheet`` on the same commit
+where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - 33
+     - The release bench's d_cosim input bridges switched at 0.3 and 0.7 of
+       the final dvdd, so the logic saw nothing until dvdd passed 1.13 V at
+       ss_cold, and a release 3 us into a 10 us ramp appeared to find the
+       right code. The datasheet said that an early release only delays
+       done.
+     - high
+     - The release benches fix the bridge thresholds at 0.3 and 0.8 V, as
+       parameters of the freshtrim cell that every other deck leaves at
+       their old values. The datasheet states the release condition and
+       what an earlier release does, and that a new release trims again.
+     - Rows ``release_end_code``, ``release_end_offset`` and
+       ``release_end_time`` at ss_cold (release at the end of the ramp,
+       then a second release in the same transient); releases at 3, 6 and
+       8 us and at the end of the ramp at ss_cold and ff_hot in two
+       mismatch samples, in ``make datasheet``.
+     - Both releases of the row find the same code (difference 0), 0.01 mV
+       is left and done rises 6.65 us after the release. At ss_cold a
+       release at 3 us ends at code -32 in both samples (against +1 and -8)
+       and leaves 6.9 and 4.9 mV; at 6 us both samples end within one step.
+
+   * - 34
+     - Calibration ties the summing nodes to vcm with the feedback open, so
+       an Rf/Rin ratio mismatch between the halves moves the offset with
+       the input common mode: 0.124 mV one sigma per 0.1 V over 40 samples,
+       about 0.49 mV at four sigma. The row at ff_hot ran on the nominal
+       circuit and could not fail.
+     - high
+     - Every resistor is built of identical 3.75 kOhm units, each of three
+       1.41 um strips in parallel, nine times the old area per resistor.
+       A new bench judges four times the RMS of the signed shifts and
+       replaces the nominal row.
+     - Bench ``offset_cm`` (40 fixed-seed operating points at code zero, input
+       common mode 0.8, 0.9 and 1.0 V, both gains), rows ``offset_cm_shift``
+       and ``offset_cm_shift_g4`` at tt and ff_hot; every row at five corners
+       on the re-extracted core.
+     - On the old units the bench read 0.485 mV (gain 2) and 0.303 mV
+       (gain 4) at tt and failed. Now 0.208 and 0.120 mV at tt, 0.201 and
+       0.114 mV at ff_hot. Every other row is still met. pm_dm fell from
+       61.5 to 59.7 degrees at ff_hot.
+
+   * - 35
+     - The model's loop had two poles and no zero, so gain 2's model was up
+       to 8.1% narrower than the transistors at ff_hot.
+     - medium
+     - The loop is a0 (1 + s/wz) over a real pole and a complex pole pair,
+       fitted by least squares to the closed loop of the measured loop gain
+       from two starts that must agree. The fit found a right-half-plane
+       zero near 0.3 to 0.8 GHz rather than Rz's, and the phase past the
+       crossover comes from two poles above it.
+     - Rows ``model_bandwidth`` and ``model_bandwidth_g4`` at every corner;
+       tests recover synthetic loops with a known zero.
+     - Gain 2 0.49 to 0.63%, gain 4 2.56 to 3.40% (ff_hot). The model
+       follows the closed loop of the measured loop gain within 0.15% in
+       both gains; in gain 4 that closed loop is itself about 3% wider than
+       the response at the pins, from the path between the pins and the
+       loop, which no loop fit contains.
+
+   * - 36
+     - Rin2 sat 1.1 um off Rf's centroid, so a gradient moved gain 4's ratio.
+       sumcap left zp/zn and zrp/zrn out of its mirrored pairs.
+     - low
+     - Each side is drawn Rf Rin Rin2 Rf Rf Rin2 Rin Rf from the axis out,
+       mirrored, with dummies at the ends. ``make layout`` reads the strips
+       back from the GDS and fails if Rin, Rin2 or both together sit off
+       Rf's centroid. sumcap lists the Miller nodes and the resistor mid
+       nodes.
+     - ``layout/centroids.py`` in ``make layout``; row
+       ``mirror_cap_mismatch``.
+     - Rin, Rin2 and Rin with Rin2 lie 0.000 um from Rf's centroid on both
+       sides. Worst mirrored pair 0.65% (vop/von); zp/zn and zrp/zrn 0.00%.
+
+   * - 37
+     - The datasheet gave neither the output common-mode step response nor
+       the kick when g4 falls after rising at a peak, and the README printed
+       a range with another rounding than its worst figure.
+     - low
+     - Both are in the datasheet from ``make datasheet``, with the advice to
+       change g4 between samples. Every range of the README's table uses the
+       rounding of its worst figure.
+     - Benches ``vcm_step``, ``vcm_step_g4`` and ``g4_glitch`` of
+       ``benches/datasheet.toml``.
+     - A 10 mV vcm step overshoots 16.0% in gain 2 and 19.1% in gain 4 at
+       ff_hot and settles to 1% in 467 and 337 ns. g4 falling at a zero
+       crossing kicks the output 90 to 95 mV the wrong way, settled within
+       0.8 mV of the ideal in 49 to 65 ns.
+
+   * - 38
+     - Three times the unit area would not meet the shift row with margin:
+       the 2.85 um unit (4.2 times) gave 0.28 mV at four sigma, and a
+       40-sample sigma scatters by about 11%.
+     - high
+     - Units of nine times the area (three 1.41 um strips in parallel).
+     - Rows ``offset_cm_shift`` and ``offset_cm_shift_g4``.
+     - 0.208 mV at worst, 0.09 mV under the limit.
+
+   * - 39
+     - A limit on each sample's shift bounds the worst of 40, about 2.3
+       sigma, which the old circuit already passed; a sigma of absolute
+       values reads 0.6 of the true one.
+     - high
+     - One command bench prints four times the RMS of the signed shifts
+       about zero at the worse end, with the largest shift beside it.
+     - Bench ``offset_cm``, run on the old resistors first.
+     - The old resistors failed at 0.485 mV while their largest shift of 40
+       was 0.327 mV.
+
+   * - 40
+     - Rows met before the repair could be parked as pending if the larger
+       resistors cost margin.
+     - high
+     - Only the new rows could go pending; none did.
+     - The sign-off run of a4e8f0d.
+     - Every row met before is still met at its corners; ``signoff/pending``
+       holds only the rows and parts of the column bank and the drawn
+       blocks.
+
+   * - 41
+     - An ideal current injected into fp from the start of the ramp pins fp
+       near avdd while gm1 rises, so an early release's code measures the
+       injection.
+     - medium
+     - Early releases run in fixed-seed mismatch samples. The row at the end
+       of the ramp injects its offset from the end of the ramp on.
+     - Release bench of ``make datasheet``; row ``release_end_code``.
+     - As case 33.
+
+   * - 42
+     - With one-unit Rin and Rin2 and a two-unit Rf, Rin and Rin with Rin2
+       cannot both sit on Rf's centroid.
+     - medium
+     - Identical half-value units: Rin 2, Rin2 2 and Rf 4 on each side.
+     - ``layout/centroids.py`` in ``make layout``.
+     - As case 36.

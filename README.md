@@ -60,19 +60,17 @@ designing are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 4278073 of
-this repository (8 cores, 1338 s), which ran `signoff run
-signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
-freshtrim ended in SIGNOFF OPEN, with only the rows of the column bank failing
-(they are on `signoff/pending`, because the bank is not built yet), and
-ftr_amp in SIGNOFF PASS. In that run ftr_amp is simulated from the extraction
-of its drawn layout (`layout/ftr_amp.py`, capacitance only), and the bias,
-switches, DAC, latch and logic buffers from their schematics. A second
-clean-clone run of `.ci/run` on commit 6f3f321, which changed only the post
-scripts' shared code and the documents, passed with every figure the same
-(1829 s, with datasheet and crossing runs sharing the machine). Each cell gives
-the worst figure, the corner (and sample or input common mode) where it
-occurred, and the range over the corners where the row runs at more than one:
+The figures below come from `.ci/run` on a clean clone of commit a4e8f0d of
+this repository (8 cores), which ran `signoff run signoff/freshtrim.toml` and
+`signoff run signoff/ftr_amp.toml` side by side. freshtrim ended in SIGNOFF
+OPEN, with only the rows of the column bank failing (they are on
+`signoff/pending`, because the bank is not built yet), and ftr_amp in SIGNOFF
+PASS. In that run ftr_amp is simulated from the extraction of its drawn layout
+(`layout/ftr_amp.py`, capacitance only), and the bias, switches, DAC, latch
+and logic buffers from their schematics. FINAL_RUN Each cell gives the worst
+figure, the corner (and sample or input common mode) where it occurred, and
+the range over the corners where the row runs at more than one, printed with
+the rounding of the worst figure:
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -84,67 +82,70 @@ occurred, and the range over the corners where the row runs at more than one:
 
 | Row | Limit | Gain 2 | Gain 4 |
 |---|---|---|---|
-| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.1 MHz (ss_hot), 18.1 to 25.1 | 13.3 MHz (ss_hot), 13.3 to 18.4 |
-| Differential phase margin | >= 55 deg | 61.5 deg (ff_hot), 61.5 to 64.9 | 70.0 deg (ff_hot), 70.0 to 71.9 |
-| Common-mode phase margin | >= 45 deg | 61.2 deg (ff_hot), 61.2 to 67.6 | 58.7 deg (ff_hot), 58.7 to 67.5 |
+| Closed-loop -3 dB bandwidth | >= 10 MHz | 18.6 MHz (ss_hot), 18.6 to 25.4 | 13.9 MHz (ss_hot), 13.9 to 19.0 |
+| Differential phase margin | >= 55 deg | 59.7 deg (ff_hot), 59.7 to 62.1 | 68.5 deg (ff_hot), 68.5 to 69.9 |
+| Common-mode phase margin | >= 45 deg | 61.0 deg (ff_hot), 61.0 to 67.6 | 58.6 deg (ff_hot), 58.6 to 67.5 |
 | THD, 1.6 Vpp differential, 200 kHz | <= -70 dBc | -85.5 dBc (ss_hot), -95.2 to -85.5 | -82.3 dBc (ss_hot), -91.8 to -82.3 |
 | THD stretch, tt | <= -80 dBc | -95.2 dBc (tt) |  |
-| THD, 8 mismatch samples at tt | <= -70 dBc | -94.9 dBc (tt sample 7), -95.3 to -94.9 |  |
-| THD, 8 mismatch samples at sf_cold | <= -70 dBc | -81.6 dBc (sf_cold sample 7), -91.2 to -81.6 | -80.6 dBc (sf_cold sample 3), -83.2 to -80.6 |
+| THD, 8 mismatch samples at tt | <= -70 dBc | -95.0 dBc (tt sample 8), -95.2 to -95.0 |  |
+| THD, 8 mismatch samples at sf_cold | <= -70 dBc | -83.4 dBc (sf_cold sample 1), -92.5 to -83.4 | -81.4 dBc (sf_cold sample 2), -83.3 to -81.4 |
 | THD at trim code +63 and -63 | <= -70 dBc | -79.7 dBc (sf_cold), -84.5 to -79.7 |  |
-| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | -88.4 dBc (ss_cold vicm=1.0), -93.1 to -88.4 | -81.3 dBc (ss_cold vicm=0.8), -87.7 to -81.3 |
+| THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | -88.4 dBc (ss_cold vicm=1.0), -93.0 to -88.4 | -81.3 dBc (ss_cold vicm=0.8), -87.7 to -81.3 |
 | Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02, 3.96 to 4.04 | 1.997 V/V (ss_cold vicm=0.8), 1.997 to 2.001 | 3.991 V/V (ss_cold vicm=0.8), 3.991 to 4.000 |
 | THD at input common mode 1.0 V, ff_hot, Sg open | <= -70 dBc | -93.3 dBc (ff_hot vicm=1.0) |  |
-| Offset at input common mode 1.0 V, ff_hot, Sg open, code zero | <= 0.6 mV | 0.000 mV (ff_hot vicm=1.0) |  |
-| Output fundamental of every THD run of a row, peak differential | >= 0.8 V | 0.812 V (ff_hot, and tt sample 1), 0.812 to 0.820 | 0.818 V (sf_cold sample 1), 0.818 to 0.825 |
-| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.7 dB (ff_hot), 65.7 to 67.4 | 64.1 dB (ff_hot), 64.0 to 65.8 |
-| Offset after calibration | <= 0.6 mV | 0.17 mV (ff_hot), 0.00 to 0.17 | 0.09 mV (tt) |
+| Offset shift from input common mode 0.9 V to 0.8 V and 1.0 V, 4 x RMS of 40 mismatch samples | <= 0.3 mV | 0.208 mV (tt), 0.201 to 0.208 | 0.120 mV (tt), 0.114 to 0.120 |
+| Output fundamental of every THD run of a row, peak differential | >= 0.8 V | 0.812 V (ff_hot, and tt sample 2), 0.812 to 0.815 | 0.820 V (ss_cold vicm=0.8), 0.820 to 0.821 |
+| Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.6 dB (ff_hot), 65.6 to 67.2 | 64.0 dB (ff_hot), 64.0 to 65.7 |
+| Offset after calibration | <= 0.6 mV | 0.14 mV (ff_hot), 0.00 to 0.14 | 0.09 mV (tt) |
 | Calibration time from reset release | <= 10 us | 6.65 us (ss_cold), 6.65 to 6.65 | 6.65 us (tt) |
 | Code with g4 high from reset less the code with g4 low | -1 to 1 |  | 0 (tt) |
+| Release at the end of a 10 us supply ramp: code less that of a late release, offset, done | -1 to 1, <= 0.6 mV, <= 10 us | 0, 0.01 mV, 6.65 us (ss_cold) |  |
 | Supply current, amplify mode | <= 2 mA at tt | 0.64 mA (tt) |  |
 | Gain at the pins, whole circuit | 1.98 to 2.02, 3.96 to 4.04 | 1.999 V/V (ss_hot), 1.999 to 2.000 | 3.997 V/V (ss_hot), 3.997 to 3.998 |
-| Start-up, output common mode within 25 mV | <= 2 us | 1.24 us (sf_cold), 1.11 to 1.24 |  |
-| Output settled to 0.1% after g4 rises, whole circuit | <= 2 us |  | 0.061 us (ss_hot), 0.044 to 0.061 |
-| Output settled to 0.1% after g4 toggles at +-0.2 V input | <= 2 us |  | 0.089 us (ss_hot), 0.074 to 0.089 |
+| Start-up, output common mode within 25 mV | <= 2 us | 1.25 us (sf_cold), 1.11 to 1.25 |  |
+| Output settled to 0.1% after g4 rises, whole circuit | <= 2 us |  | 0.073 us (ss_hot), 0.059 to 0.073 |
+| Output settled to 0.1% after g4 toggles at +-0.2 V input | <= 2 us |  | 0.096 us (ss_hot), 0.076 to 0.096 |
 | Removable Cc's open plate above avss, lowest | >= -0.1 V |  | 0.52 V (ss_cold), 0.52 to 0.53 |
 | Removable Cc's open plate against avdd, highest | <= 0.1 V |  | -0.33 V (ss_hot), -0.59 to -0.33 |
 | Trim range, smaller sign | >= 10 mV | 13.0 mV (ss_cold), 13.0 to 16.5 |  |
 | Largest trim step | <= 0.4 mV | 0.272 mV (ff_hot), 0.212 to 0.272 |  |
 | Trim range, 8 mismatch samples at tt | >= 10 mV | 14.4 mV (tt sample 8), 14.4 to 14.7 |  |
-| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | 0.253 mV (tt sample 5), 0.242 to 0.253 |  |
-| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | 1.9 mV (tt sample 6), 0.6 to 1.9 |  |
+| Largest trim step, 8 mismatch samples at tt | <= 0.4 mV | 0.262 mV (tt sample 8), 0.243 to 0.262 |  |
+| Output common-mode error, 8 mismatch samples at tt | <= 10 mV | 1.2 mV (tt sample 8), 0.1 to 1.2 |  |
 | Signal switch Ron at 0.9 V | <= 600 Ohm | 461 Ohm (ss_cold), 255 to 461 |  |
 | Ron_f / Ron_i | 1.98 to 2.02 | 2.005 V/V (ss_cold), 1.996 to 2.005 |  |
 | Calibration decisions flip, also with 7 mV second-stage mismatch | flip | flip at every corner |  |
 | Reset residue with that mismatch | <= 20 mV | 9.8 mV (ss_cold), 1.1 to 9.8 |  |
-| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | 0.19 % (extracted) |  |
-| Mirrored pairs' capacitance to avss, worst mismatch | <= 2 % | 0.77 % (vop/von, extracted) |  |
+| Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | 0.16 % (extracted) |  |
+| Mirrored pairs' capacitance to avss, worst mismatch | <= 2 % | 0.65 % (vop/von, extracted) |  |
 | Logic bench around the model, failures (124 cases) | 0 | 0 (Icarus) |  |
 | Unknown logic outputs after reset | 0 | 0 (Icarus) |  |
 | Logic bench on the routed netlist, failures | 0 | 0 of 124 (Icarus) |  |
 | Routing and design-rule violations after the OpenROAD flow | 0 | 0 (sky130_fd_sc_hd) |  |
 | Worst setup slack, slow and fast, 5% derate | >= 0 ns | 66.8 ns (ss_n40C_1v60) |  |
 | Worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.142 ns (ff_n40C_1v95) |  |
-| Model bandwidth against the transistors | <= 10 % | 8.11 % (ff_hot), 3.13 to 8.11 | 1.69 % (sf_cold), 0.15 to 1.69 |
+| Model bandwidth against the transistors | <= 10 % | 0.63 % (ss_cold), 0.49 to 0.63 | 3.40 % (ff_hot), 2.56 to 3.40 |
 | Model's largest trim step from its bit weights | <= 0.4 mV | 0.277 mV (ff_hot), 0.211 to 0.277 |  |
-| Long-record SNDR on the model (stretch, an estimate) | (printed) | 66.8 to 68.3 dB | 64.9 to 66.5 dB |
-| avdd to output common mode at 1 MHz (printed) |  | -18.1 to -13.7 dB |  |
-| avdd to differential output at 1 MHz (printed) |  | -73.8 to -70.1 dB |  |
+| Long-record SNDR on the model (stretch, an estimate) | (printed) | 66.5 to 68.0 dB | 64.5 to 66.2 dB |
+| avdd to output common mode at 1 MHz (printed) |  | -18.2 to -13.7 dB |  |
+| avdd to differential output at 1 MHz (printed) |  | -73.7 to -70.1 dB |  |
 
 The rows of gain 4 at the five corners and the whole circuit in gain 4 are
 locked rows of the specification, like the rows of gain 2 beside them. The
 rows of the calibration with `g4` high, the `g4` toggle, gain 4 over the input
 common mode and over mismatch, gain 2 with Sg open at ff_hot, the switch,
 decision and output-amplitude rows, the trim and common-mode rows over
-mismatch, the mirrored-pair capacitance, the model's trim step and gain-4
-bandwidth, the logic bench on the routed netlist and the printed supply rows
-are the project's own. The calibration, trim and switch rows serve both
+mismatch, the offset shift over the input common mode, the release at the
+end of the supply ramp, the mirrored-pair capacitance, the model's trim step
+and gain-4 bandwidth, the logic bench on the routed netlist and the printed
+supply rows are the project's own. The calibration, trim and switch rows serve both
 gains, because the circuit in calibration is the same in both.
 
 `signoff run signoff/ftr_amp.toml` passed on its own: DRC with the kit's
 KLayout deck and Magic's full rules, LVS, capacitance extraction, the planted
-layout fault, and the row pm_dm_drawn at the five corners (61.5 deg at ff_hot, 61.5 to 64.9). The drawn cell is
-100.0 x 208.5 um (20,852 um2); its notes and figures are in
+layout fault, and the row pm_dm_drawn at the five corners (59.7 deg at
+ff_hot, 59.7 to 62.1). The drawn cell is 100.0 x 267.4 um (26,738 um2); its
+notes and figures are in
 [doc/layout.md](doc/layout.md).
 
 ![ftr_amp layout](doc/ftr_amp_layout.png)

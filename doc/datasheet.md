@@ -18,7 +18,7 @@ then on the amplifier works closed loop with the code held, until the next
 reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
-clone of commit 4278073 (see the README), unless a section names another run.
+clone of commit a4e8f0d (see the README), unless a section names another run.
 The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
 from one of three sources, which every section names:
 
@@ -69,13 +69,13 @@ the smallest differential margin and the lowest crossover:
 
 | condition | ff_hot: PM dm / cm (deg) | ss_hot: PM dm / cm (deg) | ss_hot: dm crossover (MHz) |
 |---|---|---|---|
-| 0.5 pF per output | 65.5 / 63.0 | 68.7 / 68.8 | 10.7 |
-| 1 pF | 64.2 / 62.4 | 67.3 / 68.2 | 10.7 |
-| 2 pF (sign-off run, bench `stb`) | 61.5 / 61.2 | 64.6 / 67.1 | 10.6 |
-| 4 pF | 56.6 / 58.7 | 59.5 / 64.8 | 10.5 |
-| ibias 8 uA | 63.4 / 60.4 | 66.2 / 67.1 | 9.1 |
-| ibias 12 uA | 59.9 / 61.6 | 63.2 / 66.6 | 12.0 |
-| vcm source 5 kOhm | 61.5 / 59.9 | 64.6 / 66.3 | 10.6 |
+| 0.5 pF per output | 63.6 / 62.9 | 66.2 / 68.7 | 10.6 |
+| 1 pF | 62.3 / 62.3 | 64.8 / 68.2 | 10.6 |
+| 2 pF (sign-off run, bench `stb`) | 59.7 / 61.0 | 62.1 / 67.0 | 10.6 |
+| 4 pF | 54.8 / 58.6 | 57.1 / 64.7 | 10.4 |
+| ibias 8 uA | 61.8 / 60.2 | 64.0 / 67.0 | 9.0 |
+| ibias 12 uA | 57.9 / 61.5 | 60.5 / 66.6 | 11.9 |
+| vcm source 5 kOhm | 59.7 / 59.8 | 62.1 / 66.2 | 10.6 |
 
 The summing nodes sit at (2 vicm + vocm)/3, 0.83 to 0.97 V over the input
 common-mode range. Each signal switch is a transmission gate, so its
@@ -94,42 +94,52 @@ and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
 |---|---|---|---|---|---|---|---|
 | Gain at the pins | whole circuit, +-0.2 V steps after done | 2.000 | 2.000 | 1.999 | 2.000 | 2.000 | 1.98 to 2.02 |
 | Gain at input CM 0.8 / 1.0 V | fundamental out over in, 200 kHz | | 1.997 / 2.001 | | 2.000 (1.0 V) | 1.999 / 2.001 | 1.98 to 2.02 |
-| -3 dB bandwidth (MHz) | 2 pF per output | 23.7 | 21.8 | 18.1 | 25.1 | 22.0 | >= 10 |
-| Differential loop crossover (MHz) | Tian probes at gp, gn | 13.6 | 13.1 | 10.6 | 14.0 | 13.3 | |
-| Differential phase margin (deg) | | 62.6 | 64.7 | 64.6 | 61.5 | 64.9 | >= 55 |
+| -3 dB bandwidth (MHz) | 2 pF per output | 24.2 | 22.5 | 18.6 | 25.4 | 22.7 | >= 10 |
+| Differential loop crossover (MHz) | Tian probes at gp, gn | 13.5 | 13.0 | 10.6 | 13.9 | 13.2 | |
+| Differential phase margin (deg) | | 60.3 | 61.8 | 62.1 | 59.7 | 62.0 | >= 55 |
 | Common-mode loop crossover (MHz) | Tian probe at cmi | 5.2 | 4.5 | 4.2 | 6.1 | 4.2 | |
-| Common-mode phase margin (deg) | | 65.2 | 67.6 | 67.1 | 61.2 | 65.7 | >= 45 |
-| THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -95.2 | -87.6 | -85.5 | -94.3 | -92.6 | <= -70 |
+| Common-mode phase margin (deg) | | 65.1 | 67.6 | 67.0 | 61.0 | 65.8 | >= 45 |
+| THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -95.2 | -87.6 | -85.5 | -94.3 | -92.5 | <= -70 |
 | Output fundamental of that run (V) | peak differential | 0.813 | 0.815 | 0.815 | 0.812 | 0.815 | >= 0.8 |
-| THD, 8 mismatch samples (dBc) | worst sample | -94.9 | | | | -81.6 | <= -70 |
+| THD, 8 mismatch samples (dBc) | worst sample | -95.0 | | | | -83.4 | <= -70 |
 | Output fundamental, same runs (V) | smallest sample | 0.812 | | | | 0.813 | >= 0.8 |
 | THD at trim code +63 / -63 (dBc) | | | -84.5 / -84.5 | | | -79.7 / -79.7 | <= -70 |
-| THD at input CM 0.8 / 1.0 V (dBc) | | | -93.1 / -88.4 | | -93.3 (1.0 V) | -92.8 / -89.9 | <= -70 |
-| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 266 | 242 | 280 | 294 | 243 | |
-| Input-referred noise (uVrms) | same band, output over the gain | 135 | 122 | 142 | 149 | 123 | |
-| Dynamic range (dB) | an estimate from .noise | 66.5 | 67.4 | 66.1 | 65.7 | 67.4 | >= 62 |
+| THD at input CM 0.8 / 1.0 V (dBc) | | | -93.0 / -88.4 | | -93.3 (1.0 V) | -92.7 / -89.9 | <= -70 |
+| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 271 | 246 | 284 | 297 | 247 | |
+| Input-referred noise (uVrms) | same band, output over the gain | 137 | 125 | 144 | 151 | 125 | |
+| Dynamic range (dB) | an estimate from .noise | 66.4 | 67.2 | 66.0 | 65.6 | 67.2 | >= 62 |
 | Supply current (mA) | both supplies, amplify mode | 0.64 | | | | | <= 2 |
-| Start-up (us) | output CM within 25 mV of vcm | 1.14 | 1.11 | 1.19 | 1.15 | 1.24 | <= 2 |
-| Output CM error (mV) | code zero, worst of 8 mismatch samples | 1.9 | | | | | <= 10 |
+| Start-up (us) | output CM within 25 mV of vcm | 1.14 | 1.11 | 1.19 | 1.15 | 1.25 | <= 2 |
+| Output CM error (mV) | code zero, worst of 8 mismatch samples | 1.2 | | | | | <= 10 |
 | Trim range (mV) | input-referred, smaller sign | 14.6 | 13.0 | 15.6 | 16.5 | 13.8 | >= 10 |
 | Trim range, 8 mismatch samples (mV) | smallest sample | 14.4 | | | | | >= 10 |
 | Largest trim step (mV) | input-referred | 0.24 | 0.21 | 0.26 | 0.27 | 0.23 | <= 0.4 |
-| Largest trim step, 8 mismatch samples (mV) | largest sample | 0.25 | | | | | <= 0.4 |
-| Offset before trim (mV) | worst of 40 seeds | 3.43 | 3.55 | 3.53 | 3.37 | 3.62 | |
-| Offset after trim (mV) | nominal and the 2 worst seeds | 0.05 | 0.14 | 0.10 | 0.17 | 0.13 | <= 0.6 |
+| Largest trim step, 8 mismatch samples (mV) | largest sample | 0.26 | | | | | <= 0.4 |
+| Offset before trim (mV) | worst of 40 seeds | 3.55 | 3.66 | 3.60 | 3.50 | 3.70 | |
+| Offset after trim (mV) | nominal and the 2 worst seeds | 0.11 | 0.09 | 0.08 | 0.14 | 0.04 | <= 0.6 |
+| Offset shift over the input CM (mV) | 0.9 V to 0.8 and 1.0 V, code zero, 4 x RMS of 40 mismatch samples | 0.21 | | | 0.20 | | <= 0.3 |
 | Calibration time (us) | from release of rst_n, half a cycle before an edge | 6.65 | 6.65 | 6.65 | 6.65 | 6.65 | <= 10 |
 | Signal switch Ron (Ohm) | 0.9 V, +-30 uA | 255 | 461 | | | 460 | <= 600 |
 | Ron_f / Ron_i | | 2.000 | 2.005 | | | 1.996 | 1.98 to 2.02 |
 | Reset gate Ron, vop-von and s1p-s1n (Ohm) | 0.9 V, 30 uA, orst high | 304 | 1588 | | | 890 | |
-| Summing-node capacitance mismatch (%) | extracted, gp and gn to avss | 0.19 | | | | | <= 2 |
-| Mirrored-pair capacitance mismatch (%) | extracted, worst pair to avss | 0.77 | | | | | <= 2 |
-| avdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -34 / -16 / -14 | -32 / -14 / -14 | -31 / -14 / -15 | -34 / -18 / -13 | -33 / -14 / -14 | |
-| avdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -90 / -72 / -48 | -91 / -74 / -49 | -89 / -73 / -48 | -89 / -70 / -47 | -91 / -74 / -49 | |
+| Summing-node capacitance mismatch (%) | extracted, gp and gn to avss | 0.16 | | | | | <= 2 |
+| Mirrored-pair capacitance mismatch (%) | extracted, worst pair to avss | 0.65 | | | | | <= 2 |
+| avdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -34 / -16 / -14 | -32 / -14 / -14 | -31 / -15 / -15 | -34 / -18 / -12 | -33 / -14 / -14 | |
+| avdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -90 / -72 / -48 | -91 / -74 / -49 | -89 / -72 / -48 | -89 / -70 / -47 | -91 / -74 / -49 | |
 | dvdd to output common mode (dB) | 100 kHz / 1 MHz / 10 MHz | -79 / -59 / -44 | -79 / -58 / -45 | -81 / -61 / -49 | -80 / -60 / -43 | -78 / -57 / -45 | |
 | dvdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -125 / -105 / -79 | -126 / -106 / -79 | -124 / -104 / -79 | -123 / -104 / -79 | -125 / -106 / -79 | |
 
-The worst untrimmed offset over the 40 seeds is 3.6 mV, and the trim
-leaves at most 0.17 mV. The extracted netlist has a device for each finger, so
+The worst untrimmed offset over the 40 seeds is 3.7 mV, and the trim
+leaves at most 0.14 mV. The trim is found with the summing nodes at vcm, so a
+mismatch of the ratio Rf/Rin between the two halves is not trimmed, and the
+offset moves with the input common mode. Over 40 fixed-seed mismatch samples
+(bench `offset_cm` of the sign-off run, at code zero) the shift has a sigma
+of 0.052 mV per 100 mV of input common mode in gain 2 and 0.030 mV in
+gain 4 at tt (0.050 and 0.029 mV at ff_hot), so at four sigma a column moves
+by 0.21 mV in gain 2 and 0.12 mV in gain 4 between an input common mode of
+0.9 V and either end of its range. The largest shift among the 40 samples was
+0.136 mV. Add it to the offset after trim when you budget a column's offset
+away from vcm. The extracted netlist has a device for each finger, so
 each seed draws another circuit than on the schematic.
 
 The offset, the trim range and the trim step are input-referred at the OTA's
@@ -157,7 +167,7 @@ gain 4 is the setting for small signals.
 `g4` is static. Sg and the switch of the removable capacitor follow the NAND
 of `run` and `g4`, so during calibration the circuit is the same in both
 settings, and the code found with `g4` low serves gain 4 too. You may change
-`g4` at any time after `done`; the output settles to 0.1% within 0.09 us,
+`g4` at any time after `done`; the output settles to 0.1% within 0.1 us,
 with no new calibration. The switch of the removable capacitor sits at its zp
 end, so the open plate follows s1 through the capacitor and stays well inside
 the rails when `g4` changes at a full-scale output.
@@ -168,15 +178,15 @@ switched out, so when `g4` falls the output takes a kick that depends on the
 output when `g4` rose. With `g4` raised at a peak of the output and lowered
 at its next zero crossing, the kick runs against the output's travel, and
 the output is back on its gain-2 course, within 0.1% of full scale
-(0.8 mV), 49 to 64 ns after the edge:
+(0.8 mV), 49 to 65 ns after the edge:
 
 | figure | tt | ss_hot | ff_hot |
 |---|---|---|---|
-| Largest difference from the output without the change of gain (mV) | 103.8 | 102.9 | 104.9 |
-| Move against the output's travel (mV) | 93.4 | 89.5 | 94.8 |
-| Back within 0.8 mV of the output without the change (ns) | 51 | 64 | 49 |
+| Largest difference from the output without the change of gain (mV) | 104.3 | 103.5 | 105.0 |
+| Move against the output's travel (mV) | 94.0 | 90.1 | 95.0 |
+| Back within 0.8 mV of the output without the change (ns) | 52 | 65 | 49 |
 
-These figures come from `make datasheet` on the circuit of commit 115a81e
+These figures come from `make datasheet` on the circuit of commit a4e8f0d
 (bench `g4_glitch` of `benches/datasheet.toml`), transistors with ftr_amp
 extracted. A 200 kHz sine of 0.2 V differential peak drives the inputs,
 `g4` rises at the output's peak of 0.39 V in gain 2 and falls 1.25 us later
@@ -191,33 +201,33 @@ for 1.6 Vpp at the output.
 |---|---|---|---|---|---|---|---|
 | Gain at the pins | whole circuit, +-0.1 V steps after g4 rises | 3.998 | 3.998 | 3.997 | 3.998 | 3.998 | 3.96 to 4.04 |
 | Gain at input CM 0.8 / 1.0 V | fundamental out over in, 200 kHz | | 3.991 / 4.000 | | | 3.997 / 4.000 | 3.96 to 4.04 |
-| -3 dB bandwidth (MHz) | 2 pF per output | 17.7 | 16.4 | 13.3 | 18.4 | 16.5 | >= 10 |
-| Differential loop crossover (MHz) | Tian probes at gp, gn | 11.3 | 10.9 | 8.8 | 11.5 | 11.1 | |
-| Differential phase margin (deg) | | 70.5 | 71.6 | 71.9 | 70.0 | 71.9 | >= 55 |
+| -3 dB bandwidth (MHz) | 2 pF per output | 18.4 | 17.3 | 13.9 | 19.0 | 17.4 | >= 10 |
+| Differential loop crossover (MHz) | Tian probes at gp, gn | 11.3 | 10.8 | 8.7 | 11.5 | 11.0 | |
+| Differential phase margin (deg) | | 68.6 | 69.4 | 69.9 | 68.5 | 69.6 | >= 55 |
 | Common-mode loop crossover (MHz) | Tian probe at cmi | 6.6 | 5.8 | 5.4 | 7.6 | 5.5 | |
-| Common-mode phase margin (deg) | | 64.0 | 67.5 | 66.1 | 58.7 | 66.7 | >= 45 |
+| Common-mode phase margin (deg) | | 63.9 | 67.5 | 66.1 | 58.6 | 66.7 | >= 45 |
 | THD (dBc) | 1.6 Vpp differential, 200 kHz, input CM 0.9 V | -91.7 | -87.5 | -82.3 | -91.8 | -83.2 | <= -70 |
 | Output fundamental of that run (V) | peak differential | 0.819 | 0.821 | 0.821 | 0.816 | 0.821 | |
-| THD, 8 mismatch samples (dBc) | worst sample | | | | | -80.6 | <= -70 |
-| Output fundamental, same runs (V) | smallest sample | | | | | 0.818 | >= 0.8 |
+| THD, 8 mismatch samples (dBc) | worst sample | | | | | -81.4 | <= -70 |
+| Output fundamental, same runs (V) | smallest sample | | | | | 0.820 | >= 0.8 |
 | THD at input CM 0.8 / 1.0 V (dBc) | | | -81.3 / -87.3 | | | -81.4 / -87.7 | <= -70 |
-| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 320 | 290 | 337 | 355 | 291 | |
-| Input-referred noise (uVrms) | same band, output over the gain | 82 | 74 | 86 | 91 | 74 | |
-| Dynamic range (dB) | an estimate from .noise | 64.9 | 65.8 | 64.5 | 64.1 | 65.8 | >= 62 |
-| Output settled after g4 rises (us) | to 0.1%, whole circuit | 0.06 | 0.04 | 0.06 | 0.05 | 0.04 | <= 2 |
-| Output settled after g4 toggles (us) | to 0.1%, worst of four edges at +-0.2 V input | 0.08 | 0.08 | 0.09 | 0.07 | 0.08 | <= 2 |
+| Output noise (uVrms) | .noise, 1 kHz to 100 MHz | 324 | 294 | 342 | 358 | 295 | |
+| Input-referred noise (uVrms) | same band, output over the gain | 83 | 75 | 87 | 92 | 76 | |
+| Dynamic range (dB) | an estimate from .noise | 64.8 | 65.7 | 64.4 | 64.0 | 65.6 | >= 62 |
+| Output settled after g4 rises (us) | to 0.1%, whole circuit | 0.06 | 0.06 | 0.07 | 0.06 | 0.06 | <= 2 |
+| Output settled after g4 toggles (us) | to 0.1%, worst of four edges at +-0.2 V input | 0.08 | 0.08 | 0.10 | 0.08 | 0.08 | <= 2 |
 | Open plate of the removable Cc, lowest above avss (V) | same runs | 0.52 | 0.52 | 0.52 | 0.53 | 0.52 | >= -0.1 |
-| Open plate, highest against avdd (V) | same runs | -0.50 | -0.34 | -0.33 | -0.59 | -0.34 | <= 0.1 |
+| Open plate, highest against avdd (V) | same runs | -0.49 | -0.34 | -0.33 | -0.59 | -0.34 | <= 0.1 |
 | Calibration with g4 high: time (us) / code against g4 low / offset (mV) | 3.6 mV injected, 0.1 V held at the input | 6.65 / +0 / 0.09 | | | | | <= 10 / +-1 / <= 0.6 |
 
 | figure, worst over the five corners | gain 2 | gain 4 | limit |
 |---|---|---|---|
-| -3 dB bandwidth (MHz) | 18.1 | 13.3 | >= 10 |
-| Differential / common-mode phase margin (deg) | 61.5 / 61.2 | 70.0 / 58.7 | >= 55 / >= 45 |
+| -3 dB bandwidth (MHz) | 18.6 | 13.9 | >= 10 |
+| Differential / common-mode phase margin (deg) | 59.7 / 61.0 | 68.5 / 58.6 | >= 55 / >= 45 |
 | THD at 1.6 Vpp, 200 kHz (dBc) | -85.5 | -82.3 | <= -70 |
-| Output noise, 1 kHz to 100 MHz (uVrms) | 294 | 355 | |
-| Input-referred noise, same band (uVrms) | 149 | 91 | |
-| Dynamic range (dB, an estimate) | 65.7 | 64.1 | >= 62 |
+| Output noise, 1 kHz to 100 MHz (uVrms) | 297 | 358 | |
+| Input-referred noise, same band (uVrms) | 151 | 92 | |
+| Dynamic range (dB, an estimate) | 65.6 | 64.0 | >= 62 |
 | Gain at the pins, whole circuit | 1.999 to 2.000 | 3.997 to 3.998 | 2 or 4, within 1% |
 
 ## Dynamic performance
@@ -227,19 +237,19 @@ slew rate of the first stage (the fold cascodes carry 22 uA into 3.3 pF of
 Miller capacitance) limits the output, and THD at 1.6 Vpp falls to -53 dBc
 at 2 MHz at tt and -46 dBc at ss_hot. At 200 kHz THD stays below -73 dBc up
 to 2 Vpp. A full-scale step settles to 0.025% in 227 ns at tt and 273 ns at
-ss_hot. It moves the output common mode by -84/+61 mV at tt, which is back
+ss_hot. It moves the output common mode by -85/+62 mV at tt, which is back
 within 1 mV of its final level after 0.54 us (0.66 us at ss_hot). These
 figures are for gain 2.
 
 | figure | tt | ss_hot |
 |---|---|---|
-| THD at 1.6 Vpp, 500 kHz / 1 MHz / 1.5 MHz / 2 MHz (dBc) | -93.3 / -76.9 / -62.9 / -52.9 | -80.6 / -75.3 / -58.6 / -46.1 |
-| THD at 200 kHz, 0.4 / 0.8 / 1.2 / 1.6 / 1.8 / 2.0 Vpp (dBc) | -122.0 / -109.2 / -101.5 / -95.5 / -92.7 / -89.9 | -116.0 / -102.9 / -94.4 / -86.0 / -80.4 / -73.5 |
-| Step of 1.58 V, settling to 1% / 0.1% / 0.025% (ns) | 164 / 201 / 227 | 194 / 238 / 273 |
-| Output common mode during the step, low / high (mV) | -83.9 / +61.0 | -77.4 / +51.0 |
+| THD at 1.6 Vpp, 500 kHz / 1 MHz / 1.5 MHz / 2 MHz (dBc) | -93.2 / -76.9 / -62.8 / -52.8 | -80.5 / -75.3 / -58.5 / -45.8 |
+| THD at 200 kHz, 0.4 / 0.8 / 1.2 / 1.6 / 1.8 / 2.0 Vpp (dBc) | -121.9 / -109.2 / -101.5 / -95.5 / -92.7 / -89.8 | -115.9 / -102.9 / -94.4 / -86.0 / -80.4 / -73.5 |
+| Step of 1.58 V, settling to 1% / 0.1% / 0.025% (ns) | 165 / 203 / 227 | 194 / 237 / 273 |
+| Output common mode during the step, low / high (mV) | -85.3 / +61.9 | -78.6 / +51.7 |
 | Output common mode back within 1 mV (us) | 0.54 | 0.66 |
 
-These figures come from `make datasheet` on the circuit of commit 4278073 (benches
+These figures come from `make datasheet` on the circuit of commit a4e8f0d (benches
 `thd_freq`, `thd_amp` and `step` of `benches/datasheet.toml`), transistors
 with ftr_amp extracted.
 
@@ -250,10 +260,10 @@ to 1% of it within 0.54 us:
 | figure | ff_hot, gain 2 | ff_hot, gain 4 | ss_hot, gain 2 | ss_hot, gain 4 |
 |---|---|---|---|---|
 | Output common-mode step (mV) | 9.99 | 9.99 | 9.98 | 9.98 |
-| Overshoot (%) | 15.9 | 19.0 | 11.4 | 10.9 |
-| Settled to 1% of the step (ns) | 465 | 340 | 535 | 382 |
+| Overshoot (%) | 16.0 | 19.1 | 11.3 | 10.9 |
+| Settled to 1% of the step (ns) | 467 | 337 | 539 | 380 |
 
-These figures come from `make datasheet` on the circuit of commit 115a81e
+These figures come from `make datasheet` on the circuit of commit a4e8f0d
 (benches `vcm_step` and `vcm_step_g4` of `benches/datasheet.toml`),
 transistors with ftr_amp extracted. The step reaches vcm through its 1 kOhm
 source with a 1 ns edge, and the input pins stay at 0.9 V.
@@ -301,7 +311,7 @@ and ss_hot (`make datasheet`, bench `step`).
 
 ![ftr_amp layout](ftr_amp_layout.png)
 
-The drawn ftr_amp, 100.0 x 208.5 um (`make layout-plot`, from the GDS that
+The drawn ftr_amp, 100.0 x 267.4 um (`make layout-plot`, from the GDS that
 `layout/ftr_amp.py` writes; see [layout.md](layout.md)).
 
 ![Long record on the model](model_spectrum.png)
@@ -353,31 +363,33 @@ starts to count only when dvdd reaches that level.
 
 | release, from the start of a 10 us ramp (us) | corner | avdd and dvdd at the release (V) | vcm at the release (V) | done after the release, sample 1 / 2 (us) | code, sample 1 / 2 | offset left, sample 1 / 2 (mV) |
 |---|---|---|---|---|---|---|
-| 3 | ss_cold | 0.49 | 0.27 | 8.85 / 9.05 | -32 / +0 | 7.23 / 0.48 |
-| 6 | ss_cold | 0.97 | 0.54 | 6.65 / 6.65 | +0 / +2 | 0.60 / 0.07 |
-| 8 | ss_cold | 1.30 | 0.72 | 6.65 / 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 10 (end of the ramp) | ss_cold | 1.62 | 0.90 | 6.65 / 6.65 | +3 / +2 | 0.02 / 0.07 |
-| 3 | ff_hot | 0.59 | 0.27 | 7.65 / 7.65 | +2 / +0 | 0.08 / 0.59 |
-| 6 | ff_hot | 1.19 | 0.54 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
-| 8 | ff_hot | 1.58 | 0.72 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
-| 10 (end of the ramp) | ff_hot | 1.98 | 0.90 | 6.65 / 6.65 | +2 / +2 | 0.08 / 0.08 |
+| 3 | ss_cold | 0.49 | 0.27 | 8.85 / 8.85 | -32 / -32 | 6.89 / 4.94 |
+| 6 | ss_cold | 0.97 | 0.54 | 6.65 / 6.65 | +0 / -7 | 0.29 / 0.11 |
+| 8 | ss_cold | 1.30 | 0.72 | 6.65 / 6.65 | +1 / -8 | 0.09 / 0.09 |
+| 10 (end of the ramp) | ss_cold | 1.62 | 0.90 | 6.65 / 6.65 | +1 / -8 | 0.09 / 0.09 |
+| 3 | ff_hot | 0.59 | 0.27 | 7.65 / 7.65 | +0 / -6 | 0.24 / 0.12 |
+| 6 | ff_hot | 1.19 | 0.54 | 6.65 / 6.65 | +1 / -6 | 0.01 / 0.12 |
+| 8 | ff_hot | 1.58 | 0.72 | 6.65 / 6.65 | +1 / -6 | 0.01 / 0.12 |
+| 10 (end of the ramp) | ff_hot | 1.98 | 0.90 | 6.65 / 6.65 | +1 / -6 | 0.01 / 0.12 |
 
 These figures come from `make datasheet` (bench `release` of
-`benches/datasheet.toml`) on the circuit of commit 2716fd9, in two fixed-seed
+`benches/datasheet.toml`) on the circuit of commit a4e8f0d, in two fixed-seed
 mismatch samples, transistors with ftr_amp extracted. In these runs the
 logic reads its inputs at fixed thresholds of 0.3 and 0.8 V, so it starts
-once its input buffers swing past 0.8 V. The samples' own offsets are small
-(codes +3 and +2 at ss_cold, +2 and +2 at ff_hot), so a wrong code shows in
-one of them at 3 and 6 us at ss_cold and at 3 us at ff_hot. At 3 us at
-ss_cold, sample 1 ends at -32 against +3 and leaves 7.23 mV.
+once its input buffers swing past 0.8 V. Released at 3 us at ss_cold, both
+samples end at code -32 against +1 and -8 and leave 6.89 and 4.94 mV. At
+6 us at ss_cold and at 3 us at ff_hot the codes end one step from those of a
+release after the ramp, and from 8 us on they are the same. The samples'
+own offsets are small (codes +1 and -8 at ss_cold, +1 and -6 at ff_hot), so
+a part with a larger offset can end further off.
 
 The row `release_end_code` holds the release at the end of the ramp in CI at
 ss_cold. In one transient, with about 3.6 mV injected into fp from the end of
 the ramp, it releases `rst_n` at 10 us, asserts it again after `done`,
-releases it again at 18.5 us and compares the two codes. Run alone with
-`signoff sim` at ss_cold on commit 2716fd9, it found +16 from both releases,
-left 0.01 mV and raised `done` 6.65 us after the first release. The other
-sign-off benches release `rst_n` 3 us after the end of a 1 us ramp.
+releases it again at 18.5 us and compares the two codes. In the sign-off run
+of a4e8f0d it found +16 from both releases, left 0.01 mV and raised `done`
+6.65 us after the first release. The other sign-off benches release `rst_n`
+3 us after the end of a 1 us ramp.
 
 ![Power-up, calibration and input steps at tt](power_up.png)
 
@@ -439,38 +451,38 @@ because the circuit in calibration is the same in both settings.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
 |---|---|---|---|---|---|---|
-| A0, gain 2 / gain 4 (V/V) | 17886 / 16313 | 15174 / 13893 | 8391 / 7677 | 17358 / 15793 | 16583 / 15217 | |
+| A0, gain 2 / gain 4 (V/V) | 17876 / 16303 | 15166 / 13884 | 8388 / 7675 | 17348 / 15784 | 16574 / 15208 | |
 | f1, gain 2 / gain 4 (kHz) | 2.43 / 3.56 | 2.76 / 4.02 | 4.01 / 5.84 | 2.55 / 3.73 | 2.56 / 3.73 | |
-| f0 of the pair, gain 2 / gain 4 (MHz) | 67.9 / 72.8 | 82.0 / 76.8 | 56.6 / 60.1 | 63.6 / 72.0 | 84.9 / 80.0 | |
-| Q of the pair, gain 2 / gain 4 | 0.434 / 0.486 | 0.373 / 0.460 | 0.439 / 0.491 | 0.472 / 0.507 | 0.367 / 0.455 | |
-| Zero fz, gain 2 / gain 4 (MHz) | -466 / -472 | -476 / -677 | -401 / -407 | -326 / -321 | -529 / -757 | |
-| Input noise density, gain 2 / gain 4 (nV/rtHz) | 15.7 / 13.3 | 14.9 / 12.5 | 18.8 / 16.0 | 16.8 / 14.5 | 14.9 / 12.5 | |
-| Bandwidth in gain 2, model / transistors (MHz) | 23.63 / 23.48 | 21.82 / 21.65 | 18.08 / 17.96 | 24.99 / 24.83 | 22.03 / 21.86 | |
-| T/(1 + T) of the measured loop gain, gain 2 (MHz) | 23.66 | 21.83 | 18.08 | 25.00 | 22.05 | |
-| Bandwidth error in gain 2 (%) | 0.65 | 0.77 | 0.65 | 0.65 | 0.77 | <= 10 |
-| Bandwidth in gain 4, model / transistors (MHz) | 17.66 / 17.14 | 16.42 / 16.00 | 13.27 / 12.93 | 18.36 / 17.77 | 16.55 / 16.11 | |
-| T/(1 + T) of the measured loop gain, gain 4 (MHz) | 17.66 | 16.43 | 13.27 | 18.36 | 16.55 | |
-| Bandwidth error in gain 4 (%) | 3.03 | 2.65 | 2.65 | 3.34 | 2.67 | <= 10 |
+| f0 of the pair, gain 2 / gain 4 (MHz) | 62.0 / 66.9 | 70.3 / 68.7 | 51.2 / 54.8 | 59.5 / 67.3 | 72.4 / 71.2 | |
+| Q of the pair, gain 2 / gain 4 | 0.443 / 0.493 | 0.394 / 0.471 | 0.448 / 0.498 | 0.478 / 0.513 | 0.390 / 0.466 | |
+| Zero fz, gain 2 / gain 4 (MHz) | -332 / -329 | -332 / -377 | -271 / -268 | -268 / -265 | -357 / -402 | |
+| Input noise density, gain 2 / gain 4 (nV/rtHz) | 15.7 / 13.3 | 14.9 / 12.5 | 18.8 / 16.0 | 16.8 / 14.4 | 14.9 / 12.5 | |
+| Bandwidth in gain 2, model / transistors (MHz) | 24.10 / 23.97 | 22.49 / 22.35 | 18.60 / 18.48 | 25.34 / 25.22 | 22.72 / 22.58 | |
+| T/(1 + T) of the measured loop gain, gain 2 (MHz) | 24.11 | 22.49 | 18.59 | 25.35 | 22.73 | |
+| Bandwidth error in gain 2 (%) | 0.53 | 0.63 | 0.63 | 0.49 | 0.61 | <= 10 |
+| Bandwidth in gain 4, model / transistors (MHz) | 18.41 / 17.89 | 17.29 / 16.86 | 13.91 / 13.56 | 19.00 / 18.38 | 17.44 / 17.00 | |
+| T/(1 + T) of the measured loop gain, gain 4 (MHz) | 18.41 | 17.29 | 13.91 | 18.99 | 17.44 | |
+| Bandwidth error in gain 4 (%) | 2.93 | 2.57 | 2.56 | 3.40 | 2.60 | <= 10 |
 | Largest trim step from the model's weights (mV) | 0.242 | 0.211 | 0.258 | 0.277 | 0.224 | <= 0.4 |
-| SNDR of a 16384-sample record, gain 2 / gain 4 (dB, an estimate) | 67.4 / 65.5 | 68.2 / 66.3 | 67.0 / 65.0 | 66.6 / 64.6 | 68.2 / 66.2 | |
+| SNDR of a 16384-sample record, gain 2 / gain 4 (dB, an estimate) | 67.3 / 65.4 | 68.0 / 66.2 | 66.9 / 64.9 | 66.5 / 64.5 | 68.0 / 66.1 | |
 
-The figures come from the `model` bench run one corner at a time with
-`signoff sim signoff/freshtrim.toml model --corner CORNER`, with ftr_amp
-extracted and the other cells as schematics. The transistors' bandwidth and
+The figures come from the `model` bench of the sign-off run of commit
+a4e8f0d at each corner, with ftr_amp extracted and the other cells as
+schematics. The transistors' bandwidth and
 the closed loop of the measured loop gain come from ngspice, every other
 figure from the model.
 
 Rz sits just above 1/gm2, so its own zero lies far out, and the fit finds a
-right-half-plane zero at 0.3 to 0.8 GHz. What slows the fall of gain 2's loop
+right-half-plane zero at 0.26 to 0.40 GHz. What slows the fall of gain 2's loop
 past its crossover is that its phase beyond the dominant pole comes from two
-poles, at 34 to 45 MHz and at 90 to 194 MHz over the corners (the pair, with
-Q below 0.5), rather than from one, so the magnitude falls less than one pole
+poles, at 32 to 44 MHz and at 80 to 151 MHz over the corners (the pair, with
+Q below 0.5 in gain 2), rather than from one, so the magnitude falls less than one pole
 of the same phase would make it fall. With the pair, the model's bandwidth
 lies within 0.15% of the closed loop of the measured loop gain in both gains.
-At tt the transistors' response at the pins falls about 2% below the closed
-loop of the loop gain near 20 MHz in gain 4 (about 0.8% in gain 2). This roll-off lies in the path from the pins into the
-loop, which the loop sweep does not hold, so the model's gain-4 bandwidth
-stays 2.6 to 3.3% wide of the transistors'.
+In gain 4 the transistors' bandwidth at the pins is itself 2.6 to 3.4%
+below that closed loop (0.5 to 0.6% in gain 2). This roll-off lies in the
+path from the pins into the loop, which the loop sweep does not hold, so the
+model's gain-4 bandwidth stays 2.6 to 3.4% wide of the transistors'.
 
 The SNDR is an estimate. The model's noise is white and sized from .noise,
 so flicker noise and the noise of the clocked parts are left out, and a3
@@ -512,11 +524,12 @@ the hold margin of 0.15 ns also covers 1.98 V. Port delays take 30% of the
 | `sw` | Ron and the ratio of the feedback to the input switch at 0.9 V, and Ron of the reset gates | 255 Ohm and 2.000 at tt, 461 Ohm and 2.005 at ss_cold, 460 Ohm and 1.996 at sf_cold; reset gates 1588 Ohm at most (ss_cold), the first-stage gate taken over its 0.4 to 1.0 V range |
 | `thd_trim` | THD with the trim code at +63 and -63, where the output common mode would move if the DAC's load did depend on the code | -84.5 dBc at ss_cold and -79.7 dBc at sf_cold at both codes, output fundamental 0.815 V |
 | `thd_cm` | THD and gain at an input common mode of 0.8 and 1.0 V, where the summing nodes move by -67 and +67 mV from 0.9 V | -88.4 dBc and 1.997 at worst (ss_cold), output fundamental at least 0.812 V |
-| `thd_cm` at ff_hot | gain 2 at an input common mode of 1.0 V with Sg open, its diffusion facing rip2 forward biased by about 0.3 V | -93.3 dBc, offset at code zero 0.000 mV |
+| `thd_cm` at ff_hot | gain 2 at an input common mode of 1.0 V with Sg open, its diffusion facing rip2 forward biased by about 0.3 V | -93.3 dBc, offset at code zero 0.000 mV on the nominal circuit, where both sides leak alike |
 | `thd_cm_g4` | gain 4's THD and gain at an input common mode of 0.8 and 1.0 V | -81.3 dBc and 3.991 at worst (0.8 V), output fundamental at least 0.820 V |
-| `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.09 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
+| `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.10 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
 | `cal_g4` | a search from reset with `g4` high against one with `g4` low, 3.6 mV injected into fp and 0.1 V differential held at the input | codes +15 and +15, done 6.65 us after the release, 0.09 mV left in gain 4 |
-| `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair, to avss | gp and gn 0.19% apart, the worst pair 0.77% |
+| `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair (the resistor nodes, zp/zn and zrp/zrn among them), to avss | gp and gn 0.16% apart, the worst pair 0.65% (vop/von) |
+| `offset_cm` | offset at code zero at an input common mode of 0.8, 0.9 and 1.0 V over 40 fixed-seed mismatch samples, both gains, tt and ff_hot | shift from 0.9 V at four sigma 0.208 mV (gain 2) and 0.120 mV (gain 4) at tt, 0.201 and 0.114 mV at ff_hot; 0.485 and 0.303 mV on the earlier 1.41 um single-strip units |
 | `release_end` | at ss_cold, `rst_n` released at the end of a 10 us supply ramp and again 8.5 us later, 3.6 mV injected into fp from the end of the ramp | codes +16 and +16, 0.01 mV left, `done` 6.65 us after the release |
 
 The sign-off run applies each planted fault to a copy of the project, and
@@ -598,9 +611,10 @@ fundamental of every gain-4 THD run was at least 0.812 V peak differential:
 - Only ftr_amp is drawn, and its extraction holds capacitance only; the wire
   resistance of ftr_amp and the layout of every other cell (the switches Si,
   Sg and Sf among them) are not in these figures.
-- The offset row at an input common mode of 1.0 V at ff_hot reads 0.000 mV on
-  the nominal circuit, because both open Sg leak alike. It bounds only a
-  difference between the two sides.
+- The trim is found with the summing nodes at vcm, so the offset moves with
+  the input common mode by the resistors' ratio mismatch, 0.21 mV at four
+  sigma in gain 2 between 0.9 V and either end of the range (see
+  Characteristics).
 - Some of the drawn ftr_amp's symmetry is not complete: fp and fn swap track
   order between the pair rows but have no drawn crossover; in the vop/von
   crossover vop runs 1.2 um on met1 and von 1.4 um on met3; the PMOS CMFB
@@ -622,4 +636,4 @@ fundamental of every gain-4 THD run was at least 0.812 V peak differential:
 - The real-number model has white noise only, a third-order term that holds
   the size of HD3 but not its phase, no slew limit, and a zero latch
   threshold. Its bandwidth agrees with the transistors' within
-  8.1% in gain 2 and 1.7% in gain 4; its long records are estimates.
+  0.7% in gain 2 and 3.4% in gain 4; its long records are estimates.
