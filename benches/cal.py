@@ -233,20 +233,23 @@ def calibrate(seed, settings, netlist, logic, ends):
     return calibration, offset, echoed(output, "transient drawn")
 
 
-def main():
-    root = os.getcwd()
-    settings = {
+def signoff_settings(root, release):
+    """Paths and supplies that signoff hands a command bench, with the fixture's release time."""
+    return {
         "root": root,
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "dir": os.environ["SIGNOFF_DIR"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "dvdd": float(os.environ.get("SIGNOFF_DVDD") or os.environ["SIGNOFF_VDD"]),
-        "release": f"{RELEASE:g}",
-        "release_edge": f"{RELEASE + 0.5e-9:.10g}",
-        "stop": f"{STOP:g}",
-        "drawn": DRAWN,
+        "release": f"{release:g}",
+        "release_edge": f"{release + 0.5e-9:.10g}",
     }
+
+
+def main():
+    root = os.getcwd()
+    settings = dict(signoff_settings(root, RELEASE), stop=f"{STOP:g}", drawn=DRAWN)
     with open(os.path.join(root, "spice", "ftr_analog.spice")) as handle:
         settings["analog"] = handle.read()
     with open(os.path.join(root, "spice", "freshtrim.spice")) as handle:

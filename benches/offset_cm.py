@@ -76,16 +76,8 @@ def point_run(seed, settings, netlist, ends):
 
 def main():
     root = os.getcwd()
-    settings = {
-        "root": root,
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "dir": os.environ["SIGNOFF_DIR"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "dvdd": float(os.environ.get("SIGNOFF_DVDD") or os.environ["SIGNOFF_VDD"]),
-        "release": "1u",
-        "release_edge": "1.0005u",
-    }
+    # the fixture's reset release is unused by operating points
+    settings = cal.signoff_settings(root, 1e-6)
     with open(os.path.join(root, "spice", "ftr_analog.spice")) as handle:
         settings["analog"] = handle.read()
     with open(os.path.join(root, "spice", "freshtrim.spice")) as handle:

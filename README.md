@@ -234,7 +234,8 @@ datasheet's transistor benches outside CI (THD against frequency and
 amplitude, the full-scale step, the phase margins over the load, ibias and
 the vcm source, a vcm step in both gains, `g4` lowered at a zero crossing,
 and the release of reset during and at the end of a slow supply ramp at
-ss_cold and ff_hot); before those last three were added it took about 16 minutes with `DATASHEET_JOBS=6`, while other runs shared the machine.
+ss_cold and ff_hot). On commit a4e8f0d it took about 54 minutes with
+`DATASHEET_JOBS=3`, while a run of `.ci/run` shared the machine.
 
 The trim bench reads the DAC at 39 codes: each carry at the lowest and the
 highest magnitude where it occurs, and zero. `make trim-sweep` runs all 127
