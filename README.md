@@ -32,6 +32,13 @@ PMOS loses gate drive at the low end, so the on-resistance stays flat over the
 range at every supply. Sf is two Si in series, so Ron_f = 2 Ron_i and the gain
 (Rf + Ron_f)/(Rin + Ron_i) stays at 2.
 
+Rin, Rin2 and Rf are made of identical 3.75 kOhm units (two, two and four a
+side), each unit three res_high_po strips in parallel, drawn on one centroid.
+The trim is found with the summing nodes at vcm, so a ratio mismatch between
+the halves would move the offset with the input common mode. With this area
+the shift from 0.9 V to either end of the input range stays at 0.21 mV at
+four sigma in gain 2.
+
 With `g4` high a second input branch, Rin2 and Sg (copies of Rin and Si), joins
 each summing node in parallel with the first, so the gain is
 2 (Rf + 2 Ron_i)/(Rin + Ron_i) = 4 with the same switch ratio. The feedback
@@ -61,16 +68,20 @@ designing are in [doc/failures.md](doc/failures.md).
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit a4e8f0d of
-this repository (8 cores), which ran `signoff run signoff/freshtrim.toml` and
+this repository (8 cores, 2734 s while `make datasheet` shared the
+machine), which ran `signoff run signoff/freshtrim.toml` and
 `signoff run signoff/ftr_amp.toml` side by side. freshtrim ended in SIGNOFF
 OPEN, with only the rows of the column bank failing (they are on
 `signoff/pending`, because the bank is not built yet), and ftr_amp in SIGNOFF
 PASS. In that run ftr_amp is simulated from the extraction of its drawn layout
 (`layout/ftr_amp.py`, capacitance only), and the bias, switches, DAC, latch
-and logic buffers from their schematics. FINAL_RUN Each cell gives the worst
-figure, the corner (and sample or input common mode) where it occurred, and
-the range over the corners where the row runs at more than one, printed with
-the rounding of the worst figure:
+and logic buffers from their schematics. A second clean-clone run of
+`.ci/run` on commit 7f5c501, which changed only the documents and how two
+bench scripts read their settings, passed in 1752 s with every figure quoted
+here the same. Each cell gives the worst figure, the corner (and sample or
+input common mode) where it occurred, and the range over the corners where
+the row runs at more than one, printed with the rounding of the worst
+figure:
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -199,31 +210,34 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 when all have finished, and the target fails if any of them failed.
 
 `bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone of 4278073 on this machine (8 cores) it
-took 1338 s of wall time. The packages, the tests and the logic benches took
-under 30 s, and the two configurations ran side by side: freshtrim on 8
-cores, its benches 955 s and its five faults 364 s, and ftr_amp on 2 cores,
-about 50 s in all. The benches of freshtrim took about 7,200 core-seconds.
-Each took, per run, from that run's deck to its last output:
+`signoff/pending`. On a clean clone of 7f5c501 on this machine (8 cores) it
+took 1752 s of wall time. The packages, the tests and the logic benches took
+under a minute, and the two configurations ran side by side: freshtrim on 8
+cores, its benches 1395 s and its five faults 322 s, and ftr_amp on 2 cores,
+about 60 s in all. The benches of freshtrim took about 13,700 core-seconds,
+against about 7,200 before the offset-shift and release rows and the larger
+resistor array. Each took, per run, from that run's deck to its last output:
 
 | bench | runs | seconds per run |
 |---|---|---|
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 374 to 391 |
-| system (power-up, calibration, steps in both gains) | 5 | 190 to 302 |
-| cal_g4 (two searches, with g4 low and high) | 1 | 188 |
-| model (transistor runs in both gains, two at a time, then the model in Icarus) | 5 | 92 to 115 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 53 to 108 |
-| thd_trim | 2 | 75 to 77 |
-| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 74 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 37 to 52 |
-| thd_g4 (5 corners, and 8 samples at sf_cold) | 13 | 35 to 54 |
-| thd_cm, thd_cm_g4 | 9 | 34 to 46 |
-| toggle_g4 | 5 | 27 to 38 |
-| decision | 5 | 16 to 20 |
-| noise, noise_g4 | 10 | 10 to 14 |
-| stb, stb_g4 | 10 | 5 to 8 |
-| logic (reset test and the bench around the model) | 1 | 5 |
-| ac, ac_g4, psrr | 15 | 2 to 3 |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 484 to 506 |
+| system (power-up, calibration, steps in both gains) | 5 | 238 to 366 |
+| cal_g4 (two searches, with g4 low and high) | 1 | 285 |
+| offset_cm (40 seeds and the nominal circuit, six operating points each, two ngspice runs at a time) | 2 | 262 to 270 |
+| release_end (10 us supply ramp, two searches) | 1 | 228 |
+| model (transistor runs in both gains, two at a time, then the model in Icarus) | 5 | 114 to 133 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 62 to 132 |
+| thd_trim | 2 | 104 to 106 |
+| flow (stock OpenROAD flow, timing at two corners, gate-level bench) | 1 | 82 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 39 to 76 |
+| thd_g4 (5 corners, and 8 samples at sf_cold) | 13 | 46 to 73 |
+| thd_cm, thd_cm_g4 | 9 | 52 to 71 |
+| toggle_g4 | 5 | 35 to 53 |
+| decision | 5 | 23 to 26 |
+| noise, noise_g4 | 10 | 9 to 11 |
+| stb, stb_g4 | 10 | 6 to 14 |
+| logic (reset test and the bench around the model) | 1 | 6 |
+| ac, ac_g4, psrr | 15 | 2 to 6 |
 | sw, sumcap | 4 | 1 or less |
 
 The five faults rerun only the rows that they must fail: decision at five
