@@ -72,10 +72,11 @@ XRZP zp vop avss sky130_fd_pr__res_high_po_1p41 l=2
 XRZN zn von avss sky130_fd_pr__res_high_po_1p41 l=2
 
 * input resistors, 7.5 kOhm as two 3.75 kOhm units in series
-* A unit is three 11.25 kOhm strips in parallel, so each resistor has nine
-* times the area of one 7.5 kOhm strip per 7.5 kOhm. Calibration leaves the
-* Rf/Rin mismatch of the halves, which moves the offset with the input common
-* mode, and the area cuts it threefold.
+* A unit is three 11.25 kOhm strips of 1.41 x 47.8 um in parallel, a 4.23 um
+* wide resistor that the kit has no single strip for. Per 7.5 kOhm that is
+* nine times the area of one 1.41 um strip, which cuts the Rf/Rin mismatch
+* between the halves threefold. Calibration leaves that mismatch, and it
+* moves the offset with the input common mode.
 XRIPA1 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
 XRIPA2 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
 XRIPA3 vip ripm avss sky130_fd_pr__res_high_po_1p41 l=47.8
