@@ -509,11 +509,14 @@ where the row says so.
        replaces the nominal row.
      - Bench ``offset_cm`` (40 fixed-seed operating points at code zero, input
        common mode 0.8, 0.9 and 1.0 V, both gains), rows ``offset_cm_shift``
-       and ``offset_cm_shift_g4`` at tt and ff_hot; every row at five corners
-       on the re-extracted core.
+       and ``offset_cm_shift_g4`` at tt, ss_cold, ff_hot and sf_cold; every
+       row at five corners on the re-extracted core.
      - On the old units the bench read 0.485 mV (gain 2) and 0.303 mV
        (gain 4) at tt and failed. Now 0.208 and 0.120 mV at tt, 0.201 and
-       0.114 mV at ff_hot. Every other row is still met. pm_dm fell from
+       0.114 mV at ff_hot, 0.257 and 0.165 mV at ss_cold and 0.297 and
+       0.168 mV at sf_cold (``signoff sim`` on 16db6f1). At the cold corners
+       the switches add their Ron mismatch toward 0.8 V, and gain 2 meets the
+       row with 1% to spare. Every other row is still met. pm_dm fell from
        61.5 to 59.7 degrees at ff_hot.
 
    * - 35
@@ -569,7 +572,8 @@ where the row says so.
      - high
      - Units of nine times the area (three 1.41 um strips in parallel).
      - Rows ``offset_cm_shift`` and ``offset_cm_shift_g4``.
-     - 0.208 mV at worst, 0.09 mV under the limit.
+     - 0.208 mV at tt. At sf_cold the switches' own mismatch brings gain 2 to
+       0.297 mV, which more resistor area cannot remove.
 
    * - 39
      - A limit on each sample's shift bounds the worst of 40, about 2.3

@@ -37,7 +37,9 @@ side), each unit three res_high_po strips in parallel, drawn on one centroid.
 The trim is found with the summing nodes at vcm, so a ratio mismatch between
 the halves would move the offset with the input common mode. With this area
 the shift from 0.9 V to either end of the input range stays at 0.21 mV at
-four sigma in gain 2.
+four sigma in gain 2 at tt. At 1.62 V and -20 C the switches add their own
+mismatch at 0.8 V, and the shift reaches 0.297 mV at sf_cold, just inside
+the 0.3 mV row.
 
 With `g4` high a second input branch, Rin2 and Sg (copies of Rin and Si), joins
 each summing node in parallel with the first, so the gain is
@@ -78,7 +80,10 @@ PASS. In that run ftr_amp is simulated from the extraction of its drawn layout
 and logic buffers from their schematics. A second clean-clone run of
 `.ci/run` on commit 7f5c501, which changed only the documents and how two
 bench scripts read their settings, passed in 1752 s with every figure quoted
-here the same. Each cell gives the worst figure, the corner (and sample or
+here the same. The offset-shift rows ran at tt and ff_hot in those runs;
+their figures at ss_cold and sf_cold come from `signoff sim` of the bench
+`offset_cm` on commit 16db6f1, which added those corners, and from the final
+clean-clone run. Each cell gives the worst figure, the corner (and sample or
 input common mode) where it occurred, and the range over the corners where
 the row runs at more than one, printed with the rounding of the worst
 figure:
@@ -104,7 +109,7 @@ figure:
 | THD at input common mode 0.8 V and 1.0 V | <= -70 dBc | -88.4 dBc (ss_cold vicm=1.0), -93.0 to -88.4 | -81.3 dBc (ss_cold vicm=0.8), -87.7 to -81.3 |
 | Gain at input common mode 0.8 V and 1.0 V | 1.98 to 2.02, 3.96 to 4.04 | 1.997 V/V (ss_cold vicm=0.8), 1.997 to 2.001 | 3.991 V/V (ss_cold vicm=0.8), 3.991 to 4.000 |
 | THD at input common mode 1.0 V, ff_hot, Sg open | <= -70 dBc | -93.3 dBc (ff_hot vicm=1.0) |  |
-| Offset shift from input common mode 0.9 V to 0.8 V and 1.0 V, 4 x RMS of 40 mismatch samples | <= 0.3 mV | 0.208 mV (tt), 0.201 to 0.208 | 0.120 mV (tt), 0.114 to 0.120 |
+| Offset shift from input common mode 0.9 V to 0.8 V and 1.0 V, 4 x RMS of 40 mismatch samples | <= 0.3 mV | 0.297 mV (sf_cold), 0.201 to 0.297 | 0.168 mV (sf_cold), 0.114 to 0.168 |
 | Output fundamental of every THD run of a row, peak differential | >= 0.8 V | 0.812 V (ff_hot, and tt sample 2), 0.812 to 0.815 | 0.820 V (ss_cold vicm=0.8), 0.820 to 0.821 |
 | Dynamic range, 1 kHz to 100 MHz (an estimate from .noise) | >= 62 dB | 65.6 dB (ff_hot), 65.6 to 67.2 | 64.0 dB (ff_hot), 64.0 to 65.7 |
 | Offset after calibration | <= 0.6 mV | 0.14 mV (ff_hot), 0.00 to 0.14 | 0.09 mV (tt) |

@@ -117,7 +117,7 @@ and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
 | Largest trim step, 8 mismatch samples (mV) | largest sample | 0.26 | | | | | <= 0.4 |
 | Offset before trim (mV) | worst of 40 seeds | 3.55 | 3.66 | 3.60 | 3.50 | 3.70 | |
 | Offset after trim (mV) | nominal and the 2 worst seeds | 0.11 | 0.09 | 0.08 | 0.14 | 0.04 | <= 0.6 |
-| Offset shift over the input CM (mV) | 0.9 V to 0.8 and 1.0 V, code zero, 4 x RMS of 40 mismatch samples | 0.21 | | | 0.20 | | <= 0.3 |
+| Offset shift over the input CM (mV) | 0.9 V to 0.8 and 1.0 V, code zero, 4 x RMS of 40 mismatch samples | 0.21 | 0.26 | | 0.20 | 0.30 | <= 0.3 |
 | Calibration time (us) | from release of rst_n, half a cycle before an edge | 6.65 | 6.65 | 6.65 | 6.65 | 6.65 | <= 10 |
 | Signal switch Ron (Ohm) | 0.9 V, +-30 uA | 255 | 461 | | | 460 | <= 600 |
 | Ron_f / Ron_i | | 2.000 | 2.005 | | | 1.996 | 1.98 to 2.02 |
@@ -133,13 +133,18 @@ The worst untrimmed offset over the 40 seeds is 3.7 mV, and the trim
 leaves at most 0.14 mV. The trim is found with the summing nodes at vcm, so a
 mismatch of the ratio Rf/Rin between the two halves is not trimmed, and the
 offset moves with the input common mode. Over 40 fixed-seed mismatch samples
-(bench `offset_cm` of the sign-off run, at code zero) the shift has a sigma
-of 0.052 mV per 100 mV of input common mode in gain 2 and 0.030 mV in
-gain 4 at tt (0.050 and 0.029 mV at ff_hot), so at four sigma a column moves
-by 0.21 mV in gain 2 and 0.12 mV in gain 4 between an input common mode of
-0.9 V and either end of its range. The largest shift among the 40 samples was
-0.136 mV. Add it to the offset after trim when you budget a column's offset
-away from vcm. The extracted netlist has a device for each finger, so
+(bench `offset_cm`, at code zero) the shift has a sigma of 0.052 mV per
+100 mV of input common mode in gain 2 and 0.030 mV in gain 4 at tt (0.050
+and 0.029 mV at ff_hot), so at four sigma a column moves by 0.21 mV in
+gain 2 and 0.12 mV in gain 4 between an input common mode of 0.9 V and
+either end of its range. At 1.62 V and -20 C the switches lose gate drive
+at 0.8 V and add their own mismatch: toward 0.8 V the sigma is 0.064 mV at
+ss_cold and 0.074 mV at sf_cold in gain 2 (0.041 and 0.042 mV in gain 4),
+toward 1.0 V 0.051 and 0.052 mV, so the worst column moves by 0.30 mV at
+sf_cold. The largest shift among the 40 samples was 0.229 mV (sf_cold). Add
+it to the offset after trim when you budget a column's offset away from vcm.
+The tt and ff_hot figures come from the sign-off run of a4e8f0d, those of
+ss_cold and sf_cold from `signoff sim` of `offset_cm` on commit 16db6f1. The extracted netlist has a device for each finger, so
 each seed draws another circuit than on the schematic.
 
 The offset, the trim range and the trim step are input-referred at the OTA's
@@ -529,7 +534,7 @@ the hold margin of 0.15 ns also covers 1.98 V. Port delays take 30% of the
 | `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.10 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
 | `cal_g4` | a search from reset with `g4` high against one with `g4` low, 3.6 mV injected into fp and 0.1 V differential held at the input | codes +15 and +15, done 6.65 us after the release, 0.09 mV left in gain 4 |
 | `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair (the resistor nodes, zp/zn and zrp/zrn among them), to avss | gp and gn 0.16% apart, the worst pair 0.65% (vop/von) |
-| `offset_cm` | offset at code zero at an input common mode of 0.8, 0.9 and 1.0 V over 40 fixed-seed mismatch samples, both gains, tt and ff_hot | shift from 0.9 V at four sigma 0.208 mV (gain 2) and 0.120 mV (gain 4) at tt, 0.201 and 0.114 mV at ff_hot; 0.485 and 0.303 mV on the earlier 1.41 um single-strip units |
+| `offset_cm` | offset at code zero at an input common mode of 0.8, 0.9 and 1.0 V over 40 fixed-seed mismatch samples, both gains, tt and ff_hot | shift from 0.9 V at four sigma 0.208 mV (gain 2) and 0.120 mV (gain 4) at tt, 0.201 and 0.114 mV at ff_hot, 0.257 and 0.165 mV at ss_cold, 0.297 and 0.168 mV at sf_cold; 0.485 and 0.303 mV on the earlier 1.41 um single-strip units |
 | `release_end` | at ss_cold, `rst_n` released at the end of a 10 us supply ramp and again 8.5 us later, 3.6 mV injected into fp from the end of the ramp | codes +16 and +16, 0.01 mV left, `done` 6.65 us after the release |
 
 The sign-off run applies each planted fault to a copy of the project, and
@@ -612,9 +617,9 @@ fundamental of every gain-4 THD run was at least 0.812 V peak differential:
   resistance of ftr_amp and the layout of every other cell (the switches Si,
   Sg and Sf among them) are not in these figures.
 - The trim is found with the summing nodes at vcm, so the offset moves with
-  the input common mode by the resistors' ratio mismatch, 0.21 mV at four
-  sigma in gain 2 between 0.9 V and either end of the range (see
-  Characteristics).
+  the input common mode by the resistors' and the switches' ratio mismatch,
+  0.21 mV at four sigma in gain 2 at tt and 0.30 mV at sf_cold between
+  0.9 V and either end of the range (see Characteristics).
 - Some of the drawn ftr_amp's symmetry is not complete: fp and fn swap track
   order between the pair rows but have no drawn crossover; in the vop/von
   crossover vop runs 1.2 um on met1 and von 1.4 um on met3; the PMOS CMFB

@@ -343,3 +343,13 @@ Each entry is a failure met while designing, with its cause and the fix.
   Rin2 two units a side, Rf four), nine times the old area per resistor, and
   the shift fell to 0.208 mV in gain 2 and 0.120 mV in gain 4 at tt
   (0.201 and 0.114 mV at ff_hot), with ftr_amp extracted.
+- **The offset-shift rows first ran only at tt and ff_hot, and missed their
+  worst corners.** At ss_cold and sf_cold (1.62 V, -20 C) gain 2 read 0.257
+  and 0.297 mV against 0.3 mV, in `signoff sim` of `offset_cm` on commit
+  16db6f1. The shift toward 0.8 V grew to 0.074 mV one sigma at sf_cold while
+  the shift toward 1.0 V stayed at 0.052 mV as at tt: at the low end the
+  PMOS of each signal switch loses gate drive and its NMOS takes over, so the
+  switches' Ron mismatch between the halves moves with the input common mode
+  as well. The rows now run at ss_cold and sf_cold too. The margin there is
+  1%; the remedy at its source is lower and better-matched switch Ron in
+  ftr_sw, which is left for the drawing of ftr_sw.
