@@ -1027,7 +1027,7 @@ top.shapes(index["li"]).insert(shield_region)
 
 # Label the ports on metal in the top cell
 PORTS = ("vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn "
-         "vbn vbnc vbpc vbp2 vbcm gsel gsel_b avdd avss").split()
+         "vbn vbnc vbpc vbp2 vbcm gsel gsel_b avdd avss cmx").split()
 for net in PORTS:
     if net in EDGES:
         layer, x, y = "m3label", -EDGES[net], (min(edge_slots[net]) + max(edge_slots[net])) / 2

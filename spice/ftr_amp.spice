@@ -1,6 +1,6 @@
 * ftr_amp fully differential OTA
 .subckt ftr_amp vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cmi vcm fp fn vbn vbnc vbpc vbp2 vbcm
-+ gsel gsel_b avdd avss
++ gsel gsel_b avdd avss cmx
 
 * input pair, weak inversion for tail headroom, gm about 1.1 mS, area for offset
 XM1P fp gp tail avss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=75 ps=83

@@ -7,7 +7,7 @@ Xbias ibias vbn vbnc vbpc vbp2 vbcm vbdac avdd avss ftr_bias
 
 * amplifier with its CMFB sense joined to the error amplifier
 Xamp vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cms vcm fp fn vbn vbnc vbpc vbp2
-+ vbcm gsel gsel_b avdd avss ftr_amp
++ vbcm gsel gsel_b avdd avss cmx ftr_amp
 
 * signal and reset switches
 Xsw rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b avdd avss dvdd dvss
