@@ -34,7 +34,7 @@ layout-plot: doc/ftr_amp_layout.png
 doc/ftr_amp_layout.png: build/gds/ftr_amp.gds layout/plot.py
 	$(KLAYOUT) -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
-rtl: rtl-cosim $(RTL_OUT)/ftr_sar_reset_tb.vvp
+rtl: rtl-cosim $(RTL_OUT)/ftr_sar_reset_tb.vvp $(RTL_OUT)/ftr_bank_sar_reset_tb.vvp
 
 # measurement code and logic tests
 test tests: all

@@ -9,11 +9,15 @@ import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 SAR = os.path.join(ROOT, "rtl", "ftr_sar.sv")
+BANK_SAR = os.path.join(ROOT, "rtl", "ftr_bank_sar.sv")
 MODEL = os.path.join(ROOT, "model", "ftr_model.sv")
 RESET_TEST = os.path.join(ROOT, "tb", "ftr_sar_reset_tb.sv")
 BENCH = os.path.join(ROOT, "tb", "ftr_sar_tb.sv")
 CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 GATE_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
+
+# Widths that the benches run, with the prefix of their figures
+WIDTHS = ((1, ""), (4, "bank_"))
 
 
 class LogicError(Exception):
@@ -24,7 +28,7 @@ def progress(text):
     print(f"logic: {text}", flush=True)
 
 
-def compile_test(top, sources, output, defines=(), warnings=True):
+def compile_test(top, sources, output, defines=(), warnings=True, columns=None):
     """Build one Icarus testbench, removing any earlier build first"""
     missing = [source for source in sources if not os.path.isfile(source)]
     if missing:
@@ -35,6 +39,8 @@ def compile_test(top, sources, output, defines=(), warnings=True):
     if warnings:
         command.append("-Wall")
     command += [f"-D{define}" for define in defines]
+    if columns is not None:
+        command.append(f"-P{top}.COLUMNS={columns}")
     command += ["-s", top, "-o", output, *sources]
     try:
         result = subprocess.run(command, capture_output=True, text=True)
@@ -82,31 +88,42 @@ def bench_results(text, where):
     return values
 
 
+def width_label(columns):
+    return "one column" if columns == 1 else f"{columns} columns"
+
+
 def rtl_benches(folder):
-    """Reset test and the bench around the model, both on the RTL"""
-    progress("compiling the reset test")
-    reset_build = os.path.join(folder, "ftr_sar_reset_tb.vvp")
-    compile_test("ftr_sar_reset_tb", [SAR, RESET_TEST], reset_build)
-    progress("running the reset test")
-    reset = result_lines(run_test(reset_build, folder, "reset_test.log"),
-                         ("unknown_outputs", "failures"), "reset test")
+    """Reset test and the bench around the model on the RTL, at each width"""
+    figures = []
+    for columns, prefix in WIDTHS:
+        label = width_label(columns)
+        progress(f"compiling the reset test, {label}")
+        reset_build = os.path.join(folder, f"{prefix}ftr_sar_reset_tb.vvp")
+        compile_test("ftr_sar_reset_tb", [SAR, BANK_SAR, RESET_TEST], reset_build, columns=columns)
+        progress(f"running the reset test, {label}")
+        reset = result_lines(run_test(reset_build, folder, f"{prefix}reset_test.log"),
+                             ("unknown_outputs", "failures", "searches run"), f"reset test, {label}")
+        if reset["searches run"] == 0:
+            raise LogicError(f"reset test, {label}: no search ran")
 
-    progress("compiling the bench around the model")
-    bench_build = os.path.join(folder, "ftr_sar_tb.vvp")
-    compile_test("ftr_sar_tb", [SAR, MODEL, BENCH], bench_build)
-    progress("running the bench around the model")
-    bench = bench_results(run_test(bench_build, folder, "ftr_sar_tb.log"), "bench")
+        progress(f"compiling the bench around the model, {label}")
+        bench_build = os.path.join(folder, f"{prefix}ftr_sar_tb.vvp")
+        compile_test("ftr_sar_tb", [SAR, BANK_SAR, MODEL, BENCH], bench_build, columns=columns)
+        progress(f"running the bench around the model, {label}")
+        bench = bench_results(run_test(bench_build, folder, f"{prefix}ftr_sar_tb.log"), f"bench, {label}")
 
-    # the reset test's own searches use a behavioural comparator and print apart
-    return [
-        ("unknown_outputs", reset["unknown_outputs"]),
-        ("search_failures", reset["failures"]),
-        ("failures", bench["failures"]),
-        ("cases", bench["cases"]),
-    ]
+        # the reset test's own searches use behavioural comparators and print apart
+        figures += [
+            (f"{prefix}unknown_outputs", reset["unknown_outputs"]),
+            (f"{prefix}search_failures", reset["failures"]),
+            (f"{prefix}searches", reset["searches run"]),
+            (f"{prefix}failures", bench["failures"]),
+            (f"{prefix}cases", bench["cases"]),
+        ]
+    return figures
 
 
-def gate_bench(netlist, folder):
+def gate_bench(netlist, folder, columns=1):
     """The bench around the model on a netlist of kit cells"""
     if not os.path.isfile(netlist):
         raise LogicError(f"missing netlist {netlist}")
@@ -120,17 +137,20 @@ def gate_bench(netlist, folder):
     sources = [os.path.join(cells, name) for name in CELL_MODELS]
     sources += [os.path.abspath(netlist), MODEL, BENCH]
 
-    progress(f"compiling the bench around the model on {netlist}")
-    build = os.path.join(folder, "ftr_sar_gate_tb.vvp")
-    compile_test("ftr_sar_tb", sources, build, GATE_DEFINES, warnings=False)
-    progress("running the gate-level bench")
-    bench = bench_results(run_test(build, folder, "ftr_sar_gate_tb.log"), "gate-level bench")
+    label = width_label(columns)
+    progress(f"compiling the bench around the model on {netlist}, {label}")
+    build = os.path.join(folder, f"ftr_sar_gate_tb_{columns}.vvp")
+    compile_test("ftr_sar_tb", sources, build, GATE_DEFINES, warnings=False, columns=columns)
+    progress(f"running the gate-level bench, {label}")
+    bench = bench_results(run_test(build, folder, f"ftr_sar_gate_tb_{columns}.log"), "gate-level bench")
     return [("gate_failures", bench["failures"]), ("gate_cases", bench["cases"])]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", help="run the bench on this gate-level netlist in place of the RTL")
+    parser.add_argument("--columns", type=int, choices=[columns for columns, _ in WIDTHS], default=1,
+                        help="columns of the logic in --netlist (ftr_sar for 1, ftr_bank_sar for 4)")
     parser.add_argument("--out", help="folder for builds and logs, $SIGNOFF_DIR by default")
     options = parser.parse_args(argv)
 
@@ -140,7 +160,10 @@ def main(argv=None):
             raise LogicError("no folder: give --out or set SIGNOFF_DIR")
         os.makedirs(folder, exist_ok=True)
         folder = os.path.abspath(folder)
-        figures = gate_bench(options.netlist, folder) if options.netlist else rtl_benches(folder)
+        if options.netlist:
+            figures = gate_bench(options.netlist, folder, options.columns)
+        else:
+            figures = rtl_benches(folder)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

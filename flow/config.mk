@@ -1,4 +1,4 @@
-# ftr_sar on sky130hd
+# ftr_sar or ftr_bank_sar on sky130hd
 
 FLOW_DIR    := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
@@ -12,11 +12,17 @@ ifeq ($(strip $(PDK_ROOT)),)
   $(error PDK_ROOT is not set)
 endif
 
-export DESIGN_NAME     = ftr_sar
-export DESIGN_NICKNAME = ftr_sar
+# top module, ftr_sar (one column) unless the caller names ftr_bank_sar
+FLOW_TOP ?= ftr_sar
+ifeq ($(filter $(FLOW_TOP),ftr_sar ftr_bank_sar),)
+  $(error FLOW_TOP must be ftr_sar or ftr_bank_sar)
+endif
+
+export DESIGN_NAME     = $(FLOW_TOP)
+export DESIGN_NICKNAME = $(FLOW_TOP)
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(PROJECT_DIR)/rtl/ftr_sar.sv
+export VERILOG_FILES      = $(PROJECT_DIR)/rtl/ftr_sar.sv $(PROJECT_DIR)/rtl/ftr_bank_sar.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 

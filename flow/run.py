@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Stock OpenROAD flow of the calibration logic"""
+"""Stock OpenROAD flow of the calibration logic, one column and four"""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -17,7 +18,8 @@ SDC = os.path.join(FLOW_DIR, "constraint.sdc")
 STA_SCRIPT = os.path.join(FLOW_DIR, "sta.tcl")
 LOGIC_BENCH = os.path.join(ROOT, "benches", "logic.py")
 
-DESIGN = "ftr_sar"
+# Top module, columns of its logic, prefix of its figures
+DESIGNS = (("ftr_sar", 1, ""), ("ftr_bank_sar", 4, "bank_"))
 PLATFORM = "sky130hd"
 STEPS = ["synth", "floorplan", "place", "cts", "route", "finish"]
 
@@ -154,20 +156,20 @@ def log_tail(path, lines=25):
         return "".join(handle.readlines()[-lines:])
 
 
-def run_flow(work, out, env):
+def run_flow(top, prefix, work, out, env, cores):
     make = ["make", "-f", os.path.join(env["FLOW_HOME"], "Makefile"),
-            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"]
+            f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FLOW_TOP={top}", f"NUM_CORES={cores}"]
     for step in STEPS:
         start = time.monotonic()
-        print(f"flow: {step}", flush=True)
-        log = os.path.join(out, f"make_{step}.log")
+        print(f"flow: {top} {step}", flush=True)
+        log = os.path.join(out, f"{prefix}make_{step}.log")
         if run_logged(make + [step], log, work, env) != 0:
             print(log_tail(log), file=sys.stderr)
-            raise FlowError(f"the flow failed at {step}, log in {log}")
-        print(f"flow: {step} done in {time.monotonic() - start:.0f} s", flush=True)
+            raise FlowError(f"the flow of {top} failed at {step}, log in {log}")
+        print(f"flow: {top} {step} done in {time.monotonic() - start:.0f} s", flush=True)
 
 
-def time_corners(results, out, env, lib_dir):
+def time_corners(top, prefix, results, out, env, lib_dir):
     slack = {}
     for corner, libraries in CORNERS.items():
         setups, holds = [], []
@@ -176,37 +178,81 @@ def time_corners(results, out, env, lib_dir):
             sta_env = dict(env, STA_LIBERTY=liberty, STA_SDC=SDC,
                            STA_ODB=os.path.join(results, "6_final.odb"),
                            STA_SPEF=os.path.join(results, "6_final.spef"))
-            log = os.path.join(out, f"sta_{library}.log")
-            print(f"sta: {corner} corner, {library}", flush=True)
+            log = os.path.join(out, f"sta_{prefix}{library}.log")
+            print(f"sta: {top} {corner} corner, {library}", flush=True)
             command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", STA_SCRIPT]
             if run_logged(command, log, out, sta_env) != 0:
                 print(log_tail(log), file=sys.stderr)
-                raise FlowError(f"OpenSTA failed on {library}, log in {log}")
+                raise FlowError(f"OpenSTA failed on {top} at {library}, log in {log}")
             text = read_text(log)
             gaps = constraint_gaps(text)
             if gaps:
-                raise FlowError(f"constraint gaps on {library}: " + "; ".join(gaps))
+                raise FlowError(f"constraint gaps of {top} on {library}: " + "; ".join(gaps))
             setup, hold = worst_slack(text)
-            print(f"sta: {library} setup {setup:.4f} ns, hold {hold:.4f} ns", flush=True)
+            print(f"sta: {top} {library} setup {setup:.4f} ns, hold {hold:.4f} ns", flush=True)
             setups.append(setup)
             holds.append(hold)
         slack[corner] = (worst_of(setups), worst_of(holds))
     return slack
 
 
-def run_gate_bench(netlist, out, env):
-    gate_out = os.path.join(out, "gate")
+def run_gate_bench(netlist, columns, prefix, out, env):
+    gate_out = os.path.join(out, f"{prefix}gate")
     os.makedirs(gate_out, exist_ok=True)
     print(f"gate: logic bench on {netlist}", flush=True)
-    result = subprocess.run([sys.executable, LOGIC_BENCH, "--netlist", netlist, "--out", gate_out],
+    result = subprocess.run([sys.executable, LOGIC_BENCH, "--netlist", netlist, "--columns", str(columns),
+                             "--out", gate_out],
                             cwd=ROOT, env=env, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
-    with open(os.path.join(out, "gate.log"), "w") as log:
+    with open(os.path.join(out, f"{prefix}gate.log"), "w") as log:
         log.write(result.stdout + result.stderr)
     if result.returncode != 0:
         print(result.stdout[-3000:] + result.stderr[-3000:], file=sys.stderr)
-        raise FlowError(f"the gate-level logic bench exited {result.returncode}")
+        raise FlowError(f"the gate-level logic bench on {netlist} exited {result.returncode}")
     return gate_figures(result.stdout)
+
+
+def figure_lines(prefix, drc, antenna, drv, slack, gate):
+    """Printed figures of one design, each name led by prefix"""
+    lines = [f"{prefix}route_drc_violations = {drc}", f"{prefix}antenna_violations = {antenna}"]
+    lines += [f"{prefix}{name}_violations = {count}" for name, count in drv.items()]
+    lines.append(f"{prefix}violations = {drc + antenna + sum(drv.values())}")
+    for corner, (setup, hold) in slack.items():
+        lines.append(f"{prefix}setup_slack_{corner}_ns = {setup:.4f}")
+        lines.append(f"{prefix}hold_slack_{corner}_ns = {hold:.4f}")
+    lines.append(f"{prefix}setup_slack_ns = {worst_of([setup for setup, _ in slack.values()]):.4f}")
+    lines.append(f"{prefix}hold_slack_ns = {worst_of([hold for _, hold in slack.values()]):.4f}")
+    lines.append(f"{prefix}gate_failures = {gate['gate_failures']}")
+    lines.append(f"{prefix}gate_cases = {gate['gate_cases']}")
+    return lines
+
+
+def run_design(top, columns, prefix, out, env, cores):
+    """Flow, violations, slack and the gate-level bench of one top module"""
+
+    # Start from an empty work folder, so that make reuses nothing of a past run
+    work = os.path.join(out, f"{prefix}orfs")
+    shutil.rmtree(work, ignore_errors=True)
+    os.makedirs(work)
+    env = dict(env, WORK_HOME=work)
+    results = os.path.join(work, "results", PLATFORM, top, "base")
+    reports = os.path.join(work, "reports", PLATFORM, top, "base")
+    logs = os.path.join(work, "logs", PLATFORM, top, "base")
+    lib_dir = os.path.join(env["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+
+    run_flow(top, prefix, work, out, env, cores)
+
+    # Count violations after routing
+    route_log = read_text(os.path.join(logs, "5_2_route.log"))
+    drc = route_drc_count(route_log, read_text(os.path.join(reports, "5_route_drc.rpt")))
+    # The antenna report is empty when clean, so its count comes from the log
+    read_text(os.path.join(reports, "drt_antennas.log"))
+    antenna = antenna_count(route_log)
+    drv = drv_counts(read_text(os.path.join(logs, "6_report.json")))
+
+    slack = time_corners(top, prefix, results, out, env, lib_dir)
+    gate = run_gate_bench(os.path.join(results, "6_final.v"), columns, prefix, out, env)
+    return figure_lines(prefix, drc, antenna, drv, slack, gate)
 
 
 def main():
@@ -225,51 +271,32 @@ def main():
     if not outside_sources(out, [ROOT, os.environ["FLOW_HOME"]], os.path.join(ROOT, "build")):
         print(f"flow: the run folder {out} lies among sources", file=sys.stderr)
         return 2
-
-    # Start from an empty work folder, so that make reuses nothing of a past run
-    work = os.path.join(out, "orfs")
-    shutil.rmtree(work, ignore_errors=True)
-    os.makedirs(work)
+    os.makedirs(out, exist_ok=True)
 
     # Drop a calling make's flags, so that the flow runs alike from make or by hand
     env = {name: value for name, value in os.environ.items()
            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    env.update(TMPDIR="/tmp", WORK_HOME=work)
-    results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
-    reports = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
-    logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
-    lib_dir = os.path.join(env["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+    env.update(TMPDIR="/tmp")
 
-    try:
-        run_flow(work, out, env)
-
-        # Count violations after routing
-        route_log = read_text(os.path.join(logs, "5_2_route.log"))
-        drc = route_drc_count(route_log, read_text(os.path.join(reports, "5_route_drc.rpt")))
-        # The antenna report is empty when clean, so its count comes from the log
-        read_text(os.path.join(reports, "drt_antennas.log"))
-        antenna = antenna_count(route_log)
-        drv = drv_counts(read_text(os.path.join(logs, "6_report.json")))
-
-        slack = time_corners(results, out, env, lib_dir)
-        gate = run_gate_bench(os.path.join(results, "6_final.v"), out, env)
-    except (FlowError, OSError) as error:
-        print(f"flow: {error}", file=sys.stderr)
+    # Both designs side by side, one core each
+    figures = {}
+    failed = False
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(DESIGNS)) as pool:
+        runs = {top: pool.submit(run_design, top, columns, prefix, out, env, 1)
+                for top, columns, prefix in DESIGNS}
+        for top, run in runs.items():
+            try:
+                figures[top] = run.result()
+            except (FlowError, OSError) as error:
+                print(f"flow: {error}", file=sys.stderr)
+                failed = True
+    if failed:
         return 1
 
     # Print figures
-    print(f"route_drc_violations = {drc}")
-    print(f"antenna_violations = {antenna}")
-    for name, count in drv.items():
-        print(f"{name}_violations = {count}")
-    print(f"violations = {drc + antenna + sum(drv.values())}")
-    for corner, (setup, hold) in slack.items():
-        print(f"setup_slack_{corner}_ns = {setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {hold:.4f}")
-    print(f"setup_slack_ns = {worst_of([setup for setup, _ in slack.values()]):.4f}")
-    print(f"hold_slack_ns = {worst_of([hold for _, hold in slack.values()]):.4f}")
-    print(f"gate_failures = {gate['gate_failures']}")
-    print(f"gate_cases = {gate['gate_cases']}")
+    for top, _, _ in DESIGNS:
+        for line in figures[top]:
+            print(line)
     return 0
 
 

@@ -1,4 +1,4 @@
-# ftr_sar routed timing at one corner
+# ftr_sar or ftr_bank_sar routed timing at one corner
 
 foreach name {STA_LIBERTY STA_ODB STA_SDC STA_SPEF} {
   if {![info exists ::env($name)] || ![file exists $::env($name)]} {

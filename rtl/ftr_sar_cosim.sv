@@ -21,6 +21,7 @@ module ftr_sar_cosim (
   ftr_sar sar (
       .clk  (clk),
       .rst_n(rst_n),
+      .pd   (1'b0),
       .cmp  (cmp),
       .run  (run),
       .orst (orst),

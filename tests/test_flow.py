@@ -162,3 +162,32 @@ def test_run_folder_placement(tmp_path):
     assert run.outside_sources(str(scratch / "signoff" / "flow"), [str(sources)], str(scratch))
     assert not run.outside_sources(str(sources / "flow"), [str(sources)], str(scratch))
     assert not run.outside_sources(str(kit / "work"), [str(sources), str(kit)], str(scratch))
+
+
+# figures of each design
+
+def test_figure_lines_of_the_bank():
+    lines = run.figure_lines("bank_", 1, 2, {"max_slew": 3, "max_capacitance": 0, "max_fanout": 0},
+                             {"slow": (66.5, 0.8), "fast": (68.9, 0.15)},
+                             {"gate_failures": 4, "gate_cases": 180})
+    figures = dict(line.split(" = ") for line in lines)
+    assert all(name.startswith("bank_") for name in figures)
+    assert figures["bank_violations"] == "6"
+    assert figures["bank_setup_slack_ns"] == "66.5000"
+    assert figures["bank_hold_slack_ns"] == "0.1500"
+    assert figures["bank_gate_failures"] == "4"
+    assert figures["bank_gate_cases"] == "180"
+
+
+def test_single_column_figures_keep_their_names():
+    lines = run.figure_lines("", 0, 0, {"max_slew": 0, "max_capacitance": 0, "max_fanout": 0},
+                             {"slow": (66.9, 0.8), "fast": (68.9, 0.15)},
+                             {"gate_failures": 0, "gate_cases": 180})
+    names = [line.split(" = ")[0] for line in lines]
+    for name in ("violations", "setup_slack_ns", "hold_slack_ns", "gate_failures", "gate_cases"):
+        assert names.count(name) == 1
+
+
+def test_both_widths_run():
+    assert [(top, columns) for top, columns, _ in run.DESIGNS] == [("ftr_sar", 1), ("ftr_bank_sar", 4)]
+    assert len({prefix for _, _, prefix in run.DESIGNS}) == len(run.DESIGNS)
