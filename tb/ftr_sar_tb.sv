@@ -530,8 +530,8 @@ module ftr_sar_tb;
     end
   endtask
 
-  // rst_n and pd fall together in the search or after done. They rise
-  // together, rst_n first, or pd first, each rise delay cycles apart.
+  // rst_n falls as pd rises, in the search or after done. Both are released
+  // together, rst_n some cycles before pd, or pd some cycles before rst_n.
   typedef enum int {TOGETHER, RST_N_FIRST, PD_FIRST} order_t;
 
   task automatic pd_with_reset(int assert_edge, order_t order, real offset, real restart_offset);
@@ -552,7 +552,7 @@ module ftr_sar_tb;
     rst_n = 1'b0;
     pd = 1'b1;
     #(SETTLE);
-    expect_for({tag, ", both low"}, RESET_OUTPUTS, 3);
+    expect_for({tag, ", rst_n low and pd high"}, RESET_OUTPUTS, 3);
     case (order)
       TOGETHER: begin
         @(negedge clk);
@@ -581,7 +581,9 @@ module ftr_sar_tb;
   endtask
 
   initial begin
-    static int  pd_slots [12] = '{0, 1, 5, 9, 18, 27, 36, 45, 54, 63, 64, 65};
+    static int       pd_slots [12] = '{0, 1, 5, 9, 18, 27, 36, 45, 54, 63, 64, 65};
+    static release_t near_modes [3] = '{BEFORE_EDGE, AT_EDGE, AFTER_EDGE};
+    static string    near_names [3] = '{"1 ps before an edge", "at an edge", "1 ps after an edge"};
     real full_scale, top_step, offset;
     int  shift;
 
@@ -653,15 +655,15 @@ module ftr_sar_tb;
     pd_in_wait(offset_between(12, 0.4, -1), offset_between(19, 0.8, 1));
 
     $display("pd released near a clock edge");
-    foreach (fractions[j]) begin
+    foreach (near_modes[j]) begin
       cases++;
       assert_reset("pd released near an edge", 3);
       pd = 1'b1;
       #(SETTLE);
       rst_n = 1'b1;
       expect_for("pd released near an edge, pd high", RESET_OUTPUTS, 5);
-      calibrate($sformatf("pd released near an edge, mode %0d", j + 1), offset_between(23, fractions[j], 1),
-                release_t'(j + 1), 1'b1, SHORT_HOLD, '0, shift);
+      calibrate($sformatf("pd released %s", near_names[j]), offset_between(23, fractions[j], 1),
+                near_modes[j], 1'b1, SHORT_HOLD, '0, shift);
     end
 
     $display("pd after done");
