@@ -46,6 +46,10 @@ XMrep1 rep1 xbank.xanalog.vbdac rep2 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.2
 XMrep2 rep2 xbank.xanalog.vbdac rep3 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrep3 rep3 xbank.xanalog.vbdac avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* KLU: one run at ss_cold took 505 s against 902 s with Sparse 1.3, with the
+* same printed figures
+.options klu
+
 .control
 save vop0 von0 vop1 von1 vop2 von2 vop3 von3 vip0 vin0 vip1 vin1 vip2 vin2 vip3 vin3 vcm rst_n done xbank.lclk vavdd#branch vdvdd#branch vrep#branch
 save xbank.t0_6 xbank.t0_5 xbank.t0_4 xbank.t0_3 xbank.t0_2 xbank.t0_1 xbank.t0_0 xbank.t1_6 xbank.t1_5 xbank.t1_4 xbank.t1_3 xbank.t1_2 xbank.t1_1 xbank.t1_0 xbank.t2_6 xbank.t2_5 xbank.t2_4 xbank.t2_3 xbank.t2_2 xbank.t2_1 xbank.t2_0 xbank.t3_6 xbank.t3_5 xbank.t3_4 xbank.t3_3 xbank.t3_2 xbank.t3_1 xbank.t3_0

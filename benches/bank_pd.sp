@@ -49,6 +49,10 @@ Ioffset1 avss xbank.xanalog.xcol1.fn dc 2.2u
 Ioffset2 avss xbank.xanalog.xcol2.fp dc 1.1u
 Ioffset3 avss xbank.xanalog.xcol3.fn dc 5.5u
 
+* KLU: one run at ss_cold took 505 s against 902 s with Sparse 1.3, with the
+* same printed figures
+.options klu
+
 .control
 save vop0 von0 vop1 von1 vop2 von2 vop3 von3 rst_n pd done xbank.lclk
 save xbank.t0_6 xbank.t0_5 xbank.t0_4 xbank.t0_3 xbank.t0_2 xbank.t0_1 xbank.t0_0 xbank.t1_6 xbank.t1_5 xbank.t1_4 xbank.t1_3 xbank.t1_2 xbank.t1_1 xbank.t1_0 xbank.t2_6 xbank.t2_5 xbank.t2_4 xbank.t2_3 xbank.t2_2 xbank.t2_1 xbank.t2_0 xbank.t3_6 xbank.t3_5 xbank.t3_4 xbank.t3_3 xbank.t3_2 xbank.t3_1 xbank.t3_0

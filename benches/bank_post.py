@@ -32,15 +32,16 @@ def dac_figures(time, unit, lclk, threshold):
             raise measure.MeasureError("fewer than two strobes in the record")
         strobes.append(edge)
         after = edge + 1e-9
+    before = time <= OFFSET_AT
     final = measure.level_at(time, unit, OFFSET_AT)
-    settled = measure.settling_time(time, unit, final, DAC_BAND * abs(final))
+    settled = measure.settling_time(time[before], unit[before], final, DAC_BAND * abs(final))
     if settled is None:
         raise measure.MeasureError("the DAC unit current never settles")
     return {"dac_settle_us": settled, "dac_margin_us": strobes[1] * 1e6 - settled}
 
 
 def figures(path, code_path, vdd):
-    time, values = measure.read_wrdata(path, 4 * COLUMNS + 8)
+    time, values = measure.read_wrdata(path, 4 * COLUMNS + 7)
     vop, von = values[0:2 * COLUMNS:2], values[1:2 * COLUMNS:2]
     vip, vin = values[2 * COLUMNS:4 * COLUMNS:2], values[2 * COLUMNS + 1:4 * COLUMNS:2]
     vcm, reset_n, done, lclk, iavdd, idvdd, iunit = values[4 * COLUMNS:]
