@@ -353,3 +353,24 @@ Each entry is a failure met while designing, with its cause and the fix.
   as well. The rows now run at ss_cold and sf_cold too. The margin there is
   1%; the remedy at its source is lower and better-matched switch Ron in
   ftr_sw, which is left for the drawing of ftr_sw.
+
+## Column bank
+
+- **A 33-bit d_cosim output port hung ngspice without a message.** The first
+  wrapper of the four-column logic gave all its outputs in one 33-bit vector,
+  and the tile's transient never finished (an hour at ss_cold before it was
+  stopped). ngspice's Icarus adapter carries each port in one 32-bit word,
+  so its loop over the changed bits never ended. `done` now leaves through a
+  port of its own ahead of a 32-bit vector, which keeps the deck's node
+  order, and tests/test_logic.py runs the bank logic through d_cosim with a
+  time-out and checks all 33 outputs against the node order of
+  spice/ftr_bank.spice.
+- **pd between the release of rst_n and the synchroniser's second edge lost
+  the long wait.** With the clock stopped, such a pd pulse gave the 8-cycle
+  wait after it instead of the 24-cycle wait for the bias, because the flag
+  that selects the long wait was cleared on every edge of the release. It is
+  now cleared only while the two synchronisers agree. The logic bench's case
+  "pd after edge 0, clock stopped" found it.
+- **The flow refused a flop with both an asynchronous set and reset**
+  (yosys-slang: "simple if-else pattern expected"). The long-wait flag has an
+  asynchronous set from pd and a synchronous clear.
