@@ -11,7 +11,7 @@ Xbias ibias vbn vbnc vbpc vbp2 vbcm vbdac avdd avss ftr_bias
 Xamp vip vin rip rin rip2 rin2 rfp rfn gpa gna s1p s1n vop von cms cmi vcm fp fn vbn vbnc vbpc vbp2
 + vbcm gsel gsel_b avdd avss cmx ftr_amp
 Xsw rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b avdd avss dvdd dvss
-+ ftr_sw
++ dvss cmx ftr_sw
 Xdac fp fn t6 t5 t4 t3 t2 t1 t0 half vbdac avdd avss dvdd dvss ftr_dac
 Xlatch vop von lclk cmp dvdd dvss ftr_latch
 

@@ -41,7 +41,10 @@ Irs1 s1n s1p {irst}
 Irvo von vop {irst}
 
 Xdut rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b avdd avss dvdd dvss
-+ ftr_sw
++ dvss cmx ftr_sw
+
+* power-down off, the integrator node held at 0.9 V
+Rcmx cmx vcm_src 10k
 
 * gain 2, Sg open with its far end at 0.9 V
 Rg4 g4 dvss 200

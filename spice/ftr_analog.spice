@@ -9,9 +9,9 @@ Xbias ibias vbn vbnc vbpc vbp2 vbcm vbdac avdd avss ftr_bias
 Xamp vip vin rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von cms cms vcm fp fn vbn vbnc vbpc vbp2
 + vbcm gsel gsel_b avdd avss cmx ftr_amp
 
-* signal and reset switches
+* signal and reset switches, pd held low
 Xsw rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b avdd avss dvdd dvss
-+ ftr_sw
++ dvss cmx ftr_sw
 
 * offset trim
 Xdac fp fn t6 t5 t4 t3 t2 t1 t0 half vbdac avdd avss dvdd dvss ftr_dac

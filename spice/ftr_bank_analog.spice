@@ -26,6 +26,14 @@ Xcol2 vip2 vin2 vop2 von2 vcm run orst lclk half t2_6 t2_5 t2_4 t2_3 t2_2 t2_1 t
 Xcol3 vip3 vin3 vop3 von3 vcm run orst lclk half t3_6 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0 cmp3 g4 pd
 + vbn vbnc vbpc vbp2 vbcm vbdac avdd avss dvdd dvss ftr_column
 
+* estimated wiring of the shared bias lines, about 400 um each
+Cw_vbn vbn avss 60f
+Cw_vbnc vbnc avss 60f
+Cw_vbpc vbpc avss 60f
+Cw_vbp2 vbp2 avss 60f
+Cw_vbcm vbcm avss 60f
+Cw_vbdac vbdac avss 60f
+
 * estimated wiring of the shared control lines, about 400 um each
 Cw_run run dvss 50f
 Cw_orst orst dvss 50f

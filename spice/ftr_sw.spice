@@ -1,6 +1,6 @@
 * ftr_sw signal and reset switches
 .subckt ftr_sw rip rin rip2 rin2 rfp rfn gp gn s1p s1n vop von vcm run orst g4 gsel gsel_b
-+ avdd avss dvdd dvss
++ avdd avss dvdd dvss pd cmx
 
 * run drivers
 * run_a is low in amplify mode (Si, Sf on), run_t low in calibration
@@ -103,6 +103,19 @@ Xrs_p s1p orst_b s1n avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 a
 * vcm dipped 0.46 V for 30 ns when run rose, close to forward biasing the well;
 * with it the dip is 84 mV.
 XCvcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* power-down hold of the CMFB integrator
+* With its tail off cmx floats, and leakage walks it towards a rail within
+* seconds. Tied to vcm, it starts within 0.2 V of its settled level when pd
+* falls. lvt, so that 0.7 V of gate drive at 1.62 V still closes it.
+Xpd_cmx cmx pd vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down pull-downs of the first-stage outputs
+* s1p and s1n float in pd. Left high they would turn on the second-stage
+* drivers, which would then draw about 40 uA a side from the input pins
+* through Rin and Rf, so they are held at avss.
+Xpd_s1p s1p pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpd_s1n s1n pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wiring
 Cw_run_b run_b dvss 2f
