@@ -38,13 +38,13 @@ Vs3n s3n 0 pwl(0 0 1u 0.9 11u 0.9 11.005u 0.950)
 Rs3p s3p vip3 100
 Rs3n s3n vin3 100
 
-* replica of one DAC unit on the shared vbdac line, metered, for the time
+* replica of one DAC unit on column 0's DAC gate line, metered, for the time
 * at which the unit current has settled
 Vrep rep 0 0.9
-XMrep0 rep xbank.xanalog.vbdac rep1 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep1 rep1 xbank.xanalog.vbdac rep2 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep2 rep2 xbank.xanalog.vbdac rep3 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep3 rep3 xbank.xanalog.vbdac avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrep0 rep xbank.xanalog.xcol0.vbdac_c rep1 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrep1 rep1 xbank.xanalog.xcol0.vbdac_c rep2 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrep2 rep2 xbank.xanalog.xcol0.vbdac_c rep3 avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrep3 rep3 xbank.xanalog.xcol0.vbdac_c avss avss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * KLU: one run at ss_cold took 505 s against 902 s with Sparse 1.3, with the
 * same printed figures
