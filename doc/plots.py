@@ -234,9 +234,57 @@ def model_spectrum():
     finish(figure, axes, "Long record on the real-number model, 16384 samples at 10 MHz, tt", "doc/model_spectrum.png")
 
 
+def bank_wake():
+    corner = "ff_hot"
+    time, values = measure.read_wrdata(run_file("bank_modes", corner, "bank_modes.dat"), 15)
+    vcm, pd = values[8], values[9]
+    window = (time > 1.8e-6) & (time < 4.2e-6)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for column in range(4):
+        common = (values[2 * column] + values[2 * column + 1]) / 2 - vcm
+        rail = "avss" if column < 2 else "avdd"
+        upper.plot(time[window] * 1e6, common[window] * 1e3, label=f"column {column} (from {rail})")
+    upper.axhspan(-25, 25, color="grey", alpha=0.15)
+    upper.set_ylim(-200, 200)
+    upper.set_ylabel("output CM - vcm (mV)")
+    upper.legend(loc="upper right", fontsize=8)
+    upper.grid(True, alpha=0.3)
+    lower.plot(time[window] * 1e6, pd[window], label="pd")
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("V")
+    lower.legend(loc="center right")
+    upper.set_title(f"Bank wake-up after pd falls, {corner} ({EXTRACTED})", fontsize=10)
+    finish(figure, lower, "", "doc/bank_wake.png")
+
+
+def bank_codes():
+    corner = "tt_sample_1"
+    time, values = measure.read_wrdata(run_file("bank", corner, "bank.dat"), 23)
+    code_time, bits = measure.read_wrdata(run_file("bank", corner, "bank_code.dat"), 28)
+    reset_n = values[17]
+    threshold = max(np.max(reset_n), 1e-3) / 2
+    window = (time > 3.8e-6) & (time < 12e-6)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    for column in range(4):
+        upper.plot(time[window] * 1e6, (values[2 * column] - values[2 * column + 1])[window], label=f"column {column}")
+        high = [bit > threshold for bit in bits[7 * column:7 * column + 7]]
+        magnitude = sum(bit.astype(int) << (5 - index) for index, bit in enumerate(high[1:]))
+        code = np.where(high[0], -magnitude, magnitude)
+        final = int(code[-1])
+        lower.step(code_time[window] * 1e6, code[window], where="post", label=f"column {column}: {final:+d}")
+    upper.set_ylabel("vop - von (V)")
+    upper.legend(loc="upper left", fontsize=8)
+    upper.grid(True, alpha=0.3)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("trim code")
+    lower.legend(loc="upper left", fontsize=8)
+    upper.set_title(f"Bank calibration and steps, tt mismatch sample 1 ({EXTRACTED})", fontsize=10)
+    finish(figure, lower, "", "doc/bank_codes.png")
+
+
 def main():
     steps = [bandwidth, spectrum, power_up, calibration, noise_density, trim_transfer, supply_rejection,
-             distortion, step, model_spectrum]
+             distortion, step, model_spectrum, bank_wake, bank_codes]
     for draw in steps:
         print(f"drawing {draw.__name__}", flush=True)
         draw()

@@ -62,6 +62,52 @@ the same code. `g4` is static and may change at any time after `done`.
 | done | out | High once the trim code is held |
 | avdd, avss, dvdd, dvss | supply | 1.62 to 1.98 V, analog and digital at the same level |
 
+## Column bank
+
+`ftr_bank` is a tile of four columns for an array. Each column is the same
+ftr_amp, ftr_sw, ftr_dac and ftr_latch as in freshtrim, every one its own
+instance, and the four share one bias block, one `ibias` pin, one clock and
+one calibration logic. A wider array places one tile for every four columns,
+each tile fed its own 10 uA.
+
+```
+ vip0,vin0 ──► column 0 ──► vop0,von0     each column: ftr_amp, ftr_sw, ftr_dac
+ vip1,vin1 ──► column 1 ──► vop1,von1     (behind a 10 kOhm filter on vbdac),
+ vip2,vin2 ──► column 2 ──► vop2,von2     ftr_latch, its own 2 pF loads
+ vip3,vin3 ──► column 3 ──► vop3,von3
+                │      ▲ cmp0..cmp3                    ▲ run, orst, lclk, half (shared)
+   vbn vbnc vbpc vbp2 vbcm vbdac                        │ trim0..trim3 (one a column)
+                │                                       │
+ ibias ──► ftr_bank_bias ◄── pd ──► ftr_bank_sar (one sequencer, four trim registers)
+                                        ▲          │
+                                   clk, rst_n      └──► done
+```
+
+The bias block feeds four columns, so its feeds are four copies of a
+column's, and vbn is driven by a 1:4 mirror of a small ibias diode rather
+than by ibias through a filter. The tile's bias lines carry about 12 pF
+(vbn), 9 pF (vbcm) and 120 pF (vbdac). Each column takes its DAC reference
+through its own 10 kOhm, which keeps the charge that one column's DAC kicks
+into vbdac on a full-scale step out of the other columns' trim current.
+
+`pd` high turns off every bias current of the tile and ties each column's
+CMFB integrator node to vcm. The ibias path opens and a small PMOS lifts the
+pin to avdd, so the mirror that feeds it runs out of headroom and stops.
+While `done` is low, `pd` holds the sequencer in reset, and the search
+starts again 24 clock cycles after `pd` falls, so that it runs on a settled
+bias. After `done`, `pd` only holds the trim codes and the clock may stop.
+The logic is the same `ftr_sar` as freshtrim's, with a parameter for the
+number of columns.
+
+| pin | direction | description |
+|---|---|---|
+| vip0 to vip3, vin0 to vin3 | in | Differential inputs of the four columns |
+| vop0 to vop3, von0 to von3 | out | Differential outputs, each with its own 2 pF loads |
+| vcm, ibias, clk, rst_n, g4 | in | As for freshtrim, one of each for the tile |
+| pd | in | Power-down, active high, dvdd domain |
+| done | out | High once every column holds its trim code |
+| avdd, avss, dvdd, dvss | supply | As for freshtrim |
+
 The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review's
 findings and their covering tests are in
 [doc/design_review.rst](doc/design_review.rst), and the failures met while
