@@ -17,27 +17,32 @@ STEP_AT = 11e-6
 GAIN_AT = 11.9e-6
 CURRENT_FROM, CURRENT_TO = 11.4e-6, 11.9e-6
 
-# The replica unit must sit within this fraction of its final current before
-# the second strobe, the first decision that the DAC carries
-DAC_BAND = 0.01
+# strobes of a search; from the second on the DAC carries the decision
+STROBES = 7
 
 
 def dac_figures(time, unit, lclk, threshold):
-    """Settling of the DAC unit current against the first strobe that needs it."""
+    """The DAC unit current at the strobes that need it, against its final value."""
     strobes = []
     after = None
-    while len(strobes) < 2:
+    while True:
         edge = measure.crossing(time, lclk, threshold, rising=True, after=after)
-        if edge is None:
-            raise measure.MeasureError("fewer than two strobes in the record")
+        if edge is None or edge > OFFSET_AT:
+            break
         strobes.append(edge)
         after = edge + 1e-9
-    before = time <= OFFSET_AT
+    if len(strobes) != STROBES:
+        raise measure.MeasureError(f"{len(strobes)} strobes before {OFFSET_AT:.3g} s, not {STROBES}")
     final = measure.level_at(time, unit, OFFSET_AT)
-    settled = measure.settling_time(time[before], unit[before], final, DAC_BAND * abs(final))
-    if settled is None:
-        raise measure.MeasureError("the DAC unit current never settles")
-    return {"dac_settle_us": settled, "dac_margin_us": strobes[1] * 1e6 - settled}
+    if final <= 0:
+        raise measure.MeasureError("the replica DAC unit carries no current")
+    errors = [abs(measure.level_at(time, unit, edge) - final) / final * 100 for edge in strobes[1:]]
+
+    # bit changes kick the line between strobes; printed, not judged
+    search = (time > strobes[0]) & (time <= OFFSET_AT)
+    kick = float(np.max(np.abs(unit[search] - final))) / final * 100
+    result = {"dac_error_pct": max(errors), "dac_kick_pct": kick}
+    return result
 
 
 def figures(path, code_path, vdd):
