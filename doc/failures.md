@@ -374,3 +374,37 @@ Each entry is a failure met while designing, with its cause and the fix.
 - **The flow refused a flop with both an asynchronous set and reset**
   (yosys-slang: "simple if-else pattern expected"). The long-wait flag has an
   asynchronous set from pd and a synchronous clear.
+- **The switch that opens the ibias path in pd was nearly off at ss_cold.**
+  A regular nfet_01v8 in series with the tile's ibias diode sat with its
+  source at about 0.77 V, where body effect left it with too little gate
+  drive at 1.62 V and -20 C; fed from an ideal 10 uA the pin rose to 2.4 V.
+  It is an nfet_01v8_lvt of W = 4 um, L = 0.5 um.
+- **One column's full-scale step moved its neighbours' outputs by 1.07 mV.**
+  With codes forced to +63, -63, +32 and -32 and vbdac shared directly, a
+  0.4 V step on column 0 drove its fold node down to about 0.3 V, its DAC
+  stacks dumped their channel charge into vbdac, and a quiet column's trim
+  current moved by about 2% a clock period later (bank_modes at tt, against
+  the 0.4 mV of row bank_crosstalk). Each column now takes vbdac through its
+  own 10 kOhm res_high_po, which leaves 0.27 mV at tt and 0.31 mV at ff_hot.
+  The filter slows the stepping column's own trim current a little, and its
+  offset change across pd rose from 0.05 to 0.15 mV at tt (row limit 0.3 mV).
+- **vbn arrived late when its copy was cascoded from vbnc.** vbnc comes up
+  only at the end of the supply ramp at ss_cold, so a vbn mirror whose copy
+  waited for it delayed the tile's start-up to 1.87 us. The copy now has a
+  wide lvt cascode on its own gate and needs no vbnc (1.66 us in the same
+  scratch deck). That comparison ran outside signoff without the kit's
+  compatibility mode, so only the direction of the change is taken from it;
+  the row bank_startup reads 1.36 to 1.49 us over the corners.
+- **Scratch decks without the kit's compatibility mode gave other figures.**
+  A deck run by hand without `set ngbehavior=hsa` gave a different operating
+  point for a multi-finger lvt device and a trim range 16% off (12.0 against
+  14.3 mV). signoff's start-up file sets it, so a deck run by hand must too.
+- **The standby window first read the decay from the forced start.** The
+  first pd of bank_modes now lasts 2 us and the current is averaged from 1.5
+  to 1.95 us.
+- **The DAC settling figure first took a bit's kick for the settling.** The
+  replica unit on column 0's DAC line left the 1% band after a bit changed
+  (up to 1.1% at ff_hot, 5.8 us) and a mismatch sample read a settling time
+  after its second strobe, while at every strobe the unit was within 0.02%
+  of its final current. The row bank_dac_settled now reads the unit at the
+  strobes that the DAC carries, and the kick is printed beside it.
