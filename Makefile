@@ -13,7 +13,7 @@ CORES_freshtrim ?= $(shell nproc)
 CORES_ftr_amp ?= 2
 CORES_DEFAULT ?= 2
 
-.PHONY: all rtl test tests system signoff check clean plots datasheet crossings trim-sweep layout layout-plot
+.PHONY: all rtl test tests system bank signoff check clean plots datasheet crossings trim-sweep layout layout-plot
 
 # everything that a bench reads
 BUILT := rtl layout
@@ -44,6 +44,10 @@ test tests: all
 # the whole circuit at the typical corner
 system: all
 	$(SIGNOFF) sim signoff/freshtrim.toml system --corner tt
+
+# the bank of four columns at the typical corner, nominal circuit
+bank: all
+	$(SIGNOFF) sim signoff/freshtrim.toml bank --corner tt --samples 0
 
 # logic through the stock OpenROAD flow, then its bench on the routed netlist
 FLOW_OUT ?= build/flow

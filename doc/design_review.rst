@@ -10,9 +10,9 @@ simulations outside the sign-off run (cases 8 to 14), and the plan for the
 layout, the model, the logic bench and the flow was reviewed next (cases 15
 to 18). The plan for the second gain setting, the column bank and the drawn
 blocks was reviewed next (cases 19 to 32), and gain 4 as built was reviewed
-last (cases 33 to 42). This page lists the cases of the second gain setting
-and of its review; the cases of the column bank and of the drawn blocks
-(20 to 24, 27 and 29 to 31) are covered by work that is not built yet.
+next (cases 33 to 42), and the column bank as built was reviewed last
+against its cases (21 to 24, 27, 29 and 30). The cases of the drawn blocks
+(20 and 31) are covered by work that is not built yet.
 
 Each row names the test or run that covers the case. The result column of
 cases 1 to 18 gives the figures of the sign-off run of commit e6a7eeb, the
@@ -613,3 +613,105 @@ where the row says so.
      - Identical half-value units: Rin 2, Rin2 2 and Rf 4 on each side.
      - ``layout/centroids.py`` in ``make layout``.
      - As case 36.
+
+Review of the column bank
+-------------------------
+
+The figures of this section come from ``signoff sim`` of the benches
+``bank``, ``bank_pd`` and ``bank_modes`` on commit 8464d47, transistors with
+ftr_amp extracted and every other cell from its schematic, and from the
+logic bench and the flow (Icarus and OpenROAD) on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+
+   * - 21
+     - Sinking the ibias pin to avss in pd costs the whole 10 uA, 2.95 uA a
+       column against the 1 uA target.
+     - high
+     - An lvt NMOS opens the ibias path in pd and a small PMOS lifts the pin
+       to avdd, so the feeding mirror stops. The benches feed ibias from a
+       kit PMOS mirror on its own supply and meter the pin current.
+     - Bench ``bank_modes``: rows ``bank_standby`` (tt) and
+       ``bank_standby_ff_hot``, the tile's avdd and dvdd current plus the
+       current into the ibias pin, divided by four.
+     - Standby 0.018 uA a column at tt and 1.83 uA at ff_hot; the current into the ibias pin stays below 0.0001 uA and the eight input pins together carry 0.004 to 0.051 uA.
+   * - 22
+     - In pd the CMFB integrator's node cmx floats, and leakage walks it
+       towards a rail within seconds; on wake-up the fold share is then
+       off by about 7 uA and the output common mode slews for over a
+       microsecond.
+     - high
+     - An lvt NMOS in ftr_sw ties cmx to vcm in pd, and two small NMOS hold
+       s1p and s1n at avss, so the second stage draws nothing from the
+       input pins. The wake-up run starts with cmx, cmc, qd, s1p and s1n
+       forced to avss in columns 0 and 1 and to avdd in columns 2 and 3.
+     - Bench ``bank_modes``: rows ``bank_wake`` and ``bank_wake_offset`` at
+       ss_cold, ff_hot and sf_cold, codes +63, -63, +32, -32.
+     - Wake-up 0.56 to 0.92 us (ff_hot) over the five corners; offset change across pd 0.14 to 0.19 mV (sf_cold). cmx starts 0.05 to 0.48 V (ff_hot) from its settled level, which follows avdd, so the 0.2 V of the plan is missed at ss_cold, sf_cold and ff_hot while both rows hold.
+   * - 23
+     - pd raised during the search leaves the sequencer running with the
+       OTA off, and done rises on a code up to 63 steps wrong.
+     - high
+     - pd reaches the logic: while done is low it holds the sequencer in
+       reset, and the search restarts 24 cycles after pd falls. After done
+       pd holds only the codes.
+     - Logic bench at four columns (pd in every slot with the clock running
+       and stopped, after done, with rst_n), row ``bank_logic_bench``, and
+       the planted fault ``bank_pd_ignored`` (pd not reaching the
+       sequencer); bench ``bank_pd`` at tt, rows ``bank_pd_restart``,
+       ``bank_pd_early_done`` and ``bank_pd_offset``.
+     - Logic bench 0 failures of 180 cases at four columns; with the fault 117 failures. ``bank_pd``: done 8.25 us after pd falls, after 7 strobes, on codes +17, -9, +5 and -23, worst offset 0.075 mV.
+   * - 24
+     - The tile's bias lines carry about 12 pF on vbn, 9 pF on vbcm and
+       120 pF on vbdac; charged by ibias through its filter, vbn and vbdac
+       would arrive late.
+     - medium
+     - Every feed is four copies of a column's, and vbn is driven by a 1:4
+       mirror of a small ibias diode at 40 uA. rst_n is released at 4 us.
+       A replica DAC unit on column 0's DAC line times the unit's settling
+       against the first strobe that needs the DAC.
+     - Bench ``bank``: rows ``bank_startup``, ``bank_offset`` and
+       ``bank_cal_time`` at every corner, ``bank_offset_mismatch`` over two
+       samples at tt, and ``bank_dac_settled`` at every corner.
+     - Start-up 1.36 to 1.49 us (ss_hot), calibration 6.65 us, offset below 0.0002 mV on the nominal circuit and 0.11 mV over the two samples. The DAC unit is within 0.018% of its final current at every strobe that needs it; a bit change kicks it by up to 1.1% between strobes.
+   * - 27
+     - The bank deck has about 2,500 devices: 530 to 1,040 s a corner on one
+       core, near the 30-minute aim at its slowest corner.
+     - medium
+     - The bench ``bank`` calibrates and amplifies; ``bank_modes`` starts
+       from codes forced at DC for crosstalk and power-down; ``bank_pd``
+       runs pd during a search at tt only.
+     - CI's wall time in the README, each bench's time.
+     - CITIME
+   * - 29
+     - bank_modes with codes forced to 0 cannot see the shared lines, and
+       the standby figure counted the bench mirror's own reference branch.
+     - high
+     - Codes +63, -63, +32, -32; quiet columns judged against 0.4 mV and
+       the offset change across pd against 0.3 mV; the mirror's reference
+       has its own supply, so standby is the tile's avdd and dvdd current
+       plus the current into the ibias pin.
+     - Bench ``bank_modes``: rows ``bank_crosstalk`` (tt, ss_hot, ff_hot),
+       ``bank_standby``, ``bank_wake_offset``. The bench stops if a column's
+       offset does not follow its code.
+     - Crosstalk 0.19 to 0.31 mV (ff_hot), common-mode kick up to 1.07 mV; the offsets follow the codes (14.3 and 7.2 mV at tt).
+   * - 30
+     - CI time with the bank, 30 to 45 minutes on 8 cores before any cell is
+       drawn, and a bank fault caught by a bank row would rerun a tile
+       transient at every corner.
+     - medium
+     - Rows on their own corners with reasons; both wake-up rails in one
+       run; the bank's fault caught by the logic bench; ``bank`` and
+       ``bank_pd`` on KLU after a timed comparison with Sparse 1.3.
+     - The planted fault ``bank_pd_ignored``; CI's wall time and
+       core-seconds in the README.
+     - FAULTCI

@@ -5,7 +5,9 @@ image sensor, built from SKY130 1.8 V devices. It has a gain of 2, or 4 with
 the pin `g4` high, and drives 1.6 Vpp differential into the 2 pF sampling
 capacitor on each output at better than -70 dBc THD. At power-up it nulls its
 own input offset with a 7-bit successive-approximation trim, then holds the
-code and raises `done`. One trim code serves both gains.
+code and raises `done`. One trim code serves both gains. For an array, `ftr_bank` places four such
+columns on one shared bias, one `ibias` pin and one calibration logic, with
+a power-down pin that keeps the trim codes.
 
 ```
             Rin 7.5k       Si                                      +-- 2 pF
@@ -180,9 +182,9 @@ figure:
 | Reset residue with that mismatch | <= 20 mV | 9.8 mV (ss_cold), 1.1 to 9.8 |  |
 | Summing-node capacitance to avss, mismatch (stretch) | <= 2 % | 0.16 % (extracted) |  |
 | Mirrored pairs' capacitance to avss, worst mismatch | <= 2 % | 0.65 % (vop/von, extracted) |  |
-| Logic bench around the model, failures (124 cases) | 0 | 0 (Icarus) |  |
+| Logic bench around the model, failures (180 cases) | 0 | 0 (Icarus) |  |
 | Unknown logic outputs after reset | 0 | 0 (Icarus) |  |
-| Logic bench on the routed netlist, failures | 0 | 0 of 124 (Icarus) |  |
+| Logic bench on the routed netlist, failures | 0 | 0 of 180 (Icarus) |  |
 | Routing and design-rule violations after the OpenROAD flow | 0 | 0 (sky130_fd_sc_hd) |  |
 | Worst setup slack, slow and fast, 5% derate | >= 0 ns | 66.8 ns (ss_n40C_1v60) |  |
 | Worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.142 ns (ff_n40C_1v95) |  |
@@ -191,6 +193,32 @@ figure:
 | Long-record SNDR on the model (stretch, an estimate) | (printed) | 66.5 to 68.0 dB | 64.5 to 66.2 dB |
 | avdd to output common mode at 1 MHz (printed) |  | -18.2 to -13.7 dB |  |
 | avdd to differential output at 1 MHz (printed) |  | -73.7 to -70.1 dB |  |
+
+The column bank's rows, from the same run (transistors, ftr_amp extracted,
+the bank's bias block and every other cell from their schematics, the logic
+in one d_cosim instance):
+
+| Row | Limit | Worst, corner | Range over its corners |
+|---|---|---|---|
+| Gain error of the worst column | <= 1 % | 0.043 % (ss_hot) | 0.022 to 0.043 |
+| Offset after calibration, worst column | <= 0.6 mV | 0.0001 mV (sf_cold) | |
+| Same, two mismatch samples at tt | <= 0.6 mV | 0.11 mV (tt sample 1) | codes +1, -13, 0, +8 and +6, +4, +7, -2 |
+| Calibration time | <= 10 us | 6.65 us | 6.65 at every corner |
+| Start-up, every output common mode within 25 mV | <= 2 us | 1.49 us (ss_hot) | 1.36 to 1.49 |
+| Supply current per column, amplify mode, tt | <= 2 mA | 0.58 mA (tt) | |
+| DAC unit error at the strobes that use it | <= 1 % | 0.018 % (ss_hot) | 0.007 to 0.018 |
+| Crosstalk into a quiet column, 100 ns after a full-scale step on column 0 | <= 0.4 mV | 0.31 mV (ff_hot) | 0.19 to 0.31 (tt, ss_hot, ff_hot) |
+| Standby current per column, pd high | <= 1 uA at tt, <= 5 uA at ff_hot | 0.018 uA (tt), 1.83 uA (ff_hot) | |
+| Wake-up, every output common mode within 25 mV after pd falls | <= 2 us | 0.92 us (ff_hot) | 0.56 to 0.92 (ss_cold, ff_hot, sf_cold) |
+| Offset change across pd, codes +63, -63, +32, -32 | <= 0.3 mV | 0.19 mV (sf_cold) | 0.14 to 0.19 (ss_cold, ff_hot, sf_cold) |
+| pd during a search, tt: strobes from pd falling to done, offset after | 7, <= 0.6 mV | 7, 0.075 mV | |
+| Logic bench, four columns, failures (180 cases), unknown outputs | 0, 0 | 0, 0 (Icarus) | |
+| Four-column logic after the OpenROAD flow: violations, setup and hold slack, routed-netlist bench | 0, >= 0, >= 0, 0 | 0, 66.9 ns, 0.152 ns, 0 of 180 | |
+
+The rows gain error, offset (also over mismatch), calibration time,
+start-up and supply current of the bank are locked rows of the
+specification; the DAC, crosstalk, standby, wake-up and pd rows and the
+four-column logic rows are the project's own.
 
 The rows of gain 4 at the five corners and the whole circuit in gain 4 are
 locked rows of the specification, like the rows of gain 2 beside them. The
@@ -212,14 +240,14 @@ notes and figures are in
 
 ![ftr_amp layout](doc/ftr_amp_layout.png)
 
-The five planted faults were caught in the same run: `no_s1_reset` by
+The six planted faults were caught in the same run: `no_s1_reset` by
 `decision_flip`, `dac_msb_units` by the model's trim step and by `trim_step`
 on the transistors, `sar_sign_ignored` by the logic bench,
-`sg_from_g4_alone` (Sg driven from `g4` alone) by `cal_code_g4`, and
-`pair_gate_swap` by LVS of the drawn ftr_amp. `signoff/pending` holds the
-seven locked rows of the column bank, which is not built yet, and the parts
-still to come: the tile, its bias, power-down and logic, its fault, and the
-layouts of ftr_sw, ftr_dac, ftr_latch and the bias with their layout fault.
+`sg_from_g4_alone` (Sg driven from `g4` alone) by `cal_code_g4`,
+`bank_pd_ignored` (pd not reaching the bank's sequencer) by the four-column
+logic bench, and `pair_gate_swap` by LVS of the drawn ftr_amp.
+`signoff/pending` holds what is still to come: the layouts of ftr_sw,
+ftr_dac, ftr_latch and the two bias blocks, and their layout fault.
 
 ## Sign-off
 
@@ -248,10 +276,12 @@ make check
 ```
 
 `make layout` writes build/gds/ftr_amp.gds, which both sign-off configurations
-simulate through its extraction. `make flow` takes the calibration logic
+simulate through its extraction. `make bank` runs the bank of four columns
+at the typical corner (power-up, calibration and a step on each column), and
+`make flow` takes the calibration logic, at one and at four columns,
 through the stock OpenROAD flow on sky130_fd_sc_hd in build/flow, prints its
 violations and its setup and hold slack at the slow and fast corners, and
-runs the logic's self-checking bench on the netlist it has just routed.
+runs the logic's self-checking bench on each netlist it has just routed.
 `make rtl-bench` runs the logic's reset test and its bench around the
 real-number model in Icarus.
 
@@ -315,8 +345,8 @@ crossings that the sign-off corners leave out (benches/crossings.toml),
 
 | folder | contents |
 |---|---|
-| `spice/` | One cell a file: ftr_amp, ftr_bias, ftr_sw, ftr_dac (typed out by `gen_ftr_dac.py`), ftr_latch, and the levels ftr_analog and freshtrim |
-| `rtl/`, `tb/` | The trim search in SystemVerilog, its d_cosim wrapper, its Icarus reset test and its self-checking bench around the model |
+| `spice/` | One cell a file: ftr_amp, ftr_bias, ftr_sw, ftr_dac (typed out by `gen_ftr_dac.py`), ftr_latch, the levels ftr_analog and freshtrim, and the bank's ftr_bank_bias, ftr_column, ftr_bank_analog and ftr_bank |
+| `rtl/`, `tb/` | The trim search in SystemVerilog with a parameter for the number of columns, its four-column top, the d_cosim wrappers, its Icarus reset test and its self-checking bench around the model at both widths |
 | `model/` | The real-number model `ftr_model.sv` and its parameter extraction `ftr_params.py` |
 | `benches/` | ngspice decks, the trim-search command `cal.py`, the model bench `model.py`, the logic bench `logic.py` and the measurement code |
 | `flow/` | The OpenROAD flow's configuration for sky130hd, its constraints and the script `run.py` |

@@ -32,6 +32,9 @@ from one of three sources, which every section names:
 - the logic alone, in Icarus on its RTL or on the netlist that the OpenROAD
   flow has routed.
 
+The column bank `ftr_bank`, four columns on one bias block and one logic with
+a power-down pin, is described in its own section below.
+
 ## Pins
 
 | pin | direction | description |
@@ -496,29 +499,128 @@ in quadrature. The latch threshold of the model is zero.
 
 ## Calibration logic
 
-`rtl/ftr_sar.sv` runs the search. Its bench `tb/ftr_sar_tb.sv` runs it around
-the real-number model in Icarus and checks every output on every falling
-clock edge. It covers offsets of both signs over the trim range, at k plus
-0.1, 0.5 and 0.9 steps, beyond the range and at zero; a reset released at,
-just before and just after a rising edge; reset asserted again during the
-search and after done; done on its exact cycle; and the code held for 500
-cycles after done. The same bench runs on the netlist that the stock
-OpenROAD flow has routed on sky130_fd_sc_hd, with the kit's cell models.
+`rtl/ftr_sar.sv` runs the search. It has a parameter for the number of
+columns: freshtrim uses one, and the bank (`rtl/ftr_bank_sar.sv`) four, with
+one sequencer, one trim register and one latch input per column. Its bench
+`tb/ftr_sar_tb.sv` runs it around the real-number model in Icarus, at both
+widths (four model columns with offsets of their own for the bank), and
+checks every output on every falling clock edge. It covers offsets of both
+signs over the trim range, at k plus 0.1, 0.5 and 0.9 steps, beyond the range
+and at zero; a reset released at, just before and just after a rising edge;
+reset asserted again during the search and after done; done on its exact
+cycle; the code held for 500 cycles after done; and `pd` in every slot of
+the search with the clock running and stopped, after done, and together with
+`rst_n`. The same bench runs on the netlists that the stock OpenROAD flow has
+routed on sky130_fd_sc_hd, with the kit's cell models.
 
-| figure | result | limit |
+| figure | one column | four columns | limit |
+|---|---|---|---|
+| Cases of the logic bench, RTL | 180 | 180 | |
+| Failures of the logic bench, RTL | 0 | 0 | 0 |
+| Unknown outputs after reset or pd, RTL | 0 | 0 | 0 |
+| Failures of the logic bench on the routed netlist | 0 of 180 | 0 of 180 | 0 |
+| Routing and design-rule violations after the flow | 0 | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 66.9 | 66.9 | >= 0 |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0.151 | 0.152 | >= 0 |
+
+The figures come from `signoff sim` of the benches `logic` and `flow` on
+commit 1014bff. With one column and `pd` low the logic is the same, cycle for
+cycle, as before the parameter was added. The flow (`flow/config.mk`) repairs
+at ss_n40C_1v60 and ff_n40C_1v95, and `flow/run.py` also times
+ss_100C_1v60. The fastest Liberty is at 1.95 V, so the hold margin of 0.15 ns
+also covers 1.98 V. Port delays take 30% of the 100 ns period on each side.
+
+## Column bank
+
+`ftr_bank` places four columns on one bias block, one `ibias` pin, one clock
+and one calibration logic (see the README for its block diagram). Each
+column is the same circuit as freshtrim, with its own instances, so in a
+mismatch sample each column has its own offset and its own search. The
+tile's `done` rises when the common sequencer ends, with every column's
+code held in its own register. `g4` selects the gain of all four columns.
+
+| pin | direction | description |
 |---|---|---|
-| Cases of the logic bench, RTL | 124 | |
-| Failures of the logic bench, RTL | 0 | 0 |
-| Unknown outputs after reset, RTL | 0 | 0 |
-| Failures of the logic bench on the routed netlist | 0 of 124 | 0 |
-| Routing and design-rule violations after the flow | 0 | 0 |
-| Worst setup slack, slow and fast corners, 5% derate (ns) | 66.8 | >= 0 |
-| Worst hold slack, slow and fast corners, 5% derate (ns) | 0.142 | >= 0 |
+| vip0 to vip3, vin0 to vin3 | in | Differential inputs of the four columns, as vip and vin of freshtrim |
+| vop0 to vop3, von0 to von3 | out | Differential outputs, 2 pF load each |
+| vcm | in | 0.9 V reference of the four columns (1 kOhm source assumed) |
+| ibias | in | 10 uA for the tile, flowing into the pin; lifted to avdd while `pd` is high |
+| clk, rst_n, g4 | in | As for freshtrim |
+| pd | in | Power-down, active high, dvdd domain |
+| done | out | High once every column holds its trim code |
+| avdd, avss, dvdd, dvss | supply | As for freshtrim |
 
-The flow (`flow/config.mk`) repairs at ss_n40C_1v60 and ff_n40C_1v95, and
-`flow/run.py` also times ss_100C_1v60. The fastest Liberty is at 1.95 V, so
-the hold margin of 0.15 ns also covers 1.98 V. Port delays take 30% of the
-100 ns period on each side.
+Feed `ibias` from a PMOS current mirror (or any source whose compliance ends
+at the supply). While `pd` is high the pin is pulled to avdd, so the mirror
+stops. An ideal current source would drive the pin above avdd.
+
+### Power-down
+
+`pd` high turns off every bias current of the tile within a few
+nanoseconds, holds each column's second stage off and ties the CMFB
+integrator node of each column to vcm. The input pins then carry only
+leakage, below 0.06 uA for all eight together. The outputs float.
+
+| `pd` raised | effect | after `pd` falls |
+|---|---|---|
+| before `done` (during reset or the search) | the sequencer is held in reset, the codes are cleared | a whole new search starts 2 + 24 clock cycles later, `done` about 8.25 us after `pd` falls |
+| after `done` | the codes and `done` are held; the clock may stop | the outputs are back within 25 mV of their common mode in at most 2 us, on the same codes |
+
+The wait after `pd` counts 24 cycles of `clk`, 2.4 us at 10 MHz, so keep the
+clock at or below 10 MHz when `pd` may fall before `done`.
+
+### Characteristics of the bank
+
+Figures from transistors with ftr_amp extracted and every other cell from
+its schematic, by `signoff sim` of the benches `bank`, `bank_pd` and
+`bank_modes` on commit 8464d47, whose rows the sign-off run of CI also judges. `bank` ramps the supplies over 1 us, releases
+`rst_n` at 4 us and steps each column by its own input (+0.4, -0.3, +0.2 and
+-0.1 V differential on columns 0 to 3). `bank_modes` starts from codes
+forced to +63, -63, +32 and -32 on columns 0 to 3, because at code zero the
+columns of a nominal corner are alike and would hide what the shared lines
+carry.
+
+| parameter | condition | tt | ss_cold | ss_hot | ff_hot | sf_cold | limit |
+|---|---|---|---|---|---|---|---|
+| Gain error, worst column (%) | step of its own size after `done` | 0.022 | 0.025 | 0.043 | 0.024 | 0.030 | <= 1 |
+| Offset after calibration, worst column (mV) | nominal circuit | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 | <= 0.6 |
+| Calibration time (us) | from the release of `rst_n` | 6.65 | 6.65 | 6.65 | 6.65 | 6.65 | <= 10 |
+| Start-up (us) | every output CM within 25 mV of vcm, from the start of the ramp | 1.38 | 1.47 | 1.49 | 1.36 | 1.37 | <= 2 |
+| Supply current per column (mA) | amplify mode, both supplies, the tile's over four | 0.58 | 0.56 | 0.57 | 0.60 | 0.56 | <= 2 at tt |
+| DAC unit error at the strobes that use it (%) | replica unit on column 0's DAC line | 0.012 | 0.011 | 0.018 | 0.012 | 0.007 | <= 1 |
+| Crosstalk into a quiet column (mV) | differential, 100 ns after a 0.4 V input step on column 0 | 0.27 | 0.25 | 0.19 | 0.31 | 0.27 | <= 0.4 |
+| Common-mode kick of a quiet column (mV) | same step | 1.02 | 1.07 | 1.01 | 1.00 | 0.81 | |
+| Standby current per column (uA) | `pd` high: avdd, dvdd and the ibias pin, over four | 0.018 | 0.12 | 0.035 | 1.83 | 0.008 | <= 1 at tt, <= 5 at ff_hot |
+| Current of the eight input pins in pd (uA) | all together | 0.004 | 0.051 | 0.033 | 0.022 | 0.018 | |
+| Wake-up (us) | every output CM within 25 mV of vcm after `pd` falls, floating nodes from either rail | 0.73 | 0.56 | 0.72 | 0.92 | 0.57 | <= 2 |
+| Offset change across `pd` (mV) | codes +63, -63, +32, -32, no new search | 0.15 | 0.16 | 0.14 | 0.14 | 0.19 | <= 0.3 |
+| cmx against its settled level when `pd` falls (V) | | 0.12 | 0.29 | 0.05 | 0.48 | 0.27 | |
+| `pd` during a search: `done` after `pd` falls | whole new search (7 strobes) | 8.25 us | | | | | 7 strobes |
+| `pd` during a search: offset after it, worst column (mV) | offsets of 3.6, -2.0, 1.0 and -5.0 mV injected | 0.075 | | | | | <= 0.6 |
+
+In a mismatch sample the four columns find four different codes. At tt the
+two fixed-seed samples of the row `bank_offset_mismatch` gave codes +1, -13, 0 and +8 (sample 1) and +6, +4, +7 and -2 (sample 2), and
+left at most 0.11 mV of input-referred offset.
+
+![Bank calibration in a mismatch sample](bank_codes.png)
+
+Differential outputs and trim codes of the four columns through the search
+and the steps after `done`, tt mismatch sample 1 (bench `bank`).
+
+![Bank wake-up](bank_wake.png)
+
+Output common mode of the four columns after `pd` falls, with the floating
+nodes of power-down started at avss (columns 0 and 1) and at avdd (columns
+2 and 3), ff_hot (bench `bank_modes`).
+
+The shared bias is four copies of a column's feeds, and vbn is driven from a
+1:4 mirror of a small ibias diode, so the tile's lines (about 12 pF on vbn,
+9 pF on vbcm and 120 pF on vbdac) charge as fast as a single column's. The
+bias draws about 0.42 mA of the tile's 2.34 mA at tt, and each column's share,
+0.58 mA, is below the 0.64 mA of a single freshtrim with a bias of its own. Each column takes its DAC reference through its own 10 kOhm
+filter, because a full-scale step drives a column's fold node low and its
+DAC stacks kick charge into the shared line: without the filter a quiet
+column at code +63 moved by 1.07 mV a clock period later.
 
 ## Checks of the design review
 
@@ -642,3 +744,13 @@ fundamental of every gain-4 THD run was at least 0.812 V peak differential:
   the size of HD3 but not its phase, no slew limit, and a zero latch
   threshold. Its bandwidth agrees with the transistors' within
   0.7% in gain 2 and 3.4% in gain 4; its long records are estimates.
+- In the bank, the shared bias block, each column's DAC filter and the logic
+  buffers are simulated from their schematics with estimated wire loads
+  (60 fF on each bias line, 50 fF on each shared control line), and the drop
+  along the tile's supply rails is not in the figures.
+- In power-down each column's cmx is tied to vcm, while its settled level
+  follows avdd, so it starts up to 0.48 V away (ff_hot) when `pd` falls. The
+  output common mode is still back within 25 mV in 0.92 us at most.
+- The bank's offset over mismatch is judged over two fixed-seed samples at
+  tt (eight searches); the single column's calibration rows cover the
+  mismatch more widely.
