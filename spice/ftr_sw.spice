@@ -106,8 +106,9 @@ XCvcm vcm avss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * power-down hold of the CMFB integrator
 * With its tail off cmx floats, and leakage walks it towards a rail within
-* seconds. Tied to vcm, it starts within 0.2 V of its settled level when pd
-* falls. lvt, so that 0.7 V of gate drive at 1.62 V still closes it.
+* seconds. Tied to vcm it starts from 0.05 to 0.48 V off its settled level,
+* which follows avdd, when pd falls, instead of from a rail. lvt, so that
+* 0.7 V of gate drive at 1.62 V still closes it.
 Xpd_cmx cmx pd vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down pull-downs of the first-stage outputs
