@@ -93,7 +93,8 @@ def figures(path, code_path, vdd):
     # supply current in amplify mode, both supplies, a column's share
     window = (time >= CURRENT_FROM) & (time <= CURRENT_TO)
     current = -(iavdd + idvdd)
-    average = np.trapezoid(current[window], time[window]) / (CURRENT_TO - CURRENT_FROM)
+    span = time[window][-1] - time[window][0]
+    average = np.trapezoid(current[window], time[window]) / span
     result["idd_per_column_ma"] = average / COLUMNS * 1e3
 
     result.update(dac_figures(time, -iunit, lclk, threshold))
