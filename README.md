@@ -73,16 +73,14 @@ one calibration logic. A wider array places one tile for every four columns,
 each tile fed its own 10 uA.
 
 ```
- vip0,vin0 ──► column 0 ──► vop0,von0     each column: ftr_amp, ftr_sw, ftr_dac
- vip1,vin1 ──► column 1 ──► vop1,von1     (behind a 10 kOhm filter on vbdac),
- vip2,vin2 ──► column 2 ──► vop2,von2     ftr_latch, its own 2 pF loads
- vip3,vin3 ──► column 3 ──► vop3,von3
-                │      ▲ cmp0..cmp3                    ▲ run, orst, lclk, half (shared)
-   vbn vbnc vbpc vbp2 vbcm vbdac                        │ trim0..trim3 (one a column)
-                │                                       │
- ibias ──► ftr_bank_bias ◄── pd ──► ftr_bank_sar (one sequencer, four trim registers)
-                                        ▲          │
-                                   clk, rst_n      └──► done
+ pd ──────────┬─────────────────────────────────────┐
+              ▼                                     ▼
+ ibias ──► ftr_bank_bias                 ftr_bank_sar: one sequencer,  ◄── clk, rst_n
+              │ vbn vbnc vbpc vbp2       four trim registers           ──► done
+              │ vbcm vbdac                │ run orst lclk half      ▲
+              ▼                           ▼ trimN                   │ cmpN
+ vipN, vinN ──► column N (N = 0 to 3): ftr_amp, ftr_sw, ftr_dac, ftr_latch ──► vopN, vonN
+                each column takes vbdac through its own 10 kOhm, 2 pF loads on its outputs
 ```
 
 The bias block feeds four columns, so its feeds are four copies of a
