@@ -617,10 +617,10 @@ where the row says so.
 Review of the column bank
 -------------------------
 
-The figures of this section come from ``signoff sim`` of the benches
-``bank``, ``bank_pd`` and ``bank_modes`` on commit 8464d47, transistors with
-ftr_amp extracted and every other cell from its schematic, and from the
-logic bench and the flow (Icarus and OpenROAD) on the same commit.
+The figures of this section come from the sign-off run of commit 8464d47
+(benches ``bank``, ``bank_pd`` and ``bank_modes``, transistors with ftr_amp
+extracted and every other cell from its schematic, and the logic bench and
+the flow in Icarus and OpenROAD).
 
 .. list-table::
    :header-rows: 1
@@ -691,7 +691,10 @@ logic bench and the flow (Icarus and OpenROAD) on the same commit.
        from codes forced at DC for crosstalk and power-down; ``bank_pd``
        runs pd during a search at tt only.
      - CI's wall time in the README, each bench's time.
-     - CITIME
+     - ``.ci/run`` on a clean clone of 8464d47: 2833 s of wall time on 8
+       cores, benches about 20,700 core-seconds. A tile run took 541 to
+       607 s, about 190 s of it reading the netlist; ``bank_modes`` 225 to
+       282 s; ``bank_pd`` 712 s. The 30-minute aim is missed.
    * - 29
      - bank_modes with codes forced to 0 cannot see the shared lines, and
        the standby figure counted the bench mirror's own reference branch.
@@ -714,4 +717,6 @@ logic bench and the flow (Icarus and OpenROAD) on the same commit.
        ``bank_pd`` on KLU after a timed comparison with Sparse 1.3.
      - The planted fault ``bank_pd_ignored``; CI's wall time and
        core-seconds in the README.
-     - FAULTCI
+     - ``bank_pd_ignored`` caught by ``bank_logic_bench`` (117 failures) in
+       the same run; KLU took 505 s against 902 s for Sparse 1.3 on one tile
+       run at ss_cold with the same printed figures.

@@ -18,7 +18,7 @@ then on the amplifier works closed loop with the code held, until the next
 reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
-clone of commit a4e8f0d (see the README), unless a section names another run.
+clone of commit 8464d47 (see the README), unless a section names another run.
 The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
 from one of three sources, which every section names:
 
@@ -112,14 +112,14 @@ and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
 | Input-referred noise (uVrms) | same band, output over the gain | 137 | 125 | 144 | 151 | 125 | |
 | Dynamic range (dB) | an estimate from .noise | 66.4 | 67.2 | 66.0 | 65.6 | 67.2 | >= 62 |
 | Supply current (mA) | both supplies, amplify mode | 0.64 | | | | | <= 2 |
-| Start-up (us) | output CM within 25 mV of vcm | 1.14 | 1.11 | 1.19 | 1.15 | 1.25 | <= 2 |
+| Start-up (us) | output CM within 25 mV of vcm | 1.14 | 1.11 | 1.19 | 1.16 | 1.11 | <= 2 |
 | Output CM error (mV) | code zero, worst of 8 mismatch samples | 1.2 | | | | | <= 10 |
 | Trim range (mV) | input-referred, smaller sign | 14.6 | 13.0 | 15.6 | 16.5 | 13.8 | >= 10 |
 | Trim range, 8 mismatch samples (mV) | smallest sample | 14.4 | | | | | >= 10 |
 | Largest trim step (mV) | input-referred | 0.24 | 0.21 | 0.26 | 0.27 | 0.23 | <= 0.4 |
 | Largest trim step, 8 mismatch samples (mV) | largest sample | 0.26 | | | | | <= 0.4 |
-| Offset before trim (mV) | worst of 40 seeds | 3.55 | 3.66 | 3.60 | 3.50 | 3.70 | |
-| Offset after trim (mV) | nominal and the 2 worst seeds | 0.11 | 0.09 | 0.08 | 0.14 | 0.04 | <= 0.6 |
+| Offset before trim (mV) | worst of 40 seeds | 3.55 | 3.65 | 3.60 | 3.50 | 3.69 | |
+| Offset after trim (mV) | nominal and the 2 worst seeds | 0.10 | 0.08 | 0.15 | 0.12 | 0.03 | <= 0.6 |
 | Offset shift over the input CM (mV) | 0.9 V to 0.8 and 1.0 V, code zero, 4 x RMS of 40 mismatch samples | 0.21 | 0.26 | | 0.20 | 0.30 | <= 0.3 |
 | Calibration time (us) | from release of rst_n, half a cycle before an edge | 6.65 | 6.65 | 6.65 | 6.65 | 6.65 | <= 10 |
 | Signal switch Ron (Ohm) | 0.9 V, +-30 uA | 255 | 461 | | | 460 | <= 600 |
@@ -133,7 +133,7 @@ and C), ff_hot (ff, 1.98 V, 85 C, low R and C) and sf_cold (sf, 1.62 V,
 | dvdd to differential output (dB) | 100 kHz / 1 MHz / 10 MHz | -125 / -105 / -79 | -126 / -106 / -79 | -124 / -104 / -79 | -123 / -104 / -79 | -125 / -106 / -79 | |
 
 The worst untrimmed offset over the 40 seeds is 3.7 mV, and the trim
-leaves at most 0.14 mV. The trim is found with the summing nodes at vcm, so a
+leaves at most 0.15 mV. The trim is found with the summing nodes at vcm, so a
 mismatch of the ratio Rf/Rin between the two halves is not trimmed, and the
 offset moves with the input common mode. Over 40 fixed-seed mismatch samples
 (bench `offset_cm`, at code zero) the shift has a sigma of 0.052 mV per
@@ -146,8 +146,7 @@ ss_cold and 0.074 mV at sf_cold in gain 2 (0.041 and 0.042 mV in gain 4),
 toward 1.0 V 0.051 and 0.052 mV, so the worst column moves by 0.30 mV at
 sf_cold. The largest shift among the 40 samples was 0.229 mV (sf_cold). Add
 it to the offset after trim when you budget a column's offset away from vcm.
-The tt and ff_hot figures come from the sign-off run of a4e8f0d, those of
-ss_cold and sf_cold from `signoff sim` of `offset_cm` on commit 16db6f1. The extracted netlist has a device for each finger, so
+These figures come from the sign-off run of 8464d47. The extracted netlist has a device for each finger, so
 each seed draws another circuit than on the schematic.
 
 The offset, the trim range and the trim step are input-referred at the OTA's
@@ -225,7 +224,7 @@ for 1.6 Vpp at the output.
 | Output settled after g4 rises (us) | to 0.1%, whole circuit | 0.06 | 0.06 | 0.07 | 0.06 | 0.06 | <= 2 |
 | Output settled after g4 toggles (us) | to 0.1%, worst of four edges at +-0.2 V input | 0.08 | 0.08 | 0.10 | 0.08 | 0.08 | <= 2 |
 | Open plate of the removable Cc, lowest above avss (V) | same runs | 0.52 | 0.52 | 0.52 | 0.53 | 0.52 | >= -0.1 |
-| Open plate, highest against avdd (V) | same runs | -0.49 | -0.34 | -0.33 | -0.59 | -0.34 | <= 0.1 |
+| Open plate, highest against avdd (V) | same runs | -0.49 | -0.34 | -0.32 | -0.59 | -0.34 | <= 0.1 |
 | Calibration with g4 high: time (us) / code against g4 low / offset (mV) | 3.6 mV injected, 0.1 V held at the input | 6.65 / +0 / 0.09 | | | | | <= 10 / +-1 / <= 0.6 |
 
 | figure, worst over the five corners | gain 2 | gain 4 | limit |
@@ -523,8 +522,8 @@ routed on sky130_fd_sc_hd, with the kit's cell models.
 | Worst setup slack, slow and fast corners, 5% derate (ns) | 66.9 | 66.9 | >= 0 |
 | Worst hold slack, slow and fast corners, 5% derate (ns) | 0.151 | 0.152 | >= 0 |
 
-The figures come from `signoff sim` of the benches `logic` and `flow` on
-commit 1014bff. With one column and `pd` low the logic is the same, cycle for
+The figures come from the benches `logic` and `flow` in the sign-off run of
+commit 8464d47. With one column and `pd` low the logic is the same, cycle for
 cycle, as before the parameter was added. The flow (`flow/config.mk`) repairs
 at ss_n40C_1v60 and ff_n40C_1v95, and `flow/run.py` also times
 ss_100C_1v60. The fastest Liberty is at 1.95 V, so the hold margin of 0.15 ns
@@ -572,8 +571,8 @@ clock at or below 10 MHz when `pd` may fall before `done`.
 ### Characteristics of the bank
 
 Figures from transistors with ftr_amp extracted and every other cell from
-its schematic, by `signoff sim` of the benches `bank`, `bank_pd` and
-`bank_modes` on commit 8464d47, whose rows the sign-off run of CI also judges. `bank` ramps the supplies over 1 us, releases
+its schematic, from the benches `bank`, `bank_pd` and `bank_modes` in the
+sign-off run of commit 8464d47. `bank` ramps the supplies over 1 us, releases
 `rst_n` at 4 us and steps each column by its own input (+0.4, -0.3, +0.2 and
 -0.1 V differential on columns 0 to 3). `bank_modes` starts from codes
 forced to +63, -63, +32 and -32 on columns 0 to 3, because at code zero the
@@ -633,7 +632,7 @@ column at code +63 moved by 1.07 mV a clock period later.
 | `thd_cm` | THD and gain at an input common mode of 0.8 and 1.0 V, where the summing nodes move by -67 and +67 mV from 0.9 V | -88.4 dBc and 1.997 at worst (ss_cold), output fundamental at least 0.812 V |
 | `thd_cm` at ff_hot | gain 2 at an input common mode of 1.0 V with Sg open, its diffusion facing rip2 forward biased by about 0.3 V | -93.3 dBc, offset at code zero 0.000 mV on the nominal circuit, where both sides leak alike |
 | `thd_cm_g4` | gain 4's THD and gain at an input common mode of 0.8 and 1.0 V | -81.3 dBc and 3.991 at worst (0.8 V), output fundamental at least 0.820 V |
-| `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.10 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.33 V |
+| `toggle_g4` | `g4` toggled both ways with 0.2 V differential at the input, either sign, so the output moves between 0.4 and 0.8 V | settles to 0.1% in 0.10 us at most; the removable capacitor's open plates stay between avss + 0.52 V and avdd -0.32 V |
 | `cal_g4` | a search from reset with `g4` high against one with `g4` low, 3.6 mV injected into fp and 0.1 V differential held at the input | codes +15 and +15, done 6.65 us after the release, 0.09 mV left in gain 4 |
 | `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair (the resistor nodes, zp/zn and zrp/zrn among them), to avss | gp and gn 0.16% apart, the worst pair 0.65% (vop/von) |
 | `offset_cm` | offset at code zero at an input common mode of 0.8, 0.9 and 1.0 V over 40 fixed-seed mismatch samples, both gains, tt and ff_hot | shift from 0.9 V at four sigma 0.208 mV (gain 2) and 0.120 mV (gain 4) at tt, 0.201 and 0.114 mV at ff_hot, 0.257 and 0.165 mV at ss_cold, 0.297 and 0.168 mV at sf_cold; 0.485 and 0.303 mV on the earlier 1.41 um single-strip units |
@@ -647,7 +646,8 @@ each fails its row there, as it must:
 | `no_s1_reset` | the s1p-s1n reset gate left out of ftr_sw | `decision_flip` |
 | `dac_msb_units` | the DAC generator gives the MSB 16 units instead of 32 | `model_trim_step`: 3.07 to 3.89 mV from the model's weights |
 | `dac_msb_units_transistors` | the same slip | `trim_step`: 3.07 to 3.90 mV on the transistors |
-| `sar_sign_ignored` | each magnitude bit kept while cmp is high, whatever the sign decision | `logic_bench`: 117 failures |
+| `sar_sign_ignored` | each magnitude bit kept while cmp is high, whatever the sign decision | `logic_bench`: 175 failures |
+| `bank_pd_ignored` | pd tied low inside the bank's logic, so a search runs on through pd | `bank_logic_bench`: 117 failures |
 | `sg_from_g4_alone` | Sg's gates driven from `g4` alone, not from the NAND of `run` and `g4`, so Sg closes during calibration | `cal_code_g4`: the search with `g4` high ends at code -63 against +15 with `g4` low, a difference of -78 |
 | `pair_gate_swap` (ftr_amp configuration) | the gates of the input pair swapped in the drawn layout | `lvs` |
 
