@@ -121,7 +121,7 @@ signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
 ftr_amp ended in SIGNOFF PASS. freshtrim met every row and caught its six
 faults, but ended in SIGNOFF FAIL on one item: signoff read the bank's
 nominal offset of 0.0001 mV as a figure printed without its unit's prefix.
-The bank bench now lists that figure as printed as it is (commit RELEASEFIX),
+The bank bench now lists that figure as printed as it is (commit 9dc17ae),
 and the final clean-clone run, named below, gives the verdict. In these runs
 ftr_amp is simulated from the extraction of its drawn layout
 (`layout/ftr_amp.py`, capacitance only), and the bias blocks, switches, DAC,
