@@ -637,6 +637,8 @@ column at code +63 moved by 1.07 mV a clock period later.
 | `sumcap` | extracted capacitance of gp and gn, and of every mirrored pair (the resistor nodes, zp/zn and zrp/zrn among them), to avss | gp and gn 0.16% apart, the worst pair 0.65% (vop/von) |
 | `offset_cm` | offset at code zero at an input common mode of 0.8, 0.9 and 1.0 V over 40 fixed-seed mismatch samples, both gains, tt and ff_hot | shift from 0.9 V at four sigma 0.208 mV (gain 2) and 0.120 mV (gain 4) at tt, 0.201 and 0.114 mV at ff_hot, 0.257 and 0.165 mV at ss_cold, 0.297 and 0.168 mV at sf_cold; 0.485 and 0.303 mV on the earlier 1.41 um single-strip units |
 | `release_end` | at ss_cold, `rst_n` released at the end of a 10 us supply ramp and again 8.5 us later, 3.6 mV injected into fp from the end of the ramp | codes +16 and +16, 0.01 mV left, `done` 6.65 us after the release |
+| `bank_modes` | the tile with codes forced to +63, -63, +32 and -32: crosstalk of a full-scale step on column 0, standby current with `pd` high, wake-up with the floating nodes of `pd` started at either rail | crosstalk 0.31 mV at most (ff_hot), standby 0.018 uA a column at tt and 1.83 uA at ff_hot, wake-up 0.92 us at most, offset change across `pd` 0.19 mV at most (sf_cold) |
+| `bank_pd` | `pd` raised in the middle of the tile's search and lowered, offsets of both signs injected into the four columns | a whole new search (7 strobes) 8.25 us after `pd` falls, codes +17, -9, +5 and -23, 0.075 mV left at most |
 
 The sign-off run applies each planted fault to a copy of the project, and
 each fails its row there, as it must:
