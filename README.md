@@ -121,8 +121,10 @@ signoff/freshtrim.toml` and `signoff run signoff/ftr_amp.toml` side by side.
 ftr_amp ended in SIGNOFF PASS. freshtrim met every row and caught its six
 faults, but ended in SIGNOFF FAIL on one item: signoff read the bank's
 nominal offset of 0.0001 mV as a figure printed without its unit's prefix.
-The bank bench now lists that figure as printed as it is (commit 9dc17ae),
-and the final clean-clone run, named below, gives the verdict. In these runs
+The bank bench now lists that figure as printed as it is (commit 9dc17ae).
+A second clean-clone run of `.ci/run`, on commit 481b4fd (that fix and the
+documents), passed in 2861 s with SIGNOFF PASS for both configurations and
+every figure of values.csv the same as in the run of 8464d47. In these runs
 ftr_amp is simulated from the extraction of its drawn layout
 (`layout/ftr_amp.py`, capacitance only), and the bias blocks, switches, DAC,
 latch and logic buffers from their schematics. Each cell gives the worst
