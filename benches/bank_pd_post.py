@@ -15,18 +15,6 @@ PD_WINDOW = (5.0e-6, 7.0e-6)
 OFFSET_AT = 14.9e-6
 
 
-def strobes_between(time, lclk, threshold, start, end):
-    """Number of rising strobe edges from start to end."""
-    count = 0
-    after = start
-    while True:
-        edge = measure.crossing(time, lclk, threshold, rising=True, after=after)
-        if edge is None or edge > end:
-            return count
-        count += 1
-        after = edge + 1e-9
-
-
 def figures(path, code_path, vdd):
     time, values = measure.read_wrdata(path, 2 * COLUMNS + 4)
     vop, von = values[0:2 * COLUMNS:2], values[1:2 * COLUMNS:2]
@@ -54,7 +42,7 @@ def figures(path, code_path, vdd):
     risen = measure.crossing(time, done, threshold, rising=True, after=fall)
     if risen is not None:
         result["restart_us"] = (risen - fall) * 1e6
-        result["restart_strobes"] = strobes_between(time, lclk, threshold, fall, risen)
+        result["restart_strobes"] = len(measure.rising_edges(time, lclk, threshold, fall, risen))
     elif measure.level_at(time, done, OFFSET_AT) > threshold:
         result["restart_strobes"] = 0
     else:

@@ -23,14 +23,7 @@ STROBES = 7
 
 def dac_figures(time, unit, lclk, threshold):
     """The DAC unit current at the strobes that need it, against its final value."""
-    strobes = []
-    after = None
-    while True:
-        edge = measure.crossing(time, lclk, threshold, rising=True, after=after)
-        if edge is None or edge > OFFSET_AT:
-            break
-        strobes.append(edge)
-        after = edge + 1e-9
+    strobes = measure.rising_edges(time, lclk, threshold, end=OFFSET_AT)
     if len(strobes) != STROBES:
         raise measure.MeasureError(f"{len(strobes)} strobes before {OFFSET_AT:.3g} s, not {STROBES}")
     final = measure.level_at(time, unit, OFFSET_AT)

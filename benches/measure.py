@@ -98,6 +98,18 @@ def crossing(time, value, threshold, rising=True, after=None):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rising_edges(time, value, threshold, start=None, end=None):
+    """Times of every rising crossing of `threshold` after `start` and up to `end`."""
+    edges = []
+    after = start
+    while True:
+        edge = crossing(time, value, threshold, rising=True, after=after)
+        if edge is None or (end is not None and edge > end):
+            return edges
+        edges.append(edge)
+        after = edge + 1e-9
+
+
 def level_at(time, value, when):
     """Value at time `when`; the record must cover it."""
     if when < time[0] or when > time[-1]:

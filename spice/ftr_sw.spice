@@ -114,7 +114,8 @@ Xpd_cmx cmx pd vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 p
 * power-down pull-downs of the first-stage outputs
 * s1p and s1n float in pd. Left high they would turn on the second-stage
 * drivers, which would then draw about 40 uA a side from the input pins
-* through Rin and Rf, so they are held at avss.
+* through Rin and Rf, so they are held at avss. Minimum size, because they
+* need no speed and must add little junction capacitance to s1.
 Xpd_s1p s1p pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpd_s1n s1n pd avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
