@@ -127,7 +127,8 @@ documents), passed in 2861 s with SIGNOFF PASS for both configurations and
 every figure of values.csv the same as in the run of 8464d47. In these runs
 ftr_amp is simulated from the extraction of its drawn layout
 (`layout/ftr_amp.py`, capacitance only), and the bias blocks, switches, DAC,
-latch and logic buffers from their schematics. Each cell gives the worst
+latch and logic buffers from their schematics, with ibias fed as the
+datasheet's characteristics state. Each cell gives the worst
 figure, the corner (and sample or input common mode) where it occurred, and
 the range over the corners where the row runs at more than one, printed with
 the rounding of the worst figure:

@@ -65,7 +65,11 @@ a power-down pin, is described in its own section below.
 | rst_n | released once avdd and dvdd are at their level and vcm and ibias have settled (see Calibration), because an earlier release can end on a wrong code; a release within about 1 ns of a rising edge of clk may count that edge or the next |
 | g4 | static; may change at any time after `done`, best between samples (see Gain 4), and is ignored during calibration |
 
-The characteristics below are taken at 2 pF, 10 uA and a 1 kOhm vcm source.
+The characteristics below are taken at 2 pF and a 1 kOhm vcm source, with
+ibias fed by a 10 uA source that has 1 MOhm across it from avdd. That resistor
+adds (avdd - V(ibias))/1 MOhm, about 1 uA, to the current into the pin, so
+with exactly 10 uA into the pin the bandwidth and the loop crossovers are
+lower than in these tables.
 The load, bias and vcm ranges come from `make datasheet` (bench `stb_range`,
 transistors with ftr_amp extracted) at ff_hot and ss_hot, the corners with
 the smallest differential margin and the lowest crossover:
@@ -76,8 +80,8 @@ the smallest differential margin and the lowest crossover:
 | 1 pF | 62.3 / 62.3 | 64.8 / 68.2 | 10.6 |
 | 2 pF (sign-off run, bench `stb`) | 59.7 / 61.0 | 62.1 / 67.0 | 10.6 |
 | 4 pF | 54.8 / 58.6 | 57.1 / 64.7 | 10.4 |
-| ibias 8 uA | 61.8 / 60.2 | 64.0 / 67.0 | 9.0 |
-| ibias 12 uA | 57.9 / 61.5 | 60.5 / 66.6 | 11.9 |
+| ibias source 8 uA, 1 MOhm across it | 61.8 / 60.2 | 64.0 / 67.0 | 9.0 |
+| ibias source 12 uA, 1 MOhm across it | 57.9 / 61.5 | 60.5 / 66.6 | 11.9 |
 | vcm source 5 kOhm | 59.7 / 59.8 | 62.1 / 66.2 | 10.6 |
 
 The summing nodes sit at (2 vicm + vocm)/3, 0.83 to 0.97 V over the input
@@ -440,7 +444,8 @@ The model bench (`benches/model.py`) runs its own transistor simulations at
 each corner, through the sign-off netlist, once with `g4` low and once with it
 high: the loop gain with Tian probes, the closed-loop response at the pins, a
 200 kHz transient for HD3, and .noise, and in gain 2 also closed-loop
-operating points for the bit weights. It takes the DC loop gain T0 at the
+operating points for the bit weights. The model bench feeds ibias through
+the same fixture. It takes the DC loop gain T0 at the
 lowest point of the loop sweep, and the crossover fc and the phase margin PM
 where the loop gain crosses one. Two poles f1 and f2 with atan(fc/f1) +
 atan(fc/f2) = 180 - PM and cos(atan(fc/f1)) cos(atan(fc/f2)) = 1/T0, and a
