@@ -445,8 +445,8 @@ each corner, through the sign-off netlist, once with `g4` low and once with it
 high: the loop gain with Tian probes, the closed-loop response at the pins, a
 200 kHz transient for HD3, and .noise, and in gain 2 also closed-loop
 operating points for the bit weights. The model bench feeds ibias through
-the same fixture as the characteristics (see Operating conditions). It takes the DC loop gain T0 at the
-lowest point of the loop sweep, and the crossover fc and the phase margin PM
+the same fixture as the characteristics (see Operating conditions). It takes
+the DC loop gain T0 at the lowest point of the loop sweep, and the crossover fc and the phase margin PM
 where the loop gain crosses one. Two poles f1 and f2 with atan(fc/f1) +
 atan(fc/f2) = 180 - PM and cos(atan(fc/f1)) cos(atan(fc/f2)) = 1/T0, and a
 third pole above f2 with the zero at infinity, start a least-squares fit of
