@@ -353,6 +353,19 @@ Each entry is a failure met while designing, with its cause and the fix.
   as well. The rows now run at ss_cold and sf_cold too. The margin there is
   1%; the remedy at its source is lower and better-matched switch Ron in
   ftr_sw, which is left for the drawing of ftr_sw.
+- **`offset_cm` at ss_cold reached signoff's 20-minute time-out** after 40
+  of its 41 decks in `.ci/run` on a clean clone of 44223cc, so rows
+  `offset_cm_shift` and `offset_cm_shift_g4` had no value there and freshtrim
+  ended in SIGNOFF FAIL (6808 s of wall time). The same circuits and benches
+  had passed on 42f95ed in 6623 s on the same machine. Cause: that machine
+  ran two to three times slower per core than the one the README's bench
+  times come from (`stb` at tt alone took 22 s, against 6 to 11 s), and each
+  of the bench's 246 operating points starts from nothing with dynamic gmin
+  stepping, about 3.7 s a point at tt against about 2 s to read a deck. Not
+  mended yet; the bench is unchanged. Starting each point from the one
+  before it (a DC sweep of the input common mode instead of separate
+  operating points) is the remedy at its source. At that machine speed the
+  whole `.ci/run` also comes within 7 minutes of its 120-minute limit.
 
 ## Column bank
 
