@@ -86,6 +86,10 @@ Rsn3 quiet vin3 100
 .ic v(xdut.xcol2.cmx)={vdd} v(xdut.xcol2.xamp.cmc)={vdd} v(xdut.xcol2.xamp.qd)={vdd} v(xdut.xcol2.s1p)={vdd} v(xdut.xcol2.s1n)={vdd}
 .ic v(xdut.xcol3.cmx)={vdd} v(xdut.xcol3.xamp.cmc)={vdd} v(xdut.xcol3.xamp.qd)={vdd} v(xdut.xcol3.s1p)={vdd} v(xdut.xcol3.s1n)={vdd}
 
+* KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run
+* time of the sign-off")
+.options klu
+
 .control
 save vop0 von0 vop1 von1 vop2 von2 vop3 von3 vcm pd vip0 vin0 vavdd#branch vdvdd#branch vibias#branch
 save xdut.xcol0.cmx xdut.xcol1.cmx xdut.xcol2.cmx xdut.xcol3.cmx vsp0#branch vsn0#branch vquiet#branch

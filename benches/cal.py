@@ -85,7 +85,10 @@ Vt1_d t1_d dvss 0
 Vt0_d t0_d dvss 0
 """
 
+# Newton from the initial guess never converges on this circuit, and every
+# operating point ends in gmin stepping; noopiter starts there at once.
 SCREEN_CONTROL = """
+.options noopiter
 .control
 op
 let offset = v(vop) - v(von)
@@ -96,7 +99,10 @@ echo "screen drawn $&drawn"
 .end
 """
 
+# KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run time
+# of the sign-off")
 TRANSIENT_CONTROL = """
+.options klu
 .control
 save vop von rst_n done
 tran 1n {stop} 0 2n

@@ -26,6 +26,10 @@ Rsn sn vin 100
 * trim DAC does. fp is a port of ftr_amp, so it keeps its name once drawn.
 Ioffset avss xchip.xanalog.fp dc 4u
 
+* KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run
+* time of the sign-off")
+.options klu
+
 .control
 save vop von rst_n done g4 vip vin xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0
 tran 1n 18u 0 2n

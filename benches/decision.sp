@@ -45,6 +45,10 @@ Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 av
 * core's devices are renumbered by extraction and cannot be altered by name.
 Imm avss vop dc 0
 
+* KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run
+* time of the sign-off")
+.options klu
+
 .control
 save vop von cmp dvdd
 tran 0.5n 2.5u 0 2n

@@ -18,7 +18,9 @@ GAINS = (("g2", 0, measure.NOISE_GAIN_G2), ("g4", 1, measure.NOISE_GAIN_G4))
 
 # Each seed is one deck: operating points at code zero in amplify mode, the
 # inputs moved together through the three levels, first with g4 low, then high.
+# They start in gmin stepping (noopiter), where each would end anyway.
 CONTROL_HEAD = """
+.options noopiter
 .control
 """
 CONTROL_POINT = """alter vg4 dc={g4}

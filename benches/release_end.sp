@@ -10,6 +10,10 @@ Rrst rsts rst_n 200
 * biased. Injected during the ramp, it would hold fp near avdd while gm1 rises.
 Ioffset avss xchip.xanalog.fp pwl(0 0 {ramp} 0 {ramp + 0.5u} 4u)
 
+* KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run
+* time of the sign-off")
+.options klu
+
 .control
 save vop von vcm avdd dvdd rst_n done xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0
 tran 1n 25.5u 0 2n

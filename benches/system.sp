@@ -21,6 +21,10 @@ Vsn sn 0 pwl(0 0 1u 0.9 12u 0.9 12.005u 0.8 14u 0.8 14.005u 1.0 16u 1.0 16.005u 
 Rsp sp vip 100
 Rsn sn vin 100
 
+* KLU solves the transient about a quarter faster than Sparse 1.3, with the
+* same printed figures
+.options klu
+
 .control
 save vop von vcm rst_n done vip vin g4 vavdd#branch vdvdd#branch
 save xchip.lclk xchip.t6 xchip.t5 xchip.t4 xchip.t3 xchip.t2 xchip.t1 xchip.t0

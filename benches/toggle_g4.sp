@@ -17,6 +17,10 @@ Rg4 g4s g4 200
 Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 
+* KLU solves the transient faster than Sparse 1.3 (doc/failures.md, "Run
+* time of the sign-off")
+.options klu
+
 .control
 save g4 vop von xdut.xamp.zrp xdut.xamp.zrn avdd avss vip vin
 tran 1n 4.6u 0 1n

@@ -12,6 +12,10 @@ Rsn sn vin 100
 Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 avdd avss dvdd dvss
 + ftr_analog
 
+* Newton from the initial guess never converges on this circuit, and every
+* operating point ends in gmin stepping; noopiter starts there at once
+.options noopiter
+
 .control
 op
 let high = v(dvdd)

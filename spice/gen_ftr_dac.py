@@ -30,18 +30,25 @@ def unit_shape():
 
 
 def sink(lines, name, drain, weight):
-    """Add a sink of weight units into drain, as repeated unit stacks."""
+    """Add a sink of weight units into drain, as unit stacks side by side.
+
+    The stacks of one sink share their middle nodes, so each level is one
+    unit device repeated m times. mult=m gives the kit's one mismatch draw the
+    spread of m independent units, 1/sqrt(m) of one unit's, and the unit's
+    width and length keep every bit on the same model bin and corner shift.
+    A sink below one unit is a single longer stack.
+    """
     parallel, series = unit_shape()
     stacks = Fraction(weight) * parallel
     while stacks.denominator != 1:
         stacks *= 2
         series *= 2
-    for stack in range(int(stacks)):
-        top = drain
-        for level in range(series):
-            bottom = "avss" if level == series - 1 else f"{name}_{stack}_{level}"
-            lines.append(f"X{name}_{stack}_{level} {top} vbdac {bottom} avss {SINK}")
-            top = bottom
+    repeat = f" m={int(stacks)} mult={int(stacks)}" if stacks > 1 else ""
+    top = drain
+    for level in range(series):
+        bottom = "avss" if level == series - 1 else f"{name}_{level}"
+        lines.append(f"X{name}_{level} {top} vbdac {bottom} avss {SINK}{repeat}")
+        top = bottom
 
 
 def inverter(lines, name, out, inp):
@@ -77,6 +84,8 @@ def main():
         if k == MAGNITUDE_BITS - 1:
             shape = "one stack" if parallel == 1 else f"{parallel} parallel stacks"
             lines.append(f"* a unit is {shape} of {series} sinks W=1 L=8 on vbdac")
+            lines.append("* the n unit stacks of a sink share their middle nodes: each level is one")
+            lines.append("* unit device with m=n, and mult=n gives its one draw the mismatch of n units")
         lines += [
             f"* bit {k}, two halves of {weight} unit{'s' if weight > 1 else ''}",
             "* on, both halves go to mag; off, one half to each of fp and fn",

@@ -128,8 +128,11 @@ every figure of values.csv the same as in the run of 8464d47. In these runs
 ftr_amp is simulated from the extraction of its drawn layout
 (`layout/ftr_amp.py`, capacitance only), and the bias blocks, switches, DAC,
 latch and logic buffers from their schematics, with ibias fed as the
-datasheet's characteristics state. Each cell gives the worst
-figure, the corner (and sample or input common mode) where it occurred, and
+datasheet's characteristics state. Since those runs each DAC bit's unit
+stacks are written as one stack of unit devices repeated with m: the nominal
+figures are the same, and mismatch samples draw the DAC and the latch
+differently (doc/failures.md, "Run time of the sign-off"). Each cell gives the
+worst figure, the corner (and sample or input common mode) where it occurred, and
 the range over the corners where the row runs at more than one, printed with
 the rounding of the worst figure:
 
@@ -287,45 +290,45 @@ the cores (`CORES_freshtrim`, `CORES_ftr_amp`) and in its own folder
 `build/signoff/NAME`. Each log is kept in `build/signoff/NAME.log` and printed
 when all have finished, and the target fails if any of them failed.
 
-`bash .ci/run` installs the packages first, then calls `make check` and prints
-`signoff/pending`. On a clean clone of 8464d47 on this machine (8 cores) it
-took 2833 s of wall time, against 1752 s before the bank. The packages, the
-tests and the logic benches took under two minutes, and the two
-configurations ran side by side: freshtrim on 8 cores, its benches 2477 s and
-its six faults 301 s, and ftr_amp on 2 cores, about 60 s in all. The benches
-of freshtrim took about 20,700 core-seconds, against about 13,700 before the
-bank; the bank's three benches took about 6,000 of them. This passes the
-30-minute aim. A tile run spends about 190 s reading its 2,600 kit devices
-before it simulates, and the bank's rows need seven tile runs with
-calibration (five corners and two samples). `bank` and `bank_pd` use KLU: one
-`bank` run at ss_cold took 505 s against 902 s with Sparse 1.3, with the same
-printed figures. Each bench took, per run, from that run's deck to its last
-output:
+`bash .ci/run` installs the packages first, then calls `make check`, prints
+`signoff/pending` and ends with its own wall time. On a clean clone of
+42f95ed it took 6623 s on this machine (8 cores), close to the 7200 s that CI
+allows, and on a slower machine it did not finish. Three changes then about
+halved the simulation time (doc/failures.md, "Run time of the sign-off"): each
+bit's DAC unit stacks are one stack of unit devices repeated with m, which
+halved a column's transient time; the benches made of operating points start
+at gmin stepping (`.options noopiter`), since Newton's method never converges
+from its first guess on this circuit; and the long transients use KLU. The
+configurations run side by side: freshtrim on every core, and ftr_amp on 2
+cores, about a minute in all. The bank's rows need seven tile runs with
+calibration (five corners and two samples). Each bench took, per run, through
+`signoff sim` at tt (thd_trim at ss_cold) on the circuit of these changes,
+with up to seven runs side by side on the 8 cores:
 
-| bench | runs | seconds per run |
+| bench | runs in CI | seconds per run |
 |---|---|---|
-| bank (power-up, calibration of four columns, steps) | 7 | 541 to 607 |
-| bank_pd (pd during a search, then a whole new search) | 1 | 712 |
-| bank_modes (crosstalk, standby, wake-up from both rails) | 5 | 225 to 282 |
-| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 439 to 504 |
-| offset_cm (40 seeds and the nominal circuit, six operating points each, two ngspice runs at a time) | 4 | 361 to 413 |
-| system (power-up, calibration, steps in both gains) | 5 | 233 to 357 |
-| cal_g4 (two searches, with g4 low and high) | 1 | 340 |
-| release_end (10 us supply ramp, two searches) | 1 | 288 |
-| flow (stock OpenROAD flow at one and four columns, timing at two corners, gate-level benches) | 1 | 155 |
-| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 55 to 128 |
-| model (transistor runs in both gains, two at a time, then the model in Icarus) | 5 | 87 to 113 |
-| thd_trim | 2 | 71 to 104 |
-| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 45 to 63 |
-| thd_g4 (5 corners, and 8 samples at sf_cold) | 13 | 32 to 102 |
-| thd_cm, thd_cm_g4 | 9 | 45 to 70 |
-| toggle_g4 | 5 | 31 to 39 |
-| logic (reset tests and the benches around the model, one and four columns) | 1 | 33 |
-| decision | 5 | 15 to 27 |
-| noise, noise_g4 | 10 | 8 to 13 |
-| stb, stb_g4 | 10 | 6 to 11 |
-| ac, ac_g4, psrr | 15 | 3 to 5 |
-| sw, sumcap | 4 | 1 or less |
+| bank (power-up, calibration of four columns, steps) | 7 | 740 |
+| bank_pd (pd during a search, then a whole new search) | 1 | 980 |
+| cal (40 screening runs and 3 searches a corner, two ngspice runs at a time) | 5 | 423 |
+| offset_cm (40 seeds and the nominal circuit, six operating points each, two ngspice runs at a time) | 4 | 389 |
+| flow (stock OpenROAD flow at one and four columns, timing at two corners, gate-level benches) | 1 | 312 |
+| system (power-up, calibration, steps in both gains) | 5 | 291 |
+| cal_g4 (two searches, with g4 low and high) | 1 | 283 |
+| release_end (10 us supply ramp, two searches) | 1 | 275 |
+| model (transistor runs in both gains, two at a time, then the model in Icarus) | 5 | 183 |
+| bank_modes (crosstalk, standby, wake-up from both rails) | 5 | 142 |
+| thd_trim | 2 | 124 |
+| trim (39 codes; 5 corners, and 8 samples at tt) | 13 | 91 |
+| thd_cm, thd_cm_g4 | 9 | 74 to 83 |
+| logic (reset tests and the benches around the model, one and four columns) | 1 | 68 |
+| thd_g4 (5 corners, and 8 samples at sf_cold) | 13 | 67 |
+| thd (5 corners, and 8 samples at tt and at sf_cold) | 21 | 65 |
+| toggle_g4 | 5 | 43 |
+| decision | 5 | 27 |
+| stb, stb_g4 | 10 | 12 to 25 |
+| noise, noise_g4 | 10 | 17 to 23 |
+| ac, ac_g4, psrr | 15 | 8 to 11 |
+| sw, sumcap | 4 | 2 to 7 |
 
 The six faults rerun only the rows that they must fail: decision at five
 corners, the model and the trim bench at five corners, the logic bench

@@ -19,8 +19,14 @@ reset.
 
 The figures on this page come from the sign-off run of `.ci/run` on a clean
 clone of commit 8464d47 (see the README), unless a section names another run.
-The curves come from the same run and from `make datasheet` on the same commit. Each figure comes
-from one of three sources, which every section names:
+The curves come from the same run and from `make datasheet` on the same commit.
+Since then the DAC's unit stacks of each bit are written as one stack of unit
+devices repeated with m (doc/failures.md, "Run time of the sign-off"). The
+nominal figures are unchanged: at tt the trim table agrees to within 1e-13 V,
+and the bank and the system bench to their last printed digit. A mismatch
+sample now draws the DAC and the latch after it differently, so the figures
+of fixed-seed samples that involve them move within their spread. Each
+figure comes from one of three sources, which every section names:
 
 - transistors, where ftr_amp, the OTA with its CMFB, feedback resistors and
   compensation capacitors, is simulated from the capacitance extraction of

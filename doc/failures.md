@@ -361,11 +361,9 @@ Each entry is a failure met while designing, with its cause and the fix.
   ran two to three times slower per core than the one the README's bench
   times come from (`stb` at tt alone took 22 s, against 6 to 11 s), and each
   of the bench's 246 operating points starts from nothing with dynamic gmin
-  stepping, about 3.7 s a point at tt against about 2 s to read a deck. Not
-  mended yet; the bench is unchanged. Starting each point from the one
-  before it (a DC sweep of the input common mode instead of separate
-  operating points) is the remedy at its source. At that machine speed the
-  whole `.ci/run` also comes within 7 minutes of its 120-minute limit.
+  stepping, about 3.7 s a point at tt against about 2 s to read a deck. The
+  remedy is under "Run time of the sign-off" below; the bench now takes
+  389 s at tt.
 
 ## Column bank
 
@@ -421,3 +419,37 @@ Each entry is a failure met while designing, with its cause and the fix.
   after its second strobe, while at every strobe the unit was within 0.02%
   of its final current. The row bank_dac_settled now reads the unit at the
   strobes that the DAC carries, and the kick is printed beside it.
+
+## Run time of the sign-off
+
+- **`.ci/run` did not finish within its 7200 s** on the check machine, on
+  2eae735. Three causes, each measured at tt with signoff's start-up file:
+  - The DAC's 312 unit sinks were 45% of a column's kit devices and about
+    half of its simulation time. Each bit's unit stacks are now one stack of
+    unit devices with m equal to the number of units and mult the same, so
+    the stacks share their middle nodes; a column has 88 sink devices
+    instead of 312. W and L stay the unit's, so every bit keeps the unit's
+    model bin and corner shift, and mult gives the kit's one draw the spread
+    of that many units: on 16 units, 8 seeds gave a current spread of 0.13%
+    against 0.12% for 16 separate stacks, with the same nominal current to
+    seven digits. The thd transient at tt (Sparse, 6,050 time points) took
+    70 s against 132 s, the two run side by side; the 39 trim codes gave the
+    same shifts to within 1e-13 V, and the bank and the system bench the same
+    figures.
+  - Newton's method never converges from its first guess on this circuit,
+    so each operating point spent 100 iterations before its gmin stepping.
+    A DC sweep does not help: Newton fails even from the solution one trim
+    code away, and every point of the sweep fell back to gmin stepping.
+    `.options noopiter` in the benches made of operating points (trim,
+    trim_sweep, offset_cm, the screening decks of cal) starts at the gmin
+    stepping: 73 s against 119 s for the trim deck, with the same table to
+    1e-13 V.
+  - Sparse 1.3 solved the long transients. `.options klu` in them (thd,
+    thd_g4, thd_cm, thd_cm_g4, thd_trim through `thd_drive.spice`; system,
+    cal, cal_g4, release_end, toggle_g4, decision, bank_modes) took 53 s
+    against 70 s for thd and 244 s against about 320 s for system, with the
+    same printed figures.
+
+  Through `signoff sim` at tt, trim went from 186 to 91 s; offset_cm took
+  389 s and cal 423 s, side by side, each with its two ngspice runs at a
+  time, and the bank 740 s.
