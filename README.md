@@ -298,7 +298,13 @@ halved the simulation time (doc/failures.md, "Run time of the sign-off"): each
 bit's DAC unit stacks are one stack of unit devices repeated with m, which
 halved a column's transient time; the benches made of operating points start
 at gmin stepping (`.options noopiter`), since Newton's method never converges
-from its first guess on this circuit; and the long transients use KLU. The
+from its first guess on this circuit; and the long transients use KLU. On a
+clean clone of 4a27682, with these changes, `.ci/run` passed in 4648 s on the
+same machine: freshtrim's rows took 3634 s and its six faults 808 s. bank_pd,
+the longest single run (1037 s under the full load), started last and set
+the end of the rows. signoff starts the runs in the order of the rows, the
+locked file's first, so the configuration's own rows of bank_pd, offset_cm
+and release_end now stand before its other rows. The
 configurations run side by side: freshtrim on every core, and ftr_amp on 2
 cores, about a minute in all. The bank's rows need seven tile runs with
 calibration (five corners and two samples). Each bench took, per run, through

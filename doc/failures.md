@@ -452,4 +452,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 
   Through `signoff sim` at tt, trim went from 186 to 91 s; offset_cm took
   389 s and cal 423 s, side by side, each with its two ngspice runs at a
-  time, and the bank 740 s.
+  time, and the bank 740 s. `.ci/run` on a clean clone of 4a27682 passed in
+  4648 s on the machine where 42f95ed had taken 6623 s. Its last bench run
+  was bank_pd (1037 s), which signoff started last: it starts the runs in
+  the order of the rows, the locked file's first, and bank_pd's rows stood
+  near the end of the configuration. The configuration's own rows of
+  bank_pd, offset_cm and release_end now stand before its other rows.
