@@ -15,6 +15,6 @@ Xdut vip vin vop von vcm ibias run orst lclk half t6 t5 t4 t3 t2 t1 t0 cmp g4 av
 
 * tight tolerances hold the numerical floor near -180 dBc on a resistor divider
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
-* KLU solves the transient about a quarter faster than Sparse 1.3, with the
-* same printed figures
+* KLU solves the transient faster than Sparse 1.3: thd at tt took 53 s
+* against 70 s with the same printed figures
 .options klu

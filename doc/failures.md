@@ -430,14 +430,18 @@ Each entry is a failure met while designing, with its cause and the fix.
     the stacks share their middle nodes; a column has 88 sink devices
     instead of 312. W and L stay the unit's, so every bit keeps the unit's
     model bin and corner shift, and mult gives the kit's one draw the spread
-    of that many units: on 16 units, 8 seeds gave a current spread of 0.13%
-    against 0.12% for 16 separate stacks, with the same nominal current to
-    seven digits. The thd transient at tt (Sparse, 6,050 time points) took
+    of that many units: on 16 units, 8 seeds gave a current spread of 0.185%
+    against 0.188% for 16 separate stacks (0.89% with m alone, without
+    mult), with the same nominal current to eleven digits. The thd transient at tt (Sparse, 6,050 time points) took
     70 s against 132 s, the two run side by side; the 39 trim codes gave the
     same shifts to within 1e-13 V, and the bank and the system bench the same
     figures.
   - Newton's method never converges from its first guess on this circuit,
     so each operating point spent 100 iterations before its gmin stepping.
+    The cause is not found: the column without its latch, or without its
+    DAC, fails the same way, so it lies in the bias, the amplifier or the
+    switches. Every operating point ended in gmin stepping before as well,
+    so noopiter changes where the search starts, not where it ends.
     A DC sweep does not help: Newton fails even from the solution one trim
     code away, and every point of the sweep fell back to gmin stepping.
     `.options noopiter` in the benches made of operating points (trim,
