@@ -454,6 +454,12 @@ Each entry is a failure met while designing, with its cause and the fix.
     against 70 s for thd and 244 s against about 320 s for system, with the
     same printed figures.
 
+  Scratch timings first taken without signoff's start-up file blamed the
+  reading of the deck (15 s for a column, 211 s for the bank). With the
+  start-up file a column reads in 2.9 s and the bank in 11.5 s (2.2 and 6.5
+  s now), so reading was never the cost, and the README's earlier "about
+  190 s reading" a tile is gone.
+
   Through `signoff sim` at tt, trim went from 186 to 91 s; offset_cm took
   389 s and cal 423 s, side by side, each with its two ngspice runs at a
   time, and the bank 740 s. `.ci/run` on a clean clone of 4a27682 passed in
